@@ -1,0 +1,37 @@
+#------------------------------------------------------------------------------
+# Makefile   REGARD build, trim, tests and sign-off
+#------------------------------------------------------------------------------
+PYTHON  ?= /usr/bin/python3
+SIGNOFF ?= signoff
+
+.PHONY: all test unit signoff powerup trim pending clean
+
+all: test
+
+# tests of the project's own measurement code
+unit:
+	$(PYTHON) -m pytest -q tests
+
+# whole sign-off, every configuration in signoff/
+signoff:
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  echo "== signoff run $$config"; \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "== signoff/pending"; cat signoff/pending
+
+# main job: power-up and dips at the typical corner
+powerup:
+	$(SIGNOFF) sim signoff/regard.toml function --corner tt
+
+test: unit signoff pending
+
+# binary search of the trim code at every corner
+trim:
+	$(PYTHON) trim/search.py --all --signoff $(SIGNOFF)
+
+clean:
+	rm -rf build

@@ -1,0 +1,27 @@
+*------------------------------------------------------------------------------
+* regard.spice   REGARD power-on and brown-out reset, top cell
+*------------------------------------------------------------------------------
+.include regard_bias.spice
+.include regard_detector.spice
+.include regard_hyst.spice
+.include regard_filter.spice
+.include regard_schmitt.spice
+
+.subckt regard vdd vss trim0 trim1 trim2 trim3 por_n
+
+* blocks
+XBIAS   vdd vss trim0 trim1 trim2 trim3 nbias sense   regard_bias
+XDET    vdd vss sense det fb                          regard_detector
+XHYST   vdd vss det fb nbias detb                     regard_hyst
+XFILT   vdd vss detb nbias filt                       regard_filter
+XSCHM   vdd vss filt por_n                            regard_schmitt
+
+* inter-block wire loads
+XWN     nbias vss  cparasitic c=10f
+XWS     sense vss  cparasitic c=5f
+XWD     det   vss  cparasitic c=5f
+XWF     fb    vss  cparasitic c=5f
+XWB     detb  vss  cparasitic c=8f
+XWT     filt  vss  cparasitic c=5f
+XWP     por_n vss  cparasitic c=5f
+.ends

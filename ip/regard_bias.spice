@@ -1,0 +1,65 @@
+*------------------------------------------------------------------------------
+* regard_bias.spice   Bias string with the 4-bit trim segment
+*------------------------------------------------------------------------------
+.subckt regard_bias vdd vss trim0 trim1 trim2 trim3 nbias sense
+
+* upper string, vdd to sense
+* Its drop sets the detector's source-gate voltage, alpha = 0.74 of (vdd - nbias).
+XRT1    vdd   st1   vss  rppd  w=0.5u  l=180u  b=0
+XRT2    st1   st2   vss  rppd  w=0.5u  l=180u  b=0
+XRT3    st2   st3   vss  rppd  w=0.5u  l=180u  b=0
+XRT4    st3   st4   vss  rppd  w=0.5u  l=180u  b=0
+XRT5    st4   st5   vss  rppd  w=0.5u  l=180u  b=0
+XRT6    st5   st6   vss  rppd  w=0.5u  l=180u  b=0
+XRT7    st6   st7   vss  rppd  w=0.5u  l=180u  b=0
+XRT8    st7   st8   vss  rppd  w=0.5u  l=180u  b=0
+XRT9    st8   st9   vss  rppd  w=0.5u  l=180u  b=0
+XRT10   st9   sense vss  rppd  w=0.5u  l=180u  b=0
+
+* lower string, sense to the trim segment
+XRB1    sense sb1   vss  rppd  w=0.5u  l=45u   b=0
+XRB2    sb1   sb2   vss  rppd  w=0.5u  l=45u   b=0
+XRB3    sb2   sb3   vss  rppd  w=0.5u  l=45u   b=0
+XRB4    sb3   sb4   vss  rppd  w=0.5u  l=45u   b=0
+XRB5    sb4   sb5   vss  rppd  w=0.5u  l=45u   b=0
+XRB6    sb5   tseg  vss  rppd  w=0.5u  l=45u   b=0
+
+* trim segment, (7 - t) units in the string
+* One unit moves the release by about 37 mV, and a unit below sense moves it linearly.
+XRU8A   tseg  t8a   vss  rppd  w=0.5u  l=45u   b=0
+XRU8B   t8a   t8b   vss  rppd  w=0.5u  l=45u   b=0
+XRU8C   t8b   t8c   vss  rppd  w=0.5u  l=45u   b=0
+XRU8D   t8c   t8d   vss  rppd  w=0.5u  l=45u   b=0
+XRU8E   t8d   t8e   vss  rppd  w=0.5u  l=45u   b=0
+XRU8F   t8e   t8f   vss  rppd  w=0.5u  l=45u   b=0
+XRU8G   t8f   t8g   vss  rppd  w=0.5u  l=45u   b=0
+XRU8H   t8g   t4    vss  rppd  w=0.5u  l=45u   b=0
+XRU4A   t4    t4a   vss  rppd  w=0.5u  l=45u   b=0
+XRU4B   t4a   t4b   vss  rppd  w=0.5u  l=45u   b=0
+XRU4C   t4b   t4c   vss  rppd  w=0.5u  l=45u   b=0
+XRU4D   t4c   t2    vss  rppd  w=0.5u  l=45u   b=0
+XRU2A   t2    t2a   vss  rppd  w=0.5u  l=45u   b=0
+XRU2B   t2a   t1    vss  rppd  w=0.5u  l=45u   b=0
+XRU1A   t1    nbias vss  rppd  w=0.5u  l=45u   b=0
+
+* trim switches
+* Each bypasses its units when on. Widths scale with the units so that every
+* switch adds the same share of error, under 5 % of one step.
+XMS8    tseg  trim3b t4    vss  sg13_hv_nmos w=8u    l=0.45u ng=2
+XMS4    t4    trim2  t2    vss  sg13_hv_nmos w=4u    l=0.45u ng=1
+XMS2    t2    trim1  t1    vss  sg13_hv_nmos w=2u    l=0.45u ng=1
+XMS1    t1    trim0  nbias vss  sg13_hv_nmos w=1u    l=0.45u ng=1
+
+* trim3 inverter, static, drives the 8-unit switch
+XMI3P   trim3b trim3 vdd   vdd  sg13_hv_pmos w=0.5u  l=0.5u  ng=1
+XMI3N   trim3b trim3 vss   vss  sg13_hv_nmos w=0.5u  l=0.5u  ng=1
+
+* bias diode
+* Long channel keeps its gate-source voltage near 0.9 V at 2 uA.
+XMB     nbias nbias vss   vss  sg13_hv_nmos w=2u    l=4u   ng=1
+
+* wire loads
+XW1     sense vss  cparasitic c=5f
+XW2     nbias vss  cparasitic c=10f
+XW3     tseg  vss  cparasitic c=5f
+.ends

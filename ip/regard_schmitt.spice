@@ -1,0 +1,21 @@
+*------------------------------------------------------------------------------
+* regard_schmitt.spice   Non-inverting Schmitt trigger, three inverters
+*------------------------------------------------------------------------------
+.subckt regard_schmitt vdd vss filt por_n
+
+* input inverter
+* Long channels limit the crossbar current while filt ramps for a microsecond.
+XMAP    mid   filt  vdd   vdd  sg13_hv_pmos w=1u    l=4u   ng=1
+XMAN    mid   filt  vss   vss  sg13_hv_nmos w=0.5u  l=4u   ng=1
+
+* output inverter
+XMBP    por_n mid   vdd   vdd  sg13_hv_pmos w=2u    l=0.5u ng=1
+XMBN    por_n mid   vss   vss  sg13_hv_nmos w=1u    l=0.5u ng=1
+
+* feedback inverter, weak
+XMCP    mid   por_n vdd   vdd  sg13_hv_pmos w=0.3u  l=10u  ng=1
+XMCN    mid   por_n vss   vss  sg13_hv_nmos w=0.3u  l=10u  ng=1
+
+* wire loads
+XW1     mid   vss   cparasitic c=2f
+.ends
