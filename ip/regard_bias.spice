@@ -43,12 +43,12 @@ XRU2B   t2a   t1    vss  rppd  w=0.5u  l=45u   b=0
 XRU1A   t1    nbias vss  rppd  w=0.5u  l=45u   b=0
 
 * trim switches
-* Each bypasses its units when on. Widths scale with the units so that every
-* switch adds the same share of error, under 5 % of one step.
+* Equal and wide, so that the on-resistance left in the string (under 0.6 kOhm
+* a switch, 2.5 % of a unit) barely changes from code to code.
 XMS8    tseg  trim3b t4    vss  sg13_hv_nmos w=8u    l=0.45u ng=2
-XMS4    t4    trim2  t2    vss  sg13_hv_nmos w=4u    l=0.45u ng=1
-XMS2    t2    trim1  t1    vss  sg13_hv_nmos w=2u    l=0.45u ng=1
-XMS1    t1    trim0  nbias vss  sg13_hv_nmos w=1u    l=0.45u ng=1
+XMS4    t4    trim2  t2    vss  sg13_hv_nmos w=8u    l=0.45u ng=2
+XMS2    t2    trim1  t1    vss  sg13_hv_nmos w=8u    l=0.45u ng=2
+XMS1    t1    trim0  nbias vss  sg13_hv_nmos w=8u    l=0.45u ng=2
 
 * trim3 inverter, static, drives the 8-unit switch
 XMI3P   trim3b trim3 vdd   vdd  sg13_hv_pmos w=0.5u  l=0.5u  ng=1

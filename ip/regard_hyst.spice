@@ -4,8 +4,9 @@
 .subckt regard_hyst vdd vss det fb nbias detb
 
 * loads
-* Two long PMOS in series with grounded gates keep the load near 1 uA, well
-* below the input branch's limit at every corner.
+* Two long PMOS in series with grounded gates. The input branch's limit must stay
+* at least three times their current at 3.6 V, ff, -40 C with wcs resistors
+* (8.3 against 2.5 uA), or detb rises and reset asserts at a valid supply.
 XML1    detb  lg    lm    vdd  sg13_hv_pmos w=0.3u  l=10u  ng=1
 XML2    lm    lg    vdd   vdd  sg13_hv_pmos w=0.3u  l=10u  ng=1
 XRG     lg    vss   vss  rppd  w=0.5u  l=5u    b=0

@@ -16,6 +16,11 @@ XMBN    por_n mid   vss   vss  sg13_hv_nmos w=1u    l=0.5u ng=1
 XMCP    mid   por_n vdd   vdd  sg13_hv_pmos w=0.3u  l=10u  ng=1
 XMCN    mid   por_n vss   vss  sg13_hv_nmos w=0.3u  l=10u  ng=1
 
+* wake-up coupling
+* Lifts mid with vdd on a 1-10 ns rise, before the long input PMOS can, so the
+* output inverter starts in reset and por_n shows no release pulse.
+XCW     vdd   mid   cap_cmim w=7u l=7u
+
 * wire loads
 XW1     mid   vss   cparasitic c=2f
 .ends
