@@ -1,0 +1,83 @@
+* function.sp   Power-up, two supply dips, recovery and power-down
+
+*------------------------------------------------------------------------------
+* defaults, replaced by the corner and the row
+*------------------------------------------------------------------------------
+.param vdd=3.3 trimset=0
+.include ../trim/codes.spice
+.include trim_pins.spice
+
+*------------------------------------------------------------------------------
+* supply profile
+*------------------------------------------------------------------------------
+* power-up and hold
+.param t_up      = 100u
+.param t_hold1   = {t_up + 40u}
+* dip to 2.55 V, no trip
+.param v_dip1    = 2.55
+.param t_dip1    = {t_hold1 + 2u}
+.param t_dip1end = {t_dip1 + 5u}
+.param t_back1   = {t_dip1end + 2u}
+.param t_hold2   = {t_back1 + 10u}
+* dip to 1.90 V, trip
+.param v_dip2    = 1.90
+.param t_dip2    = {t_hold2 + 2u}
+.param t_dip2end = {t_dip2 + 0.5u}
+* recovery, hold and power-down
+.param t_back2   = {t_dip2end + 100u}
+.param t_hold3   = {t_back2 + 40u}
+.param t_down    = {t_hold3 + 100u}
+
+*------------------------------------------------------------------------------
+* supply, 2 ohm and 100 pF at the pin
+*------------------------------------------------------------------------------
+VSRC    src   0     pwl(0 0 {t_up} {vdd} {t_hold1} {vdd}
++                       {t_dip1} {v_dip1} {t_dip1end} {v_dip1} {t_back1} {vdd} {t_hold2} {vdd}
++                       {t_dip2} {v_dip2} {t_dip2end} {v_dip2} {t_back2} {vdd} {t_hold3} {vdd}
++                       {t_down} 0)
+RSRC    src   vddp  2
+CSUP    vddp  0     100p
+VMETER  vddp  vddm  0
+EHALF   half  0     vddp 0 0.5
+
+*------------------------------------------------------------------------------
+* macro and load
+*------------------------------------------------------------------------------
+XDUT    vddm  0  t0 t1 t2 t3  por_n  regard
+XLP     load  por_n vddp vddp sg13_hv_pmos w=2u l=0.5u
+XLN     load  por_n 0    0    sg13_hv_nmos w=1u l=0.5u
+CLOAD   por_n 0     20f
+
+*------------------------------------------------------------------------------
+* run
+*------------------------------------------------------------------------------
+.tran 5n {t_down} 0 25n uic
+
+*------------------------------------------------------------------------------
+* checkpoints, por_n less VDD/2
+*------------------------------------------------------------------------------
+* low at 2.50 V on the power-up
+.meas tran margin1_v find par('v(por_n) - v(half)') when v(vddp)=2.50 rise=1
+* high at the end of the first hold
+.meas tran margin2_v find par('v(por_n) - v(half)') at={t_hold1}
+* high at the end of the 2.55 V dip
+.meas tran margin3_v find par('v(por_n) - v(half)') at={t_dip1end}
+* low at the end of the 1.90 V dip
+.meas tran margin4_v find par('v(por_n) - v(half)') at={t_dip2end}
+* high at the end of the second hold
+.meas tran margin5_v find par('v(por_n) - v(half)') at={t_hold3}
+* low at 1.90 V on the power-down
+.meas tran margin6_v find par('v(por_n) - v(half)') when v(vddp)=1.90 fall=1 from={t_hold3}
+
+*------------------------------------------------------------------------------
+* checkpoints failed, 1 each
+*------------------------------------------------------------------------------
+.meas tran check1 param='margin1_v < 0 ? 0 : 1'
+.meas tran check2 param='margin2_v > 0 ? 0 : 1'
+.meas tran check3 param='margin3_v > 0 ? 0 : 1'
+.meas tran check4 param='margin4_v < 0 ? 0 : 1'
+.meas tran check5 param='margin5_v > 0 ? 0 : 1'
+.meas tran check6 param='margin6_v < 0 ? 0 : 1'
+.meas tran errors param='check1 + check2 + check3 + check4 + check5 + check6'
+
+.end
