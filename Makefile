@@ -4,7 +4,7 @@
 PYTHON  ?= /usr/bin/python3
 SIGNOFF ?= signoff
 
-.PHONY: all test unit signoff powerup trim pending clean
+.PHONY: all test unit signoff powerup trim plots pending clean
 
 all: test
 
@@ -32,6 +32,10 @@ test: unit signoff pending
 # binary search of the trim code at every corner
 trim:
 	$(PYTHON) trim/search.py --all --signoff $(SIGNOFF)
+
+# datasheet plot, power-up and dips at tt
+plots:
+	$(PYTHON) doc/plot_powerup.py
 
 clean:
 	rm -rf build

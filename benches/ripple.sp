@@ -5,7 +5,6 @@
 *------------------------------------------------------------------------------
 .param vdd=3.3 trimset=0
 .include ../trim/codes.spice
-.include trim_pins.spice
 
 *------------------------------------------------------------------------------
 * supply profile, two runs
@@ -22,9 +21,10 @@
 .param t_stop       = {ripple_start + 7u}
 
 * ripple, 300 mVpp at the pin
-* The 2 ohm and 100 pF pass 99.2 % at 100 MHz, hence 1.008 at the source.
+* The 2 ohm and 100 pF pass 99.2 % at 100 MHz and the sampled sine loses
+* 0.7 % more, hence 1.015 at the source (ripple_vpp prints what the pin sees).
 .param ripple_frequency = 100meg
-.param ripple_amplitude = {0.150*1.008}
+.param ripple_amplitude = {0.150*1.015}
 .param ripple_length    = 5u
 .param points_per_cycle = 20
 
@@ -38,22 +38,11 @@
 .csparam points_per_cycle = {points_per_cycle}
 
 *------------------------------------------------------------------------------
-* supply, 2 ohm and 100 pF at the pin
+* supply through the harness
 *------------------------------------------------------------------------------
-VSRC    src     0       pwl(0 0 {t_up} {vdd} {t_up+t_top} {vdd} {t_up+t_top+t_down} {v_end} {t_stop} {v_end})
-VRIPPLE source  src     pwl(0 0 1 0)
-RSRC    source  vddp    2
-CSUP    vddp    0       100p
-VMETER  vddp    vddm    0
-EHALF   half    0       vddp 0 0.5
-
-*------------------------------------------------------------------------------
-* macro and load
-*------------------------------------------------------------------------------
-XDUT    vddm  0  t0 t1 t2 t3  por_n  regard
-XLP     load  por_n vddp vddp sg13_hv_pmos w=2u l=0.5u
-XLN     load  por_n 0    0    sg13_hv_nmos w=1u l=0.5u
-CLOAD   por_n 0     20f
+VSRC    base    0       pwl(0 0 {t_up} {vdd} {t_up+t_top} {vdd} {t_up+t_top+t_down} {v_end} {t_stop} {v_end})
+VRIPPLE src     base    pwl(0 0 1 0)
+.include harness.spice
 
 *------------------------------------------------------------------------------
 * runs and measures

@@ -5,24 +5,12 @@
 *------------------------------------------------------------------------------
 .param vdd=3.6 trimset=0
 .include ../trim/codes.spice
-.include trim_pins.spice
 
 *------------------------------------------------------------------------------
 * supply, 100 us rise and 200 us hold
 *------------------------------------------------------------------------------
 VSRC    src   0     pwl(0 0 100u {vdd} 300u {vdd})
-RSRC    src   vddp  2
-CSUP    vddp  0     100p
-VMETER  vddp  vddm  0
-EHALF   half  0     vddp 0 0.5
-
-*------------------------------------------------------------------------------
-* macro and load
-*------------------------------------------------------------------------------
-XDUT    vddm  0  t0 t1 t2 t3  por_n  regard
-XLP     load  por_n vddp vddp sg13_hv_pmos w=2u l=0.5u
-XLN     load  por_n 0    0    sg13_hv_nmos w=1u l=0.5u
-CLOAD   por_n 0     20f
+.include harness.spice
 
 *------------------------------------------------------------------------------
 * run and measures

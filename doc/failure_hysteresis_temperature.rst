@@ -34,6 +34,6 @@ near zero coefficient, so the whole growth landed on V_TH,LOW.
 The ladder below fb was cut to seven units (ratio 4:11). H at 27 C fell to 0.506 V, and
 V_TH,LOW at ff, bcs, 125 C rose to 2.059 V before trim. The coefficient of H itself is
 unchanged (+1.1 mV/K at tt from 27 to 125 C), so V_TH,LOW still moves by -1.29 mV/K on the
-hot side against the plan's +-1.0 mV/K budget. Splitting it evenly between the two
+hot side against the design budget of +-1.0 mV/K. Splitting it evenly between the two
 thresholds, or adding a hysteresis share with the opposite coefficient, is open work for the
 corner closure.

@@ -172,7 +172,7 @@ def test_measure_refuses_non_numbers(value):
 def test_search_deck_stops_at_the_ramp_end():
     deck = search.search_deck("/h/header.spice", "/h/cells.spice", -3)
     assert ".param code = -3\n" in deck
-    assert f".include {search.PINS}\n" in deck
+    assert f".include {search.HARNESS}\n" in deck
     assert "pwl(0 0 0.0001 2.78)\n" in deck
     assert ".tran 5n 0.0001 0 2.5e-08 uic\n" in deck
     assert "find v(por_n) at=0.0001\n" in deck

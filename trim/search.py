@@ -3,27 +3,15 @@
 #------------------------------------------------------------------------------
 """Binary search of the REGARD trim code, and the trim record it writes.
 
-search.py --check   command bench of signoff, one corner: prints code,
-                    code_drift, vth_high_untrimmed and vth_high_trimmed
-search.py --all     every corner through signoff sim, then writes
-                    trim/codes.spice and trim/record.md (make trim)
-search.py --sweep=-8,-1,0,7
-                    command bench in place of --check for a one-off run:
-                    V_TH,HIGH at those codes, which must fall as the code
-                    rises
+A higher code gives a lower release threshold. Each rise goes from 0 to 2.78 V in
+100 us and is judged at the ramp's end, so the code found trims the filter delay
+as well as the threshold.
 
-A higher code gives a lower release threshold. Each rise goes from 0 to
-2.78 V in 100 us and is judged at the ramp's end, so the code found trims
-the filter delay as well as the threshold.
-
-Bracket: code c brackets 2.78 V when a rise at c releases by the ramp's end
-and a rise at c - 1 does not, so that the release at c lies within one step
-below 2.78 V. Only -7..+7 can bracket, as -8 has no code below it. There is
-no bracket when +7 does not release (the threshold stays above 2.78 V at the
-lowest setting) or when -8 releases (it is at or below 2.78 V at the highest
-setting, perhaps by more than a step). Four rises locate c among -7..+7 or
-find that +7 does not release; a fifth rise, at -8, is needed only when they
-end at -7.
+Code c brackets 2.78 V when a rise at c releases by the ramp's end and a rise at
+c - 1 does not. Only -7..+7 can bracket, as -8 has no code below it, so there is
+no bracket when +7 does not release or when -8 releases. Four rises locate c
+among -7..+7 or find that +7 does not release; a fifth rise, at -8, is needed
+only when they end at -7.
 """
 import argparse
 import concurrent.futures
@@ -39,7 +27,7 @@ import tomllib
 from pathlib import Path
 
 ROOT    = Path(__file__).resolve().parent.parent
-PINS    = ROOT / "benches" / "trim_pins.spice"
+HARNESS = ROOT / "benches" / "harness.spice"
 RECORD  = ROOT / "trim" / "codes.spice"
 TABLE   = ROOT / "trim" / "record.md"
 CONFIG  = "signoff/regard.toml"
@@ -174,23 +162,14 @@ def deck_head(title, header, netlist, code):
     return (f"* {title}\n"
             f".include {header}\n"
             f".include {netlist}\n"
-            f".param code = {code}\n"
-            f".include {PINS}\n")
+            f".param code = {code}\n")
 
 
-# Supply, macro and load as in benches/thresholds.sp
+# supply through the benches' harness
 def deck_circuit(source):
-    return ("\n* supply, 2 ohm and 100 pF at the pin\n"
+    return ("\n* supply\n"
             f"VSRC    src   0     {source}\n"
-            "RSRC    src   vddp  2\n"
-            "CSUP    vddp  0     100p\n"
-            "VMETER  vddp  vddm  0\n"
-            "EHALF   half  0     vddp 0 0.5\n"
-            "\n* macro and load\n"
-            "XDUT    vddm  0  t0 t1 t2 t3  por_n  regard\n"
-            "XLP     load  por_n vddp vddp sg13_hv_pmos w=2u l=0.5u\n"
-            "XLN     load  por_n 0    0    sg13_hv_nmos w=1u l=0.5u\n"
-            "CLOAD   por_n 0     20f\n")
+            f".include {HARNESS}\n")
 
 
 def search_deck(header, netlist, code):
