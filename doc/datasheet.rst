@@ -47,7 +47,7 @@ V_TH,HIGH, 10 us rise                  reported         3.234 to 3.458   V
 V_TH,LOW, 10 us fall                   reported         1.955 to 2.132   V
 Prolonged reset after 1-100 ns rises   at least 500     1292 to 2000     ns
 Quiescent current, 3.3 V, 27 C         at most 20       5.66 to 7.22     uA
-Peak current, 100 us ramps             at most 150      64.7 to 71.6     uA
+Peak current, 100 us ramps             at most 150      64.7 to 71.5     uA
 =====================================  ===============  ===============  =====
 
 Area is not known until the macro is drawn.

@@ -17,7 +17,7 @@ XRT9    st8   st9   vss  rppd  w=0.5u  l=180u  b=0
 XRT10   st9   sense vss  rppd  w=0.5u  l=180u  b=0
 
 * lower string, sense to the trim segment
-XRB1    sense sb1   vss  rppd  w=0.5u  l=45u   b=0
+XRB1    sense sb1   vss  rppd  w=0.5u  l=45u   b=0     $ six trim units, so code 0 sits mid-range
 XRB2    sb1   sb2   vss  rppd  w=0.5u  l=45u   b=0
 XRB3    sb2   sb3   vss  rppd  w=0.5u  l=45u   b=0
 XRB4    sb3   sb4   vss  rppd  w=0.5u  l=45u   b=0
@@ -51,7 +51,7 @@ XMS2    t2    trim1  t1    vss  sg13_hv_nmos w=8u    l=0.45u ng=2
 XMS1    t1    trim0  nbias vss  sg13_hv_nmos w=8u    l=0.45u ng=2
 
 * trim3 inverter, static, drives the 8-unit switch
-XMI3P   trim3b trim3 vdd   vdd  sg13_hv_pmos w=0.5u  l=0.5u  ng=1
+XMI3P   trim3b trim3 vdd   vdd  sg13_hv_pmos w=0.5u  l=0.5u  ng=1   $ static, so minimum size
 XMI3N   trim3b trim3 vss   vss  sg13_hv_nmos w=0.5u  l=0.5u  ng=1
 
 * bias diode

@@ -21,7 +21,7 @@ slow fall still trips. The macro has no clock and no logic.
 ## 1 Results
 
 The figures below come from `signoff run signoff/regard.toml` on the schematic
-(ip/regard.spice with estimated wire loads), as run by `make test` on 2026-12-24. Each
+(ip/regard.spice with estimated wire loads), as run by `.ci/run` in a clean clone on 2026-12-24. Each
 figure is the worst over the rows' conditions at the corner named. The corners are tt
 (3.3 V, 27 C), ss_cold (ss, wcs passives, -40 C) and ff_hot (ff, bcs passives, 125 C); every
 row runs at 3.3 and 3.6 V final supply where it names both. No figure yet comes from an
@@ -34,13 +34,13 @@ extracted layout or from the model.
 | hysteresis | V_TH,HIGH - V_TH,LOW after trim | >= 0.25 V | 0.517 V | 0.429 V | 0.663 V | schematic |
 | hysteresis_mismatch | hysteresis, 20 fixed-seed samples, 3.3 and 3.6 V | >= 0.25 V | 0.509 V | - | - | schematic |
 | fast_ramp_hold | reset held after VDD reaches 3.0 V, 1-100 ns rises | >= 500 ns | 1550 ns | 1872 ns | 1292 ns | schematic |
-| ripple_immunity | least por_n - VDD/2, 300 mVpp at 100 MHz, 150 mV above V_TH,LOW | >= 0 V | 1.129 V | 1.163 V | 1.059 V | schematic |
+| ripple_immunity | least por_n - VDD/2, 300 mVpp at 100 MHz, 150 mV above V_TH,LOW | >= 0 V | 1.129 V | 1.162 V | 1.059 V | schematic |
 | quiescent_current | current into vdd, released, 3.3 V, 27 C | <= 20 uA | 6.30 uA | 5.66 uA | 7.22 uA | schematic |
 | function_typical | checkpoints where por_n is wrong | 0 | 0 | - | - | schematic |
 | function | checkpoints where por_n is wrong | 0 | 0 | 0 | 0 | schematic |
 | trim_record | code found less code recorded | 0 | 0 | 0 | 0 | schematic |
 | model_agreement | model against transistors on V_TH,HIGH | <= 30 mV | not built | not built | not built | - |
-| peak_current (stretch) | peak current, 100 us ramps | <= 150 uA | 69.7 uA | 65.4 uA | 71.6 uA | schematic |
+| peak_current (stretch) | peak current, 100 us ramps | <= 150 uA | 69.7 uA | 65.1 uA | 71.5 uA | schematic |
 | trim_code (stretch) | code found at 27 C | -6..5 | -1 | +1 | -2 | schematic |
 | trim_before (reported) | V_TH,HIGH at code 0, 27 C, 3.3 V | - | 2.735 V | 2.803 V | 2.703 V | schematic |
 | trim_after (stretch) | V_TH,HIGH at the code found, 27 C, 3.3 V | 2.60-2.95 V | 2.773 V | 2.767 V | 2.778 V | schematic |
@@ -90,7 +90,7 @@ macro is not signed off.
 
 .ci/run installs make and pytest from Debian's packages, checks that ngspice, signoff and
 the kit are present, and runs `make test`. The last run on a clean clone with an empty HOME
-took CI_TIME on an 8-core machine.
+took 71 s on an 8-core machine, about 8 minutes of one core for the simulations. A 2-core machine was not tried; by that count it needs about 5 minutes.
 
 ## 5 Files
 
