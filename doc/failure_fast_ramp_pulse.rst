@@ -21,9 +21,10 @@ output inverter's PMOS then saw its full gate drive and pulled por_n up with the
 -----
 
 A 7 x 7 um cap_cmim from vdd to the middle node couples it up with the supply, about
-eight times the node's other capacitance. In a scratch run of the fast-ramp deck at tt,
+four times the node's other capacitance, so some 80 % of a supply step reaches the node. In a scratch run of the fast-ramp deck at tt,
 1 ns to 3.3 V, the middle node stays above 2.2 V after the edge, por_n peaks at 0.34 V and
 the release comes 1.68 us after VDD reaches 3.0 V. signoff sim of the fastramp bench then
 met fast_ramp_hold at all three corners (1.29-2.00 us). The same coupling moves the middle
-node by under 0.26 Vpp with 300 mVpp ripple on the supply, well inside the output
-inverter's threshold.
+node by 0.24 Vpp when 300 mVpp of 100 MHz ripple sits on a released supply at 2.41 V (tt,
+scratch run with a sine source), well inside the output inverter's threshold, and the ripple
+bench's margin stays above 1.05 V at every corner.

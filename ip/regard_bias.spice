@@ -17,7 +17,7 @@ XRT9    st8   st9   vss  rppd  w=0.5u  l=180u  b=0
 XRT10   st9   sense vss  rppd  w=0.5u  l=180u  b=0
 
 * lower string, sense to the trim segment
-XRB1    sense sb1   vss  rppd  w=0.5u  l=45u   b=0     $ six trim units, so code 0 sits mid-range
+XRB1    sense sb1   vss  rppd  w=0.5u  l=45u   b=0     $ six fixed units put the tt release at code 0 near 2.73 V
 XRB2    sb1   sb2   vss  rppd  w=0.5u  l=45u   b=0
 XRB3    sb2   sb3   vss  rppd  w=0.5u  l=45u   b=0
 XRB4    sb3   sb4   vss  rppd  w=0.5u  l=45u   b=0

@@ -25,7 +25,7 @@ XMT4    tail  nbias vss   vss  sg13_hv_nmos w=2u    l=4u   ng=1
 * hysteresis branch, active while detb is high
 * The mirror can sink several times the ladder current, so it sits in triode
 * and fb is held within tens of mV of vss.
-XMF     fb    detb  hm    vss  sg13_hv_nmos w=4u    l=0.5u ng=1   $ switch, a few kOhm
+XMF     fb    detb  hm    vss  sg13_hv_nmos w=4u    l=0.5u ng=1   $ switch, 0.3-0.6 kOhm over the corners
 XMH1    hm    nbias vss   vss  sg13_hv_nmos w=2u    l=4u   ng=1
 XMH2    hm    nbias vss   vss  sg13_hv_nmos w=2u    l=4u   ng=1
 XMH3    hm    nbias vss   vss  sg13_hv_nmos w=2u    l=4u   ng=1

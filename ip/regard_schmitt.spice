@@ -9,7 +9,7 @@ XMAP    mid   filt  vdd   vdd  sg13_hv_pmos w=1u    l=4u   ng=1
 XMAN    mid   filt  vss   vss  sg13_hv_nmos w=0.5u  l=4u   ng=1
 
 * output inverter
-XMBP    por_n mid   vdd   vdd  sg13_hv_pmos w=2u    l=0.5u ng=1   $ edges of a few ns into the load
+XMBP    por_n mid   vdd   vdd  sg13_hv_pmos w=2u    l=0.5u ng=1   $ 13 ns edge (10-90 %, tt) into the load
 XMBN    por_n mid   vss   vss  sg13_hv_nmos w=1u    l=0.5u ng=1
 
 * feedback inverter, weak
