@@ -4,7 +4,7 @@
 PYTHON  ?= /usr/bin/python3
 SIGNOFF ?= signoff
 
-.PHONY: all test unit signoff powerup trim plots pending clean
+.PHONY: all test unit signoff powerup trim plots pending rules clean
 
 all: test
 
@@ -36,6 +36,10 @@ trim:
 # datasheet plot, power-up and dips at tt
 plots:
 	$(PYTHON) doc/plot_powerup.py
+
+# LU.b and wide-metal spacing on the built layout
+rules:
+	$(PYTHON) layout/rules.py build/layout/regard.gds --cell regard
 
 clean:
 	rm -rf build

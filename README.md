@@ -100,5 +100,6 @@ took 71 s on an 8-core machine, about 8 minutes of one core for the simulations.
 | benches/ | plain ngspice decks, one a figure group, and the trim pin ties |
 | trim/ | the trim search, the generated codes.spice and the record of codes |
 | signoff/ | configurations, the locked limits copy, pending |
-| tests/ | tests of the trim search; cases/ holds their inputs |
+| layout/ | the rule script for LU.b and wide-metal spacing (`make rules`) |
+| tests/ | tests of the trim search and the rule script; cases/ holds their inputs |
 | doc/ | design review, datasheet, failure notes, plot |
