@@ -4,5 +4,5 @@
 * Generated file: edit trim/search.py and run make trim instead.
 .param code_trimset0 = -1
 .param code_trimset1 = 1
-.param code_trimset2 = -2
+.param code_trimset2 = -1
 .param code = {trimset == 1 ? code_trimset1 : (trimset == 2 ? code_trimset2 : code_trimset0)}
