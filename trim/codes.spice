@@ -6,3 +6,13 @@
 .param code_trimset1 = 1
 .param code_trimset2 = -2
 .param code = {trimset == 1 ? code_trimset1 : (trimset == 2 ? code_trimset2 : code_trimset0)}
+
+* trimset with no code
+* ngspice keeps the .param lines of every .if branch, so the chain above picks
+* the code and this guard stops any run whose trimset has no code here.
+.if (trimset == 0)
+.elseif (trimset == 1)
+.elseif (trimset == 2)
+.else
+VNO_CODE_FOR_TRIMSET  no_code  0  trimset_has_no_code_in_trim_codes_spice
+.endif

@@ -1,5 +1,5 @@
 #------------------------------------------------------------------------------
-# search.py   Binary search of the trim code at each corner
+# search.py   Binary search of the trim code for each trimset
 #------------------------------------------------------------------------------
 """Binary search of the REGARD trim code, and the trim record it writes.
 
@@ -12,6 +12,9 @@ c - 1 does not. Only -7..+7 can bracket, as -8 has no code below it, so there is
 no bracket when +7 does not release or when -8 releases. Four rises locate c
 among -7..+7 or find that +7 does not release; a fifth rise, at -8, is needed
 only when they end at -7.
+
+make trim searches once for each trimset that a corner of a configuration names, at the
+first such corner, and keeps the codes of trimsets that no configuration names.
 """
 import argparse
 import concurrent.futures
@@ -30,7 +33,7 @@ ROOT    = Path(__file__).resolve().parent.parent
 HARNESS = ROOT / "benches" / "harness.spice"
 RECORD  = ROOT / "trim" / "codes.spice"
 TABLE   = ROOT / "trim" / "record.md"
-CONFIG  = "signoff/regard.toml"
+CONFIGS = ROOT / "signoff"
 RESULT  = "trim.json"
 SPICE   = ["ngspice", "-b"]
 
@@ -42,7 +45,7 @@ VDD_START   = 0.1       # V, crossings count once VDD has passed this
 TEMPERATURE = 27        # C, production trim
 LOWEST      = -8
 HIGHEST     = 7
-MOST_JOBS   = 3         # corners at a time
+MOST_JOBS   = 6         # searches at a time, one ngspice each
 
 RULE = "*" + "-" * 78
 
@@ -53,6 +56,10 @@ class SimulationError(Exception):
 
 class NoBracket(Exception):
     """No code in range releases within one step below the target."""
+
+    def __init__(self, message, end):
+        super().__init__(message)
+        self.end = end
 
 
 #------------------------------------------------------------------------------
@@ -68,6 +75,12 @@ def code_bits(code):
 
 def bits_text(code):
     return "".join(str(bit) for bit in code_bits(code))
+
+
+def step_codes(code):
+    """Codes whose thresholds give the step at code: code - 1 and code, or
+    code and code + 1 at the lowest code."""
+    return (code - 1, code) if code > LOWEST else (code, code + 1)
 
 
 #------------------------------------------------------------------------------
@@ -99,10 +112,12 @@ def find_code(released, lowest=LOWEST, highest=HIGHEST):
     # ends of the range
     if low > highest:
         raise NoBracket(f"code {highest:+d} does not release by {TARGET} V: "
-                        f"the threshold is above it at the lowest setting")
+                        f"the threshold is above it at the lowest setting",
+                        highest)
     if low == lowest + 1 and judge(lowest):
         raise NoBracket(f"code {lowest:+d} releases by {TARGET} V: the "
-                        f"threshold is at or below it at the highest setting")
+                        f"threshold is at or below it at the highest setting",
+                        lowest)
     return low, rises
 
 
@@ -233,6 +248,12 @@ class Simulator:
               f"half of VDD {measures['half_end']:.3f} V)", flush=True)
         return outcome
 
+    def step(self, code):
+        """V_TH,HIGH one code lower less that at code, at the end of the range
+        the step above."""
+        lower, upper = step_codes(code)
+        return self.threshold(lower) - self.threshold(upper)
+
     def threshold(self, code):
         if code not in self.thresholds:
             measures = self.run(f"threshold_code_{code}",
@@ -247,6 +268,8 @@ class Simulator:
 # trim record
 #------------------------------------------------------------------------------
 RECORD_LINE = re.compile(r"^\.param\s+code_trimset(\d+)\s*=\s*([+-]?\d+)\s*$")
+TABLE_ROW   = re.compile(r"^\|\s*(\d+)\s*\|")
+NO_CODE     = "VNO_CODE_FOR_TRIMSET  no_code  0  trimset_has_no_code_in_trim_codes_spice"
 
 
 def read_record(path=RECORD):
@@ -263,62 +286,135 @@ def read_record(path=RECORD):
 
 
 def record_text(codes):
-    """trim/codes.spice for trimset to code, the lowest trimset default."""
+    """trim/codes.spice for trimset to code, with a guard on other trimsets."""
     trimsets = sorted(codes)
-    select = f"code_trimset{trimsets[0]}"
-    for trimset in reversed(trimsets[1:]):
-        if "?" in select:
-            select = f"({select})"
-        select = f"trimset == {trimset} ? code_trimset{trimset} : {select}"
     lines = [RULE,
              "* codes.spice   Trim code for each trimset, written by trim/search.py",
              RULE,
              "* Generated file: edit trim/search.py and run make trim instead."]
     lines += [f".param code_trimset{trimset} = {codes[trimset]}"
               for trimset in trimsets]
+
+    # selector, the lowest trimset at the end of the chain
+    if trimsets:
+        select = f"code_trimset{trimsets[0]}"
+        for trimset in reversed(trimsets[1:]):
+            if "?" in select:
+                select = f"({select})"
+            select = f"trimset == {trimset} ? code_trimset{trimset} : {select}"
+    else:
+        select = "0"
     lines.append(f".param code = {{{select}}}")
+
+    # guard
+    lines += ["",
+              "* trimset with no code",
+              "* ngspice keeps the .param lines of every .if branch, so the chain above picks",
+              "* the code and this guard stops any run whose trimset has no code here."]
+    if trimsets:
+        lines += [f".{'if' if index == 0 else 'elseif'} (trimset == {trimset})"
+                  for index, trimset in enumerate(trimsets)]
+        lines += [".else", NO_CODE, ".endif"]
+    else:
+        lines.append(NO_CODE)
     return "\n".join(lines) + "\n"
 
 
-def table_text(results, when):
-    """trim/record.md from the results of every corner."""
+def read_table(path=TABLE):
+    """Trimset to its row of trim/record.md, none for a missing file."""
+    path = Path(path)
+    if not path.is_file():
+        return {}
+    rows = {}
+    for line in path.read_text().splitlines():
+        match = TABLE_ROW.match(line)
+        if match:
+            rows[int(match.group(1))] = line
+    return rows
+
+
+def pairing_text(result):
+    return f"{result['process']}, {result['res']}, {result['cap']}"
+
+
+def figure_text(result, name, scale=1.0, form=".3f"):
+    value = result.get(name)
+    return "-" if value is None else f"{value * scale:{form}}"
+
+
+def table_row(result):
+    """Row of trim/record.md for one trimset's search."""
+    run = f"{result['run']}, {result['seconds']:.0f} s, {result['when']}"
+    where = f"{result['corner']} ({Path(result['config']).stem})"
+    step = figure_text(result, "step", 1e3, ".1f")
+    if result["code"] is None:
+        code, pins = "none", "-"
+        run += f" ({result['failure']})"
+    else:
+        code, pins = f"{result['code']:+d}", bits_text(result["code"])
+    return (f"| {result['trimset']} | {pairing_text(result)} | {where} "
+            f"| {code} | {pins} | {figure_text(result, 'vth_high_untrimmed')} "
+            f"| {figure_text(result, 'vth_high_trimmed')} | {step} "
+            f"| {len(result.get('rises', []))} | {run} |")
+
+
+def table_text(rows, codes):
+    """trim/record.md from one row a trimset."""
     lines = ["# Trim record",
              "",
-             f"Written by `make trim` (trim/search.py --all) on {when}. "
-             f"Binary search at {TEMPERATURE} C: 100 us rises from 0 to "
-             f"{TARGET} V, each judged at the ramp's end; the code is the "
-             f"lowest that releases while the code below does not. "
-             f"V_TH,HIGH is VDD at the first release on a 100 us rise to "
-             f"{results[0]['vdd']:g} V. trim/codes.spice holds the codes.",
+             "Generated by trim/search.py (make trim); do not edit. Binary search "
+             f"at {TEMPERATURE} C: 100 us rises from 0 to {TARGET} V, each judged "
+             "at the ramp's end; the code is the lowest that releases while the "
+             "code below does not. V_TH,HIGH is VDD at the first release on a "
+             "100 us rise to 3.3 V, and the step is V_TH,HIGH one code lower "
+             "less that at the code found (at the range's end for a trimset "
+             "with no bracket). trim/codes.spice holds the codes. A row is "
+             "rewritten only when a configuration names its trimset, so each row "
+             "gives its own run and date. A trimset without a code has no "
+             "corner run that can use it.",
              "",
-             "| Corner | Trimset | Code | trim3..0 | V_TH,HIGH code 0 (V) "
-             "| V_TH,HIGH trimmed (V) | Rises | Run |",
-             "|---|---|---|---|---|---|---|---|"]
-    for result in results:
-        lines.append(f"| {result['corner']} | {result['trimset']} "
-                     f"| {result['code']:+d} | {bits_text(result['code'])} "
-                     f"| {result['vth_high_untrimmed']:.3f} "
-                     f"| {result['vth_high_trimmed']:.3f} "
-                     f"| {len(result['rises'])} "
-                     f"| {result['run']}, {result['seconds']:.0f} s |")
+             "| Trimset | Process, res, cap | Searched at | Code | trim3..0 "
+             "| V_TH,HIGH code 0 (V) | V_TH,HIGH trimmed (V) | Step (mV) "
+             "| Rises | Run |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for trimset in sorted(set(rows) | set(codes)):
+        if trimset in rows:
+            lines.append(rows[trimset])
+        else:
+            lines.append(f"| {trimset} | - | - | {codes[trimset]:+d} "
+                         f"| {bits_text(codes[trimset])} | - | - | - | - "
+                         "| kept from an earlier record without a row |")
     return "\n".join(lines) + "\n"
 
 
-def gather_codes(results):
-    """Trimset to code; corners that share a trimset must agree."""
-    codes = {}
+def merge(results, codes, rows):
+    """Codes and rows with the searched trimsets replaced; no code where none was found."""
+    codes, rows = dict(codes), dict(rows)
     for result in results:
-        trimset, code = result["trimset"], result["code"]
-        if codes.get(trimset, code) != code:
-            raise ValueError(f"trimset {trimset}: corners disagree, "
-                             f"codes {codes[trimset]} and {code}")
-        codes[trimset] = code
-    return codes
+        trimset = result["trimset"]
+        if result["code"] is None:
+            codes.pop(trimset, None)
+        else:
+            codes[trimset] = result["code"]
+        rows[trimset] = table_row(result)
+    return codes, rows
 
 
-def read_corners(config=CONFIG):
-    """(name, trimset) of every corner, following the included files."""
-    corners, pending, seen = [], [ROOT / config], set()
+#------------------------------------------------------------------------------
+# configurations and their corners
+#------------------------------------------------------------------------------
+def signoff_configs():
+    """Every configuration in signoff/, the locked limits files aside."""
+    return sorted(path for path in CONFIGS.glob("*.toml")
+                  if not path.name.endswith(".limits.toml"))
+
+
+def read_corners(config):
+    """Corners of a configuration and its included files, with their trimset."""
+    config = Path(config)
+    top = config if config.is_absolute() else ROOT / config
+    name = str(top.relative_to(ROOT)) if top.is_relative_to(ROOT) else str(top)
+    corners, pending, seen = [], [top], set()
     while pending:
         path = pending.pop(0)
         if path in seen:
@@ -329,9 +425,32 @@ def read_corners(config=CONFIG):
         pending += [ROOT / name for name in
                     ([include] if isinstance(include, str) else include)]
         for corner in data.get("corner", []):
-            trimset = corner.get("params", {}).get("trimset", 0)
-            corners.append((corner["name"], int(trimset)))
+            trimset = corner.get("params", {}).get("trimset")
+            if trimset is None or trimset != int(trimset) or trimset < 0:
+                raise ValueError(f"{path.name}: corner {corner['name']} has no "
+                                 f"trimset of its own, so no code to use")
+            corners.append({"config": name,
+                            "corner": corner["name"],
+                            "process": corner["process"],
+                            "res": corner.get("res", "typ"),
+                            "cap": corner.get("cap", "typ"),
+                            "trimset": int(trimset)})
     return corners
+
+
+def plan_searches(corners):
+    """First corner of each trimset; a trimset must not join unlike corners."""
+    chosen = {}
+    for corner in corners:
+        first = chosen.setdefault(corner["trimset"], corner)
+        if pairing_text(first) != pairing_text(corner):
+            raise ValueError(
+                f"trimset {corner['trimset']} joins {first['corner']} "
+                f"({first['config']}: {pairing_text(first)}) and "
+                f"{corner['corner']} ({corner['config']}: "
+                f"{pairing_text(corner)}); each pairing of process and "
+                f"res, cap needs its own trimset")
+    return [chosen[trimset] for trimset in sorted(chosen)]
 
 
 #------------------------------------------------------------------------------
@@ -344,21 +463,30 @@ def signoff_files():
                      ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
     except KeyError as missing:
         raise SimulationError(f"{missing.args[0]} unset; run it through "
-                              f"signoff sim {CONFIG} trim") from None
+                              "signoff sim CONFIG trim") from None
 
 
 def check():
     try:
         folder, header, netlist = signoff_files()
+        trimset = int(os.environ["SIGNOFF_TRIMSET"])
     except SimulationError as error:
         print(f"trim search: {error}", file=sys.stderr)
         return 2
-    trimset = int(os.environ.get("SIGNOFF_TRIMSET", "0"))
+    except (KeyError, ValueError):
+        print("trim search: the corner has no integer parameter trimset",
+              file=sys.stderr)
+        return 2
     corner = os.environ.get("SIGNOFF_CORNER", "")
     temperature = float(os.environ.get("SIGNOFF_TEMP", TEMPERATURE))
     if temperature != TEMPERATURE:
         print(f"trim search: note, run at {temperature:g} C, "
               f"production trims at {TEMPERATURE} C", file=sys.stderr)
+    result = {"corner": corner, "process": os.environ.get("SIGNOFF_PROCESS"),
+              "res": os.environ.get("SIGNOFF_RES"),
+              "cap": os.environ.get("SIGNOFF_CAP"),
+              "trimset": trimset, "temperature": temperature,
+              "vdd": float(os.environ.get("SIGNOFF_VDD", "nan"))}
 
     # search and thresholds
     start = time.monotonic()
@@ -367,18 +495,31 @@ def check():
         code, _ = find_code(simulator.released)
         before = simulator.threshold(0)
         after  = simulator.threshold(code)
-    except (SimulationError, NoBracket) as error:
+        step   = simulator.step(code)
+    except NoBracket as error:
+        # the record must drop this trimset's code, so say why in the result;
+        # the untrimmed threshold and the step at the range's end still count
+        print(f"trim search failed at {corner}: {error}", file=sys.stderr)
+        result |= {"code": None, "failure": f"no bracket, {error}",
+                   "rises": simulator.rises}
+        try:
+            result |= {"vth_high_untrimmed": simulator.threshold(0),
+                       "step": simulator.step(error.end),
+                       "step_codes": step_codes(error.end)}
+        except SimulationError as failure:
+            print(f"trim search: {failure}", file=sys.stderr)
+        Path(folder, RESULT).write_text(json.dumps(result, indent=1) + "\n")
+        return 1
+    except SimulationError as error:
         print(f"trim search failed at {corner}: {error}", file=sys.stderr)
         return 1
     seconds = time.monotonic() - start
 
     # result for make trim
-    result = {"corner": corner, "process": os.environ.get("SIGNOFF_PROCESS"),
-              "trimset": trimset, "temperature": temperature,
-              "vdd": float(os.environ.get("SIGNOFF_VDD", "nan")),
-              "code": code, "pins": bits_text(code),
-              "vth_high_untrimmed": before, "vth_high_trimmed": after,
-              "rises": simulator.rises, "search_seconds": seconds}
+    result |= {"code": code, "pins": bits_text(code),
+               "vth_high_untrimmed": before, "vth_high_trimmed": after,
+               "step": step, "step_codes": step_codes(code),
+               "rises": simulator.rises, "search_seconds": seconds}
     Path(folder, RESULT).write_text(json.dumps(result, indent=1) + "\n")
 
     # figures
@@ -388,6 +529,7 @@ def check():
         print(f"code_drift = {abs(code - recorded)}")
     print(f"vth_high_untrimmed = {before:.6f}")
     print(f"vth_high_trimmed = {after:.6f}")
+    print(f"trim_step_mv = {step * 1e3:.3f}")
     if recorded is None:
         print(f"trim search: trim/codes.spice holds no code for trimset "
               f"{trimset}", file=sys.stderr)
@@ -413,70 +555,94 @@ def sweep(codes):
 
 
 #------------------------------------------------------------------------------
-# every corner, make trim
+# every trimset, make trim
 #------------------------------------------------------------------------------
-def run_corner(name, signoff):
-    """signoff sim of the trim bench at one corner; its result or None."""
-    out = Path("build", "trim", name)
-    log = Path("build", "trim", f"{name}.log")
-    command = [signoff, "sim", CONFIG, "trim", "--corner", name,
-               "--at", f"temp={TEMPERATURE}", "-j", "1", "--out", str(out)]
+def run_corner(corner, signoff):
+    """signoff sim of the trim bench at one corner; its result, failed or not."""
+    stem = Path(corner["config"]).stem
+    out = Path("build", "trim", stem, corner["corner"])
+    log = Path("build", "trim", stem, f"{corner['corner']}.log")
+    log.parent.mkdir(parents=True, exist_ok=True)
+    command = [signoff, "sim", corner["config"], "trim",
+               "--corner", corner["corner"], "--at", f"temp={TEMPERATURE}",
+               "--at", "vdd=3.3", "-j", "1", "--out", str(out)]
+
     # a result left from an earlier run must not count
     shutil.rmtree(out, ignore_errors=True)
     start = time.monotonic()
     with open(log, "w") as stream:
         subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT)
     seconds = time.monotonic() - start
+    when = datetime.datetime.now(datetime.timezone.utc).strftime(
+        "%Y-%m-%d %H:%M UTC")
+    result = dict(corner, code=None, run=str(log), seconds=seconds, when=when)
+
     found = sorted(out.glob(f"spec/trim/*/{RESULT}"))
     if len(found) != 1:
-        return None
-    result = json.loads(found[0].read_text())
+        result["failure"] = f"the search gave no result, see {log}"
+        return result
+    written = json.loads(found[0].read_text())
+    if written.get("trimset") != corner["trimset"]:
+        result["failure"] = (f"ran with trimset {written.get('trimset')}, "
+                             f"the configuration says {corner['trimset']}")
+        return result
+    for name in ("code", "failure", "vth_high_untrimmed", "vth_high_trimmed",
+                 "step", "step_codes", "rises"):
+        if name in written:
+            result[name] = written[name]
     result["run"] = str(found[0].parent)
-    result["seconds"] = seconds
     return result
 
 
-def run_all(signoff, jobs):
+def search(signoff, jobs, configs):
+    """Searches every trimset of the configurations and rewrites the record.
+
+    Returns the results, one a trimset. A trimset whose search failed loses
+    its code; the others are written all the same.
+    """
     os.chdir(ROOT)
-    Path("build", "trim").mkdir(parents=True, exist_ok=True)
-    corners = read_corners()
-    trimsets = dict(corners)
+    corners = [corner for config in configs for corner in read_corners(config)]
+    planned = plan_searches(corners)
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        results = list(pool.map(lambda corner: run_corner(corner[0], signoff),
-                                corners))
-    failed = [name for (name, _), result in zip(corners, results)
-              if result is None]
-    for name in failed:
-        print(f"{name}: the search gave no result, see build/trim/{name}.log "
-              f"and build/trim/{name}/spec/trim", file=sys.stderr)
-    if failed:
-        print("trim search: record left as it was", file=sys.stderr)
-        return 1
-    for result in results:
-        if result["trimset"] != trimsets[result["corner"]]:
-            print(f"{result['corner']}: ran with trimset {result['trimset']}, "
-                  f"configuration says {trimsets[result['corner']]}",
-                  file=sys.stderr)
-            return 1
-    try:
-        codes = gather_codes(results)
-    except ValueError as error:
-        print(f"trim search: {error}", file=sys.stderr)
-        return 1
+        results = list(pool.map(lambda corner: run_corner(corner, signoff),
+                                planned))
 
     # record and table
-    when = datetime.datetime.now(datetime.timezone.utc).strftime(
-        "%Y-%m-%d %H:%M UTC")
+    old_codes = read_record(RECORD) if RECORD.is_file() else {}
+    codes, rows = merge(results, old_codes, read_table(TABLE))
     RECORD.write_text(record_text(codes))
-    TABLE.write_text(table_text(results, when))
+    TABLE.write_text(table_text(rows, codes))
+    return results
+
+
+def summary(result):
+    where = f"trimset {result['trimset']} ({pairing_text(result)}) at " \
+            f"{result['corner']}"
+    if result["code"] is None:
+        return f"{where}: no code, {result['failure']}"
+    return (f"{where}: code {result['code']:+d} ({bits_text(result['code'])}), "
+            f"V_TH,HIGH {figure_text(result, 'vth_high_untrimmed')} V "
+            f"untrimmed, {figure_text(result, 'vth_high_trimmed')} V trimmed, "
+            f"step {figure_text(result, 'step', 1e3, '.1f')} mV, "
+            f"{len(result['rises'])} rises, {result['seconds']:.0f} s")
+
+
+def run_all(signoff, jobs, extra=()):
+    configs = [*signoff_configs(), *(Path(config) for config in extra)]
+    try:
+        results = search(signoff, jobs, configs)
+    except (ValueError, KeyError, OSError, tomllib.TOMLDecodeError) as error:
+        print(f"trim search: {error}; nothing run, record left as it was",
+              file=sys.stderr)
+        return 2
     for result in results:
-        print(f"{result['corner']:8s} trimset {result['trimset']}  "
-              f"code {result['code']:+d} ({bits_text(result['code'])})  "
-              f"V_TH,HIGH {result['vth_high_untrimmed']:.3f} V untrimmed, "
-              f"{result['vth_high_trimmed']:.3f} V trimmed  "
-              f"{len(result['rises'])} rises, {result['seconds']:.0f} s")
+        print(summary(result))
     print(f"wrote {RECORD.relative_to(ROOT)} and {TABLE.relative_to(ROOT)}")
-    return 0
+    failed = [result for result in results if result["code"] is None]
+    for result in failed:
+        print(f"trim search failed: trimset {result['trimset']} has no code; "
+              f"list it in signoff/pending", file=sys.stderr)
+    return 1 if failed else 0
 
 
 def main(arguments=None):
@@ -485,20 +651,25 @@ def main(arguments=None):
     mode.add_argument("--check", action="store_true",
                       help="command bench of signoff, one corner")
     mode.add_argument("--all", action="store_true",
-                      help="every corner, then write the trim record")
+                      help="every trimset of every configuration, then "
+                           "write the trim record")
     mode.add_argument("--sweep", metavar="CODES",
                       help="command bench, V_TH,HIGH at codes like -8,-1,0,7")
+    parser.add_argument("--config", action="append", default=[],
+                        help="with --all, one more configuration (repeatable)")
     parser.add_argument("--signoff", default="signoff")
     parser.add_argument("--jobs", type=int, default=2,
-                        help=f"corners at a time, at most {MOST_JOBS}")
+                        help=f"searches at a time, at most {MOST_JOBS}")
     options = parser.parse_args(arguments)
+    if options.config and not options.all:
+        parser.error("--config goes with --all")
     if options.check:
         return check()
     if options.sweep:
         return sweep([int(code) for code in options.sweep.split(",")])
     if not 1 <= options.jobs <= MOST_JOBS:
         parser.error(f"--jobs must lie in 1..{MOST_JOBS}")
-    return run_all(options.signoff, options.jobs)
+    return run_all(options.signoff, options.jobs, options.config)
 
 
 if __name__ == "__main__":

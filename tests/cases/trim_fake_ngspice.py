@@ -1,7 +1,8 @@
 #------------------------------------------------------------------------------
 # trim_fake_ngspice.py   Stand-in ngspice for the trim search tests
 #------------------------------------------------------------------------------
-# Release threshold 2.95 V - 37.5 mV a code step; TRIM_FAKE_ERROR logs an error.
+# Release threshold 2.95 V (or TRIM_FAKE_UNTRIMMED) - 37.5 mV a code step;
+# TRIM_FAKE_ERROR logs an error.
 import os
 import re
 import sys
@@ -9,7 +10,7 @@ from pathlib import Path
 
 deck = Path(sys.argv[-1]).read_text()
 code = int(re.search(r"^\.param code = (-?\d+)$", deck, re.MULTILINE).group(1))
-threshold = 2.95 - 0.0375 * code
+threshold = float(os.environ.get("TRIM_FAKE_UNTRIMMED", "2.95")) - 0.0375 * code
 
 # log
 print("\nNote: No compatibility mode selected!\n")
