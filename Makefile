@@ -4,7 +4,7 @@
 PYTHON  ?= /usr/bin/python3
 SIGNOFF ?= signoff
 
-.PHONY: all test unit signoff powerup trim plots pending clean
+.PHONY: all test unit signoff powerup trim crossings mismatch plots pending clean
 
 all: test
 
@@ -29,9 +29,17 @@ powerup:
 
 test: unit signoff pending
 
-# binary search of the trim code at every corner
+# binary search of the trim code, once a trimset over every configuration
 trim:
 	$(PYTHON) trim/search.py --all --signoff $(SIGNOFF)
+
+# outside CI: every pairing trimmed, then its thresholds over temperature and supply
+crossings:
+	$(PYTHON) trim/crossings.py --signoff $(SIGNOFF) --jobs 6
+
+# outside CI: untrimmed mismatch at tt, fast-ramp hold at ff_hot, trim reach
+mismatch:
+	$(PYTHON) trim/mismatch.py --signoff $(SIGNOFF) --jobs 6
 
 # datasheet plot, power-up and dips at tt
 plots:

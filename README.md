@@ -49,9 +49,12 @@ extracted layout or from the model.
 | untrimmed_high, untrimmed_low (stretch) | untrimmed V_TH,HIGH over -40 to 125 C, model | 2.60-2.95 V | not built | not built | not built | - |
 
 The project's own configuration signoff/regard_crossings.toml holds the supply at 3.6 V for
-190 us after release at ff, -40 C with wcs resistors. There por_n stays 1.80 V above VDD/2
-(row released_hold, at least 0.5 V) and detb stays at 36 mV (row load_limit_detb, at most
-0.3 V), from the same CI run.
+190 us after release at ff, -40 C with wcs resistors (rows released_hold and load_limit_detb),
+with the code that the trim search finds at that pairing (trimset 8, row
+trim_record_crossings). No code brackets 2.78 V there yet (untrimmed V_TH,HIGH 2.439 V, see
+trim/record.md), so trim/codes.spice stops these runs and the three rows stand in
+signoff/pending. With ff_hot's code, which no such die would get, por_n stayed 1.80 V above
+VDD/2 and detb at 36 mV.
 
 Rows that are not met yet, and every part of the specification that is not built yet
 (the model, the layout and its configuration of kind analog, the planted faults), stand in
@@ -68,8 +71,18 @@ make powerup          # main job: power-up, dips and power-down at tt (function 
 
 `make test` runs the tests of the project's own measurement code (`pytest tests`), then
 `signoff run` on each configuration in signoff/, then prints signoff/pending. `make trim`
-reruns the trim search at every corner and rewrites trim/codes.spice and trim/record.md.
-`make plots` redraws doc/powerup_tt.png. The last whole CI run on an 8-core machine took
+reruns the trim search once for each trimset that a corner of a configuration in signoff/
+names, and rewrites trim/codes.spice and trim/record.md, keeping the codes of other
+trimsets. A trimset where no code brackets 2.78 V loses its code, and every run that uses it
+then stops with an ngspice error. `make plots` redraws doc/powerup_tt.png.
+
+Two longer jobs run outside CI, each with up to six ngspice processes. `make crossings`
+trims each of the nine pairings of transistor corner and resistor corner in
+trim/pairings.toml at 27 C, runs the thresholds at -40, 27 and 125 C and 3.0 and 3.6 V with
+each pairing's code, and writes trim/crossings.md; it exits non-zero when any point leaves
+its window. `make mismatch` runs 200 fixed-seed samples of the untrimmed thresholds at tt
+and 50 of the fast-ramp hold at ff_hot (trim/mismatch.toml), and writes trim/mismatch.md
+with the trim reach that the samples and trim/crossings.md call for. The last whole CI run on an 8-core machine took
 the time stated in section 4.
 
 ## 3 Tools
@@ -98,7 +111,7 @@ took 71 s on an 8-core machine, about 8 minutes of one core for the simulations.
 |---|---|
 | ip/ | one hand-written SPICE file a block, and the top cell regard.spice |
 | benches/ | plain ngspice decks, one a figure group, and the trim pin ties |
-| trim/ | the trim search, the generated codes.spice and the record of codes |
+| trim/ | the trim search, the generated codes.spice and record of codes, the crossing and mismatch scripts with their configurations |
 | signoff/ | configurations, the locked limits copy, pending |
-| tests/ | tests of the trim search; cases/ holds their inputs |
+| tests/ | tests of the trim search, crossing and mismatch scripts; cases/ holds their inputs |
 | doc/ | design review, datasheet, failure notes, plot |
