@@ -3,8 +3,11 @@
 #------------------------------------------------------------------------------
 PYTHON  ?= /usr/bin/python3
 SIGNOFF ?= signoff
+MAGIC   ?= magic
+KPYTHON ?= $(or $(PYTHON_EXE),python3)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all test unit signoff powerup trim plots pending clean
+.PHONY: all test unit signoff powerup trim plots pending layout clean
 
 all: test
 
@@ -36,6 +39,16 @@ trim:
 # datasheet plot, power-up and dips at tt
 plots:
 	$(PYTHON) doc/plot_powerup.py
+
+# macro layout from the kit's device generators, then the resistor layers
+# that Magic leaves out
+layout: build/layout/regard.gds
+
+build/layout/regard.gds: layout/regard.tcl layout/resistor_layers.py
+	@mkdir -p build/layout
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/regard.tcl < /dev/null > build/layout/magic.log 2>&1 \
+	  || { tail -20 build/layout/magic.log; exit 1; }
+	$(KPYTHON) layout/resistor_layers.py $@
 
 clean:
 	rm -rf build

@@ -16,12 +16,4 @@ XHYST   vdd vss det fb nbias detb                     regard_hyst
 XFILT   vdd vss detb nbias filt                       regard_filter
 XSCHM   vdd vss filt por_n                            regard_schmitt
 
-* inter-block wire loads
-XWN     nbias vss  cparasitic c=10f
-XWS     sense vss  cparasitic c=5f
-XWD     det   vss  cparasitic c=5f
-XWF     fb    vss  cparasitic c=5f
-XWB     detb  vss  cparasitic c=8f
-XWT     filt  vss  cparasitic c=5f
-XWP     por_n vss  cparasitic c=5f
 .ends

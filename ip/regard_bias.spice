@@ -5,16 +5,48 @@
 
 * upper string, vdd to sense
 * Its drop sets the detector's source-gate voltage, alpha = 0.74 of (vdd - nbias).
-XRT1    vdd   st1   vss  rppd  w=0.5u  l=180u  b=0
-XRT2    st1   st2   vss  rppd  w=0.5u  l=180u  b=0
-XRT3    st2   st3   vss  rppd  w=0.5u  l=180u  b=0
-XRT4    st3   st4   vss  rppd  w=0.5u  l=180u  b=0
-XRT5    st4   st5   vss  rppd  w=0.5u  l=180u  b=0
-XRT6    st5   st6   vss  rppd  w=0.5u  l=180u  b=0
-XRT7    st6   st7   vss  rppd  w=0.5u  l=180u  b=0
-XRT8    st7   st8   vss  rppd  w=0.5u  l=180u  b=0
-XRT9    st8   st9   vss  rppd  w=0.5u  l=180u  b=0
-XRT10   st9   sense vss  rppd  w=0.5u  l=180u  b=0
+* Each 180 um unit is drawn as four 45 um bars in series, so the whole string
+* is one array of equal bars.
+XRT1A   vdd   st1a  vss  rppd  w=0.5u  l=45u   b=0
+XRT1B   st1a  st1b  vss  rppd  w=0.5u  l=45u   b=0
+XRT1C   st1b  st1c  vss  rppd  w=0.5u  l=45u   b=0
+XRT1D   st1c  st1   vss  rppd  w=0.5u  l=45u   b=0
+XRT2A   st1   st2a  vss  rppd  w=0.5u  l=45u   b=0
+XRT2B   st2a  st2b  vss  rppd  w=0.5u  l=45u   b=0
+XRT2C   st2b  st2c  vss  rppd  w=0.5u  l=45u   b=0
+XRT2D   st2c  st2   vss  rppd  w=0.5u  l=45u   b=0
+XRT3A   st2   st3a  vss  rppd  w=0.5u  l=45u   b=0
+XRT3B   st3a  st3b  vss  rppd  w=0.5u  l=45u   b=0
+XRT3C   st3b  st3c  vss  rppd  w=0.5u  l=45u   b=0
+XRT3D   st3c  st3   vss  rppd  w=0.5u  l=45u   b=0
+XRT4A   st3   st4a  vss  rppd  w=0.5u  l=45u   b=0
+XRT4B   st4a  st4b  vss  rppd  w=0.5u  l=45u   b=0
+XRT4C   st4b  st4c  vss  rppd  w=0.5u  l=45u   b=0
+XRT4D   st4c  st4   vss  rppd  w=0.5u  l=45u   b=0
+XRT5A   st4   st5a  vss  rppd  w=0.5u  l=45u   b=0
+XRT5B   st5a  st5b  vss  rppd  w=0.5u  l=45u   b=0
+XRT5C   st5b  st5c  vss  rppd  w=0.5u  l=45u   b=0
+XRT5D   st5c  st5   vss  rppd  w=0.5u  l=45u   b=0
+XRT6A   st5   st6a  vss  rppd  w=0.5u  l=45u   b=0
+XRT6B   st6a  st6b  vss  rppd  w=0.5u  l=45u   b=0
+XRT6C   st6b  st6c  vss  rppd  w=0.5u  l=45u   b=0
+XRT6D   st6c  st6   vss  rppd  w=0.5u  l=45u   b=0
+XRT7A   st6   st7a  vss  rppd  w=0.5u  l=45u   b=0
+XRT7B   st7a  st7b  vss  rppd  w=0.5u  l=45u   b=0
+XRT7C   st7b  st7c  vss  rppd  w=0.5u  l=45u   b=0
+XRT7D   st7c  st7   vss  rppd  w=0.5u  l=45u   b=0
+XRT8A   st7   st8a  vss  rppd  w=0.5u  l=45u   b=0
+XRT8B   st8a  st8b  vss  rppd  w=0.5u  l=45u   b=0
+XRT8C   st8b  st8c  vss  rppd  w=0.5u  l=45u   b=0
+XRT8D   st8c  st8   vss  rppd  w=0.5u  l=45u   b=0
+XRT9A   st8   st9a  vss  rppd  w=0.5u  l=45u   b=0
+XRT9B   st9a  st9b  vss  rppd  w=0.5u  l=45u   b=0
+XRT9C   st9b  st9c  vss  rppd  w=0.5u  l=45u   b=0
+XRT9D   st9c  st9   vss  rppd  w=0.5u  l=45u   b=0
+XRT10A  st9   st10a vss  rppd  w=0.5u  l=45u   b=0
+XRT10B  st10a st10b vss  rppd  w=0.5u  l=45u   b=0
+XRT10C  st10b st10c vss  rppd  w=0.5u  l=45u   b=0
+XRT10D  st10c sense vss  rppd  w=0.5u  l=45u   b=0
 
 * lower string, sense to the trim segment
 XRB1    sense sb1   vss  rppd  w=0.5u  l=45u   b=0     $ six fixed units put the tt release at code 0 near 2.73 V
@@ -58,8 +90,4 @@ XMI3N   trim3b trim3 vss   vss  sg13_hv_nmos w=0.5u  l=0.5u  ng=1
 * Long channel keeps its gate-source voltage near 0.9 V at 2 uA.
 XMB     nbias nbias vss   vss  sg13_hv_nmos w=2u    l=4u   ng=1
 
-* wire loads
-XW1     sense vss  cparasitic c=5f
-XW2     nbias vss  cparasitic c=10f
-XW3     tseg  vss  cparasitic c=5f
 .ends

@@ -29,7 +29,4 @@ XRH7    h6    vss   vss  rhigh w=0.5u  l=50u   b=0
 * Sets a time constant of at least 20 ns with the ladder at ff_hot.
 XCD     det   vss   cap_cmim w=6u l=6u
 
-* wire loads
-XW1     det   vss   cparasitic c=5f
-XW2     fb    vss   cparasitic c=3f
 .ends

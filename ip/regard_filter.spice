@@ -19,7 +19,4 @@ XMPN    filt  detb  vss   vss  sg13_hv_nmos w=1u    l=4u   ng=1
 * C0
 XC0     filt  vss   cap_cmim w=26u l=26u
 
-* wire loads
-XW1     filt  vss   cparasitic c=5f
-XW2     pd    vss   cparasitic c=3f
 .ends

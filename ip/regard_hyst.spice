@@ -31,7 +31,4 @@ XMH2    hm    nbias vss   vss  sg13_hv_nmos w=2u    l=4u   ng=1
 XMH3    hm    nbias vss   vss  sg13_hv_nmos w=2u    l=4u   ng=1
 XMH4    hm    nbias vss   vss  sg13_hv_nmos w=2u    l=4u   ng=1
 
-* wire loads
-XW1     detb  vss   cparasitic c=5f
-XW2     tail  vss   cparasitic c=2f
 .ends

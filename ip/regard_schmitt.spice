@@ -21,6 +21,4 @@ XMCN    mid   por_n vss   vss  sg13_hv_nmos w=0.3u  l=10u  ng=1
 * output inverter starts in reset and por_n shows no release pulse.
 XCW     vdd   mid   cap_cmim w=7u l=7u
 
-* wire loads
-XW1     mid   vss   cparasitic c=2f
 .ends

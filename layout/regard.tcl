@@ -1,0 +1,452 @@
+#------------------------------------------------------------------------------
+# regard.tcl   REGARD macro from the kit's device generators
+#------------------------------------------------------------------------------
+# Bands from the top: channel Z, resistor arrays, channel A, PMOS row,
+# channel B, NMOS mirror row, channel C, NMOS row, channel D, capacitors.
+# Device pins rise or fall on Metal3 to horizontal Metal4 tracks in the
+# channel beside their row, and Metal5 trunks join a net's tracks.
+
+crashbackups stop
+drc off
+load regard -silent
+snap internal
+box 0 0 0 0
+
+#------------------------------------------------------------------------------
+# drawing primitives
+#------------------------------------------------------------------------------
+proc rect {layer x1 y1 x2 y2} {
+    box [expr {min($x1,$x2)}]um [expr {min($y1,$y2)}]um \
+        [expr {max($x1,$x2)}]um [expr {max($y1,$y2)}]um
+    paint $layer
+}
+
+proc at {term} {
+    goto $term
+    lrange [box values] 0 1
+}
+
+# one cut between two metals, 0.3 um pads on both
+set lower {via1 m1 via2 m2 via3 m3 via4 m4}
+set upper {via1 m2 via2 m3 via3 m4 via4 m5}
+proc via {cut x y} {
+    global lower upper
+    foreach layer [list [dict get $lower $cut] [dict get $upper $cut]] {
+        rect $layer [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]
+    }
+    rect $cut [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
+}
+
+proc place {gen name x y args} {
+    box ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sg13g2::$gen $name {*}$args
+    select cell $name
+    box values
+}
+
+# substrate or well tie ring, 0.6 um of diffusion with a contact strip
+proc ring {diff cont x1 y1 x2 y2} {
+    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1+0.6}]  $x1 [expr {$y2-0.6}] $x2 $y2 \
+                            $x1 $y1 [expr {$x1+0.6}] $y2  [expr {$x2-0.6}] $y1 $x2 $y2] {
+        rect $diff $a $b $c $d
+        rect $cont [expr {$a+0.15}] [expr {$b+0.15}] [expr {$c-0.15}] [expr {$d-0.15}]
+    }
+}
+
+#------------------------------------------------------------------------------
+# pins, tracks and trunks
+#------------------------------------------------------------------------------
+# A pin is a via2 on a device's Metal2 with a Metal3 stub to its net's track
+# in the channel above (up) or below (down).
+set pins {}
+proc pin {net term side channel {reach 0.5}} {
+    global pins
+    lassign [at $term] x y
+    set dy [expr {$side eq "up" ? $reach : -$reach}]
+    rect m2 [expr {$x-0.1}] $y [expr {$x+0.1}] [expr {$y+$dy}]
+    via via2 $x [expr {$y+$dy}]
+    lappend pins [list $net $x [expr {$y+$dy}] $side $channel]
+}
+
+proc pin_at {net x y side channel} {
+    global pins
+    via via2 $x $y
+    lappend pins [list $net $x $y $side $channel]
+}
+
+# tie ring pin: via1 on the ring's lower edge, via2 below it
+proc ring_pin {net x y channel} {
+    via via1 $x $y
+    rect m2 [expr {$x-0.15}] $y [expr {$x+0.15}] [expr {$y-0.5}]
+    pin_at $net $x [expr {$y-0.5}] down $channel
+}
+
+# channel tracks: pins from above land on the upper list, pins from below on
+# the lower list; nets in one brace share a track
+set pitch 0.6
+proc channel {name top upper_nets lower_nets} {
+    global track pitch
+    set y [expr {$top - 0.45}]
+    foreach part {down up} nets [list $upper_nets $lower_nets] {
+        foreach group $nets {
+            foreach net $group { set track($name,$part,$net) $y }
+            set y [expr {$y - $pitch}]
+        }
+    }
+    return [expr {$y + $pitch - 0.45}]
+}
+
+#------------------------------------------------------------------------------
+# floorplan
+#------------------------------------------------------------------------------
+set width    80.0
+set strap    2.0
+set x_left   [expr {$strap + 1.0}]
+
+#------------------------------------------------------------------------------
+# resistor arrays
+#------------------------------------------------------------------------------
+# bias string, left to right: the net, then the unit bars up to the next net
+set bias_string {
+    vdd   40
+    sense  6
+    tseg   8
+    t4     4
+    t2     2
+    t1     1
+    nbias
+}
+set bias_unit {w 0.5 l 45 bar 0 guard 0}
+
+# detector ladder, left to right; A units run det to fb, B units fb to vss
+set ladder {B A B B A B A B B A B}
+set ladder_unit {w 0.5 l 50 bar 0 guard 0}
+
+# resistor band, bottoms aligned
+set y_res_bottom 0.0
+set units 0
+foreach {net count} $bias_string { if {$count ne ""} { incr units $count } }
+set bias_box [place rppd RB $x_left $y_res_bottom {*}$bias_unit nx [expr {$units + 2}]]
+set x_ladder [expr {[lindex $bias_box 2] + 2.0}]
+set ladder_box [place rhigh RL $x_ladder $y_res_bottom {*}$ladder_unit nx [expr {[llength $ladder] + 2}]]
+set x_gate_tie [expr {[lindex $ladder_box 2] + 2.0}]
+set gate_tie_box [place rppd RG $x_gate_tie $y_res_bottom w 0.5 l 5 bar 0 guard 0]
+
+# bar ends: R1 at the top, R2 at the bottom
+proc bar_end {array index end} { return "$array/[expr {$end eq "top" ? "R1" : "R2"}]_$index" }
+
+# join two neighbouring bars at one end on Metal1 and Metal2
+proc bar_link {array a b end} {
+    lassign [at [bar_end $array $a $end]] xa ya
+    lassign [at [bar_end $array $b $end]] xb yb
+    foreach layer {m1 m2} {
+        rect $layer [expr {$xa-0.23}] [expr {$ya-0.145}] [expr {$xb+0.23}] [expr {$ya+0.145}]
+    }
+}
+
+# bias string as a serpentine: link k joins bars k and k+1 at the top for odd
+# k, at the bottom for even k; a net after an even count of bars lands on a
+# bottom link
+for {set k 1} {$k < $units} {incr k} {
+    bar_link RB $k [expr {$k + 1}] [expr {$k % 2 ? "top" : "bottom"}]
+}
+set count 0
+foreach {net bars} $bias_string {
+    if {$count % 2} {
+        pin $net [bar_end RB [expr {max($count, 1)}] top] up Z 0.3
+    } else {
+        pin $net [bar_end RB [expr {max($count, 1)}] bottom] down A 0.3
+    }
+    if {$bars ne ""} { incr count $bars }
+}
+foreach index [list 0 [expr {$units + 1}]] {
+    pin vss [bar_end RB $index top] up Z 0.3
+    pin vss [bar_end RB $index bottom] down A 0.3
+}
+
+# ladder chains: each starts at a bottom end, links alternate top and bottom
+set links {A {det l1 l2 l3 fb} B {fb h1 h2 h3 h4 h5 h6 vss}}
+foreach group {A B} {
+    set nodes [dict get $links $group]
+    set end bottom
+    set position 0
+    foreach letter $ladder {
+        incr position
+        if {$letter ne $group} continue
+        set net [lindex $nodes 0]
+        pin $net [bar_end RL $position $end] [expr {$end eq "top" ? "up" : "down"}] \
+            [expr {$end eq "top" ? "Z" : "A"}] 0.3
+        set end [expr {$end eq "top" ? "bottom" : "top"}]
+        set nodes [lrange $nodes 1 end]
+        set net [lindex $nodes 0]
+        pin $net [bar_end RL $position $end] [expr {$end eq "top" ? "up" : "down"}] \
+            [expr {$end eq "top" ? "Z" : "A"}] 0.3
+    }
+}
+foreach index [list 0 [expr {[llength $ladder] + 1}]] {
+    pin vss [bar_end RL $index top] up Z 0.3
+    pin vss [bar_end RL $index bottom] down A 0.3
+}
+
+# gate tie of the hysteresis loads
+pin vss RG/R1 up Z 0.3
+pin lg RG/R2 down A 0.3
+
+set y_res_top [lindex $ladder_box 3]
+
+#------------------------------------------------------------------------------
+# transistor rows
+#------------------------------------------------------------------------------
+# name, generator, finger w, l, fingers, then nets: drain, gate, source
+# (with two fingers: drain, gate, source, second drain)
+set pmos_row {
+    MI3P  sg13_hv_pmos  0.5 0.5  1  {trim3b trim3 vdd}
+    MD    sg13_hv_pmos  1   8    1  {det sense vdd}
+    ML1   sg13_hv_pmos  0.3 10   1  {detb lg lm}
+    ML2   sg13_hv_pmos  0.3 10   1  {lm lg vdd}
+    MPD   sg13_hv_pmos  2   4    1  {pd pd vdd}
+    MPS   sg13_hv_pmos  2   4    1  {ps pd vdd}
+    MPU   sg13_hv_pmos  1   0.5  1  {filt detb ps}
+    MAP   sg13_hv_pmos  1   4    1  {mid filt vdd}
+    MBP   sg13_hv_pmos  2   0.5  1  {por_n mid vdd}
+    MCP   sg13_hv_pmos  0.3 10   1  {mid por_n vdd}
+}
+
+# NMOS mirrors of nbias: 2 um fingers about the diode MB, the 1.2 um filter
+# reference MR at the end, a dummy at each end
+set mirror_row {
+    DUML  sg13_hv_nmos  2   4    1  {vss vss vss}
+    MT1   sg13_hv_nmos  2   4    1  {tail nbias vss}
+    MH1   sg13_hv_nmos  2   4    1  {hm nbias vss}
+    MT2   sg13_hv_nmos  2   4    1  {tail nbias vss}
+    MH2   sg13_hv_nmos  2   4    1  {hm nbias vss}
+    MB    sg13_hv_nmos  2   4    1  {nbias nbias vss}
+    MH3   sg13_hv_nmos  2   4    1  {hm nbias vss}
+    MT3   sg13_hv_nmos  2   4    1  {tail nbias vss}
+    MH4   sg13_hv_nmos  2   4    1  {hm nbias vss}
+    MT4   sg13_hv_nmos  2   4    1  {tail nbias vss}
+    MR    sg13_hv_nmos  1.2 4    1  {pd nbias vss}
+    DUMR  sg13_hv_nmos  2   4    1  {vss vss vss}
+}
+
+set nmos_row {
+    MS8   sg13_hv_nmos  4   0.45 2  {tseg trim3b t4 tseg}
+    MS4   sg13_hv_nmos  4   0.45 2  {t4 trim2 t2 t4}
+    MS2   sg13_hv_nmos  4   0.45 2  {t2 trim1 t1 t2}
+    MS1   sg13_hv_nmos  4   0.45 2  {t1 trim0 nbias t1}
+    MI3N  sg13_hv_nmos  0.5 0.5  1  {trim3b trim3 vss}
+    MIN   sg13_hv_nmos  5   1    2  {detb det tail detb}
+    MF    sg13_hv_nmos  4   0.5  1  {fb detb hm}
+    MPN   sg13_hv_nmos  1   4    1  {filt detb vss}
+    MAN   sg13_hv_nmos  0.5 4    1  {mid filt vss}
+    MBN   sg13_hv_nmos  1   0.5  1  {por_n mid vss}
+    MCN   sg13_hv_nmos  0.3 10   1  {mid por_n vss}
+}
+
+# one row centred on y; gates rise to the channel above, drains and sources
+# fall to the channel below; returns the row's extent
+proc row {devices y above below gap} {
+    global x_left
+    set x $x_left
+    set top $y
+    set bottom $y
+    foreach {name gen w l fingers nets} $devices {
+        lassign [place $gen $name $x $y w $w l $l nf $fingers botc 0] x1 y1 x2 y2
+        set height [expr {$y2 - $y1}]
+        move to ${x}um [expr {$y - $height/2.0}]um
+        set top [expr {max($top, $y + $height/2.0)}]
+        set bottom [expr {min($bottom, $y - $height/2.0)}]
+        if {$fingers == 1} {
+            lassign $nets drain gate source
+            pin $drain $name/D down $below
+            pin $gate $name/G up $above
+            pin $source $name/S down $below
+        } else {
+            lassign $nets drain gate source
+            lassign [at $name/D0] xd yd
+            lassign [at $name/S1] xs ys
+            pin $drain $name/D0 down $below
+            pin $gate $name/G0 up $above
+            pin $gate $name/G1 up $above
+            pin $source $name/S1 down $below
+            set x2nd [expr {2*$xs - $xd}]
+            rect m2 [expr {$x2nd-0.1}] $yd [expr {$x2nd+0.1}] [expr {$yd-0.5}]
+            pin_at $drain $x2nd [expr {$yd-0.5}] down $below
+        }
+        set x [expr {$x + ($x2 - $x1) + $gap}]
+    }
+    return [list $x_left $bottom $x $top]
+}
+
+#------------------------------------------------------------------------------
+# vertical stack
+#------------------------------------------------------------------------------
+set y [expr {$y_res_top + 0.5}]
+set y_top [channel Z [expr {$y + 3.6}] {} {nbias vss {h1 h3 h5} {l1 l3}}]
+set y_top [expr {$y + 3.6}]
+
+set y [channel A [expr {$y_res_bottom - 0.5}] \
+    {vdd vss sense tseg t4 t2 t1 det fb {h2 l2 h6} h4 lg} \
+    {trim3 sense lg pd detb filt mid por_n}]
+
+# PMOS in one NWell with a vdd tie ring
+set y_row [expr {$y - 3.2}]
+lassign [row $pmos_row $y_row A B 0.5] x1 y1 x2 y2
+set ring_box [list [expr {$x1-1.2}] [expr {$y1-1.3}] [expr {$x2+0.7}] [expr {$y2+1.3}]]
+rect nwell [expr {[lindex $ring_box 0]-0.4}] [expr {[lindex $ring_box 1]-0.4}] \
+    [expr {[lindex $ring_box 2]+0.4}] [expr {[lindex $ring_box 3]+0.4}]
+ring nsd nsc {*}$ring_box
+ring_pin vdd [expr {[lindex $ring_box 0]+0.3}] [expr {[lindex $ring_box 1]+0.3}] B
+set y [expr {[lindex $ring_box 1] - 1.6}]
+
+set y [channel B $y {vdd trim3b det detb lm pd ps filt mid por_n} {nbias vss}]
+
+# mirror row in a vss tie ring
+set y_row [expr {$y - 2.9}]
+lassign [row $mirror_row $y_row B C 0.5] x1 y1 x2 y2
+set ring_box [list [expr {$x1-1.2}] [expr {$y1-1.3}] [expr {$x2+0.7}] [expr {$y2+1.3}]]
+ring psd psc {*}$ring_box
+ring_pin vss [expr {[lindex $ring_box 0]+0.3}] [expr {[lindex $ring_box 1]+0.3}] C
+set y [expr {[lindex $ring_box 1] - 0.6}]
+
+set y [channel C $y {vss tail hm nbias pd} \
+    {trim3b trim2 trim1 trim0 trim3 det detb filt mid por_n}]
+
+# other NMOS in a vss tie ring
+set y_row [expr {$y - 4.4}]
+lassign [row $nmos_row $y_row C D 0.6] x1 y1 x2 y2
+set ring_box [list [expr {$x1-1.2}] [expr {$y1-1.3}] [expr {$x2+0.7}] [expr {$y2+1.3}]]
+ring psd psc {*}$ring_box
+ring_pin vss [expr {[lindex $ring_box 0]+0.3}] [expr {[lindex $ring_box 1]+0.3}] D
+set y [expr {[lindex $ring_box 1] - 0.6}]
+
+set y [channel D $y \
+    {vss tseg t4 t2 t1 nbias trim3b detb tail fb hm filt mid por_n} {}]
+set y_caps_top [expr {$y - 2.5}]
+
+#------------------------------------------------------------------------------
+# capacitors
+#------------------------------------------------------------------------------
+# C0 on the vss strap, away from the switching nets; the det and wake-up
+# capacitors beside it
+set c0_box [place cap_cmim C0 0 0 w 26 l 26]
+set c0_size [expr {[lindex $c0_box 2] - [lindex $c0_box 0]}]
+move to [expr {$strap - 0.2}]um [expr {$y_caps_top - $c0_size}]um
+set c0_box [list [expr {$strap - 0.2}] [expr {$y_caps_top - $c0_size}] \
+    [expr {$strap - 0.2 + $c0_size}] $y_caps_top]
+set y_bottom [expr {[lindex $c0_box 1] - 1.0}]
+
+set cd_box [place cap_cmim CD 0 0 w 6 l 6]
+set cd_size [expr {[lindex $cd_box 2] - [lindex $cd_box 0]}]
+set cd_x [expr {[lindex $c0_box 2] + 1.0}]
+move to ${cd_x}um [expr {$y_caps_top - $cd_size}]um
+rect m5 [lindex $c0_box 2] [expr {$y_caps_top - 2.0}] [expr {$cd_x + 0.5}] [expr {$y_caps_top - 1.0}]
+
+set cw_box [place cap_cmim CW 0 0 w 7 l 7]
+set cw_size [expr {[lindex $cw_box 2] - [lindex $cw_box 0]}]
+set cw_x [expr {$width - $strap - 1.0 - $cw_size}]
+move to ${cw_x}um [expr {$y_caps_top - $cw_size}]um
+
+#------------------------------------------------------------------------------
+# stubs and tracks
+#------------------------------------------------------------------------------
+foreach pin $pins {
+    lassign $pin net x y side channel
+    set part [expr {$side eq "up" ? "up" : "down"}]
+    set yt $track($channel,$part,$net)
+    rect m3 [expr {$x-0.15}] $y [expr {$x+0.15}] $yt
+    via via3 $x $yt
+    lappend span($channel,$part,$net) $x
+}
+
+# trunks: one Metal5 column a net, joining its tracks; the supplies run as
+# wide straps at the edges, the capacitor nets over their capacitors
+set trunk_x [dict create \
+    vss   [expr {$strap/2.0}] \
+    vdd   [expr {$width - $strap/2.0}] \
+    filt  [expr {[lindex $c0_box 0] + $c0_size/2.0}] \
+    det   [expr {$cd_x + $cd_size/2.0}] \
+    mid   [expr {$cw_x + 1.0}] \
+]
+set x_next 36.0
+foreach key [lsort [array names track]] {
+    lassign [split $key ,] channel part net
+    lappend tracks($net) $key
+}
+foreach net [lsort [array names tracks]] {
+    if {[llength $tracks($net)] < 2 && ![dict exists $trunk_x $net]} continue
+    if {![dict exists $trunk_x $net]} {
+        dict set trunk_x $net $x_next
+        set x_next [expr {$x_next + 0.9}]
+    }
+}
+
+# ports at the edge: trim inputs on the left, por_n on the right
+foreach net {trim0 trim1 trim2 trim3} { lappend span(C,up,$net) 0.0 }
+lappend span(D,down,por_n) $width
+
+foreach key [array names span] {
+    lassign [split $key ,] channel part net
+    set xs $span($key)
+    if {[dict exists $trunk_x $net]} { lappend xs [dict get $trunk_x $net] }
+    set yt $track($key)
+    rect m4 [expr {[tcl::mathfunc::min {*}$xs]-0.15}] [expr {$yt-0.15}] \
+        [expr {[tcl::mathfunc::max {*}$xs]+0.15}] [expr {$yt+0.15}]
+    if {[dict exists $trunk_x $net]} {
+        via via4 [dict get $trunk_x $net] $yt
+        lappend trunk_y($net) $yt
+    }
+}
+
+foreach net [dict keys $trunk_x] {
+    set x [dict get $trunk_x $net]
+    set ys $trunk_y($net)
+    set half 0.15
+    if {$net in {vdd vss}} {
+        set half [expr {$strap/2.0}]
+        lappend ys $y_top $y_bottom
+    }
+    if {$net in {filt det}} { lappend ys [expr {$y_caps_top + 1.5}] }
+    if {$net eq "mid"} { lappend ys [expr {$y_caps_top - 0.5}] }
+    rect m5 [expr {$x-$half}] [tcl::mathfunc::min {*}$ys] [expr {$x+$half}] [tcl::mathfunc::max {*}$ys]
+}
+
+# capacitor top plates: TopMetal1 down from a TopVia1 on the trunk
+proc top_plate {x y_via y_plate} {
+    rect m5 [expr {$x-0.5}] [expr {$y_via-0.5}] [expr {$x+0.5}] [expr {$y_via+0.5}]
+    rect m6 [expr {$x-0.82}] [expr {$y_via+0.82}] [expr {$x+0.82}] $y_plate
+    rect via5 [expr {$x-0.31}] [expr {$y_via-0.31}] [expr {$x+0.31}] [expr {$y_via+0.31}]
+}
+top_plate [dict get $trunk_x filt] [expr {$y_caps_top + 1.5}] [expr {$y_caps_top - $c0_size/2.0}]
+top_plate [dict get $trunk_x det] [expr {$y_caps_top + 1.5}] [expr {$y_caps_top - $cd_size/2.0}]
+
+# wake-up capacitor: top plate to the vdd strap
+set y_cw [expr {$y_caps_top - $cw_size/2.0}]
+rect m6 [expr {$cw_x + $cw_size/2.0}] [expr {$y_cw-0.82}] $width [expr {$y_cw+0.82}]
+rect via5 [expr {$width-$strap/2.0-0.31}] [expr {$y_cw-0.31}] [expr {$width-$strap/2.0+0.31}] [expr {$y_cw+0.31}]
+
+#------------------------------------------------------------------------------
+# port labels
+#------------------------------------------------------------------------------
+proc port_label {net layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    label $net c $layer
+    port make
+}
+port_label vss m5 0 [expr {$y_bottom + 1.0}] $strap [expr {$y_bottom + 2.0}]
+port_label vdd m5 [expr {$width - $strap}] [expr {$y_bottom + 1.0}] $width [expr {$y_bottom + 2.0}]
+foreach net {trim0 trim1 trim2 trim3} {
+    set yt $track(C,up,$net)
+    port_label $net m4 0 [expr {$yt-0.15}] 0.3 [expr {$yt+0.15}]
+}
+set yt $track(D,down,por_n)
+port_label por_n m4 [expr {$width-0.3}] [expr {$yt-0.15}] $width [expr {$yt+0.15}]
+
+#------------------------------------------------------------------------------
+# output
+#------------------------------------------------------------------------------
+select top cell
+puts "regard: [box values]"
+file mkdir build/layout
+gds write build/layout/regard.gds
+quit -noprompt
