@@ -63,7 +63,16 @@ proc pin {net term side channel {reach 0.5}} {
     global pins
     lassign [at $term] x y
     set dy [expr {$side eq "up" ? $reach : -$reach}]
-    rect m2 [expr {$x-0.1}] $y [expr {$x+0.1}] [expr {$y+$dy}]
+    if {$reach > 0} {
+        rect m2 [expr {$x-0.1}] $y [expr {$x+0.1}] [expr {$y+$dy}]
+    } else {
+        # resistor end: widen the pad to Metal2's least area
+        set grow [expr {$side eq "up" ? 0.335 : -0.335}]
+        rect m2 [expr {$x-0.18}] [expr {$y-$grow+($grow>0?0.15:-0.15)}] [expr {$x+0.18}] [expr {$y+$grow}]
+    }
+    if {$side eq "down" && $reach > 0} {
+        rect m1 [expr {$x-0.1}] $y [expr {$x+0.1}] [expr {$y-0.4}]
+    }
     via via2 $x [expr {$y+$dy}]
     lappend pins [list $net $x [expr {$y+$dy}] $side $channel]
 }
@@ -129,8 +138,8 @@ foreach {net count} $bias_string { if {$count ne ""} { incr units $count } }
 set bias_box [place rppd RB $x_left $y_res_bottom {*}$bias_unit nx [expr {$units + 2}]]
 set x_ladder [expr {[lindex $bias_box 2] + 2.0}]
 set ladder_box [place rhigh RL $x_ladder $y_res_bottom {*}$ladder_unit nx [expr {[llength $ladder] + 2}]]
-set x_gate_tie [expr {[lindex $ladder_box 2] + 2.0}]
-set gate_tie_box [place rppd RG $x_gate_tie $y_res_bottom w 0.5 l 5 bar 0 guard 0]
+set gate_tie_box [place rppd RG 0 0 w 0.5 l 5 bar 0 guard 0]
+move to [expr {$x_left + 30.0}]um [expr {[lindex $bias_box 3] + 1.0}]um
 
 # bar ends: R1 at the top, R2 at the bottom
 proc bar_end {array index end} { return "$array/[expr {$end eq "top" ? "R1" : "R2"}]_$index" }
@@ -153,15 +162,15 @@ for {set k 1} {$k < $units} {incr k} {
 set count 0
 foreach {net bars} $bias_string {
     if {$count % 2} {
-        pin $net [bar_end RB [expr {max($count, 1)}] top] up Z 0.3
+        pin $net [bar_end RB [expr {max($count, 1)}] top] up Z 0
     } else {
-        pin $net [bar_end RB [expr {max($count, 1)}] bottom] down A 0.3
+        pin $net [bar_end RB [expr {max($count, 1)}] bottom] down A 0
     }
     if {$bars ne ""} { incr count $bars }
 }
 foreach index [list 0 [expr {$units + 1}]] {
-    pin vss [bar_end RB $index top] up Z 0.3
-    pin vss [bar_end RB $index bottom] down A 0.3
+    pin vss [bar_end RB $index top] up Z 0
+    pin vss [bar_end RB $index bottom] down A 0
 }
 
 # ladder chains: each starts at a bottom end, links alternate top and bottom
@@ -175,22 +184,25 @@ foreach group {A B} {
         if {$letter ne $group} continue
         set net [lindex $nodes 0]
         pin $net [bar_end RL $position $end] [expr {$end eq "top" ? "up" : "down"}] \
-            [expr {$end eq "top" ? "Z" : "A"}] 0.3
+            [expr {$end eq "top" ? "Z" : "A"}] 0
         set end [expr {$end eq "top" ? "bottom" : "top"}]
         set nodes [lrange $nodes 1 end]
         set net [lindex $nodes 0]
         pin $net [bar_end RL $position $end] [expr {$end eq "top" ? "up" : "down"}] \
-            [expr {$end eq "top" ? "Z" : "A"}] 0.3
+            [expr {$end eq "top" ? "Z" : "A"}] 0
     }
 }
 foreach index [list 0 [expr {[llength $ladder] + 1}]] {
-    pin vss [bar_end RL $index top] up Z 0.3
-    pin vss [bar_end RL $index bottom] down A 0.3
+    pin vss [bar_end RL $index top] up Z 0
+    pin vss [bar_end RL $index bottom] down A 0
 }
 
-# gate tie of the hysteresis loads
-pin vss RG/R1 up Z 0.3
-pin lg RG/R2 down A 0.3
+# gate tie of the hysteresis loads, above the bias array; its lower end
+# steps aside before rising past the upper end
+pin vss RG/R1 up Z 0
+lassign [at RG/R2] x y
+rect m2 [expr {$x-0.18}] [expr {$y-0.15}] [expr {$x+0.8}] [expr {$y+0.15}]
+pin_at lg [expr {$x+0.8}] $y up Z
 
 set y_res_top [lindex $ladder_box 3]
 
@@ -259,15 +271,15 @@ proc row {devices y above below gap} {
         if {$fingers == 1} {
             lassign $nets drain gate source
             pin $drain $name/D down $below
-            pin $gate $name/G up $above
+            pin $gate $name/G up $above 0.7
             pin $source $name/S down $below
         } else {
             lassign $nets drain gate source
             lassign [at $name/D0] xd yd
             lassign [at $name/S1] xs ys
             pin $drain $name/D0 down $below
-            pin $gate $name/G0 up $above
-            pin $gate $name/G1 up $above
+            pin $gate $name/G0 up $above 0.7
+            pin $gate $name/G1 up $above 0.7
             pin $source $name/S1 down $below
             set x2nd [expr {2*$xs - $xd}]
             rect m2 [expr {$x2nd-0.1}] $yd [expr {$x2nd+0.1}] [expr {$yd-0.5}]
@@ -282,11 +294,11 @@ proc row {devices y above below gap} {
 # vertical stack
 #------------------------------------------------------------------------------
 set y [expr {$y_res_top + 0.5}]
-set y_top [channel Z [expr {$y + 3.6}] {} {nbias vss {h1 h3 h5} {l1 l3}}]
-set y_top [expr {$y + 3.6}]
+set y_top [channel Z [expr {$y + 4.2}] {} {nbias vss {h1 h3 h5} {l1 l3} lg}]
+set y_top [expr {$y + 4.2}]
 
 set y [channel A [expr {$y_res_bottom - 0.5}] \
-    {vdd vss sense tseg t4 t2 t1 det fb {h2 l2 h6} h4 lg} \
+    {vdd vss sense tseg t4 t2 t1 det fb {h2 l2 h6} h4} \
     {trim3 sense lg pd detb filt mid por_n}]
 
 # PMOS in one NWell with a vdd tie ring
@@ -390,8 +402,9 @@ foreach key [array names span] {
     set xs $span($key)
     if {[dict exists $trunk_x $net]} { lappend xs [dict get $trunk_x $net] }
     set yt $track($key)
-    rect m4 [expr {[tcl::mathfunc::min {*}$xs]-0.15}] [expr {$yt-0.15}] \
-        [expr {[tcl::mathfunc::max {*}$xs]+0.15}] [expr {$yt+0.15}]
+    set x1 [expr {[tcl::mathfunc::min {*}$xs]-0.15}]
+    set x2 [expr {max([tcl::mathfunc::max {*}$xs]+0.15, $x1+0.6)}]
+    rect m4 $x1 [expr {$yt-0.15}] $x2 [expr {$yt+0.15}]
     if {[dict exists $trunk_x $net]} {
         via via4 [dict get $trunk_x $net] $yt
         lappend trunk_y($net) $yt
