@@ -5,9 +5,7 @@
 
 * upper string, vdd to sense
 * Its drop sets the detector's source-gate voltage, alpha = 0.74 of (vdd - nbias).
-* Each 180 um unit is drawn as four 45 um bars in series, so the whole string
-* is one array of equal bars.
-XRT1A   vdd   st1a  vss  rppd  w=0.5u  l=45u   b=0
+XRT1A   vdd   st1a  vss  rppd  w=0.5u  l=45u   b=0     $ a 180 um unit as four 45 um bars, one array of equal bars
 XRT1B   st1a  st1b  vss  rppd  w=0.5u  l=45u   b=0
 XRT1C   st1b  st1c  vss  rppd  w=0.5u  l=45u   b=0
 XRT1D   st1c  st1   vss  rppd  w=0.5u  l=45u   b=0

@@ -1,8 +1,9 @@
 #------------------------------------------------------------------------------
 # regard.tcl   REGARD macro from the kit's device generators
 #------------------------------------------------------------------------------
-# Bands from the top: channel Z, resistor arrays, channel A, PMOS row,
-# channel B, NMOS mirror row, channel C, NMOS row, channel D, capacitors.
+# Bands from the top: channel Z, resistor arrays with the capacitors over the
+# bias array, channel A, PMOS row, channel B, NMOS mirror row, channel C,
+# NMOS row, channel D.
 # Device pins rise or fall on Metal3 to horizontal Metal4 tracks in the
 # channel beside their row, and Metal5 trunks join a net's tracks.
 
@@ -334,30 +335,32 @@ set y [expr {[lindex $ring_box 1] - 0.6}]
 
 set y [channel D $y \
     {vss tseg t4 t2 t1 nbias trim3b detb tail fb hm filt mid por_n} {}]
-set y_caps_top [expr {$y - 2.5}]
+set y_bottom [expr {$y - 1.0}]
 
 #------------------------------------------------------------------------------
 # capacitors
 #------------------------------------------------------------------------------
-# C0 on the vss strap, away from the switching nets; the det and wake-up
-# capacitors beside it
+# The capacitors lie over the bias array, which their vss and quiet plates
+# shield. C0 sits on the vss strap, the det capacitor beside it, the wake-up
+# capacitor next.
+set y_caps_top [expr {[lindex $bias_box 3] - 3.0}]
+
 set c0_box [place cap_cmim C0 0 0 w 26 l 26]
 set c0_size [expr {[lindex $c0_box 2] - [lindex $c0_box 0]}]
-move to [expr {$strap - 0.2}]um [expr {$y_caps_top - $c0_size}]um
-set c0_box [list [expr {$strap - 0.2}] [expr {$y_caps_top - $c0_size}] \
-    [expr {$strap - 0.2 + $c0_size}] $y_caps_top]
-set y_bottom [expr {[lindex $c0_box 1] - 1.0}]
+set c0_x [expr {$strap - 0.2}]
+move to ${c0_x}um [expr {$y_caps_top - $c0_size}]um
 
 set cd_box [place cap_cmim CD 0 0 w 6 l 6]
 set cd_size [expr {[lindex $cd_box 2] - [lindex $cd_box 0]}]
-set cd_x [expr {[lindex $c0_box 2] + 1.0}]
+set cd_x [expr {$c0_x + $c0_size + 1.0}]
 move to ${cd_x}um [expr {$y_caps_top - $cd_size}]um
-rect m5 [lindex $c0_box 2] [expr {$y_caps_top - 2.0}] [expr {$cd_x + 0.5}] [expr {$y_caps_top - 1.0}]
+rect m5 [expr {$cd_x - 1.5}] [expr {$y_caps_top - 2.0}] [expr {$cd_x + 0.5}] [expr {$y_caps_top - 1.0}]
 
 set cw_box [place cap_cmim CW 0 0 w 7 l 7]
 set cw_size [expr {[lindex $cw_box 2] - [lindex $cw_box 0]}]
-set cw_x [expr {$width - $strap - 1.0 - $cw_size}]
+set cw_x [expr {$cd_x + $cd_size + 1.5}]
 move to ${cw_x}um [expr {$y_caps_top - $cw_size}]um
+set y_landing [expr {$y_res_bottom + 1.5}]
 
 #------------------------------------------------------------------------------
 # stubs and tracks
@@ -376,11 +379,13 @@ foreach pin $pins {
 set trunk_x [dict create \
     vss   [expr {$strap/2.0}] \
     vdd   [expr {$width - $strap/2.0}] \
-    filt  [expr {[lindex $c0_box 0] + $c0_size/2.0}] \
+    filt  [expr {$c0_x + $c0_size/2.0}] \
     det   [expr {$cd_x + $cd_size/2.0}] \
     mid   [expr {$cw_x + 1.0}] \
+    nbias 52.0 \
+    lg    53.0 \
 ]
-set x_next 36.0
+set x_next 54.0
 foreach key [lsort [array names track]] {
     lassign [split $key ,] channel part net
     lappend tracks($net) $key
@@ -419,19 +424,20 @@ foreach net [dict keys $trunk_x] {
         set half [expr {$strap/2.0}]
         lappend ys $y_top $y_bottom
     }
-    if {$net in {filt det}} { lappend ys [expr {$y_caps_top + 1.5}] }
-    if {$net eq "mid"} { lappend ys [expr {$y_caps_top - 0.5}] }
+    if {$net in {filt det}} { lappend ys $y_landing }
+    if {$net eq "mid"} { lappend ys [expr {$y_caps_top - $cw_size + 0.5}] }
     rect m5 [expr {$x-$half}] [tcl::mathfunc::min {*}$ys] [expr {$x+$half}] [tcl::mathfunc::max {*}$ys]
 }
 
 # capacitor top plates: TopMetal1 down from a TopVia1 on the trunk
 proc top_plate {x y_via y_plate} {
     rect m5 [expr {$x-0.5}] [expr {$y_via-0.5}] [expr {$x+0.5}] [expr {$y_via+0.5}]
-    rect m6 [expr {$x-0.82}] [expr {$y_via+0.82}] [expr {$x+0.82}] $y_plate
+    rect m6 [expr {$x-0.82}] [expr {min($y_via-0.82, $y_plate)}] \
+        [expr {$x+0.82}] [expr {max($y_via+0.82, $y_plate)}]
     rect via5 [expr {$x-0.31}] [expr {$y_via-0.31}] [expr {$x+0.31}] [expr {$y_via+0.31}]
 }
-top_plate [dict get $trunk_x filt] [expr {$y_caps_top + 1.5}] [expr {$y_caps_top - $c0_size/2.0}]
-top_plate [dict get $trunk_x det] [expr {$y_caps_top + 1.5}] [expr {$y_caps_top - $cd_size/2.0}]
+top_plate [dict get $trunk_x filt] $y_landing [expr {$y_caps_top - $c0_size/2.0}]
+top_plate [dict get $trunk_x det] $y_landing [expr {$y_caps_top - $cd_size/2.0}]
 
 # wake-up capacitor: top plate to the vdd strap
 set y_cw [expr {$y_caps_top - $cw_size/2.0}]
