@@ -16,7 +16,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # whole sign-off, every configuration in signoff/
-signoff:
+signoff: layout
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \
