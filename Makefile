@@ -45,7 +45,7 @@ plots:
 layout: build/layout/regard.gds
 
 build/layout/regard.gds: layout/regard.tcl layout/resistor_layers.py
-	@mkdir -p build/layout
+	@mkdir -p build/layout; rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/regard.tcl < /dev/null > build/layout/magic.log 2>&1 \
 	  || { tail -20 build/layout/magic.log; exit 1; }
 	$(KPYTHON) layout/resistor_layers.py $@
