@@ -3,8 +3,11 @@
 #------------------------------------------------------------------------------
 PYTHON  ?= /usr/bin/python3
 SIGNOFF ?= signoff
+MAGIC   ?= magic
+KPYTHON ?= $(or $(PYTHON_EXE),python3)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all test unit signoff powerup trim crossings mismatch plots pending rules clean
+.PHONY: all test unit signoff powerup trim crossings mismatch plots pending layout rules clean
 
 all: test
 
@@ -13,7 +16,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # whole sign-off, every configuration in signoff/
-signoff:
+signoff: layout
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \
@@ -30,23 +33,33 @@ powerup:
 test: unit signoff pending
 
 # binary search of the trim code, once a trimset over every configuration
-trim:
+trim: layout
 	$(PYTHON) trim/search.py --all --signoff $(SIGNOFF)
 
 # outside CI: every pairing trimmed, then its thresholds over temperature and supply
-crossings:
+crossings: layout
 	$(PYTHON) trim/crossings.py --signoff $(SIGNOFF) --jobs 6
 
 # outside CI: untrimmed mismatch at tt, fast-ramp hold at ff_hot, trim reach
-mismatch:
+mismatch: layout
 	$(PYTHON) trim/mismatch.py --signoff $(SIGNOFF) --jobs 6
 
 # datasheet plot, power-up and dips at tt
 plots:
 	$(PYTHON) doc/plot_powerup.py
 
+# macro layout from the kit's device generators, then the resistor layers
+# that Magic leaves out
+layout: build/layout/regard.gds
+
+build/layout/regard.gds: layout/regard.tcl layout/resistor_layers.py
+	@mkdir -p build/layout; rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/regard.tcl < /dev/null > build/layout/magic.log 2>&1 \
+	  || { tail -20 build/layout/magic.log; exit 1; }
+	$(KPYTHON) layout/resistor_layers.py $@
+
 # LU.b and wide-metal spacing on the built layout
-rules:
+rules: layout
 	$(PYTHON) layout/rules.py build/layout/regard.gds --cell regard
 
 clean:

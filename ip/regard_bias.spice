@@ -73,9 +73,4 @@ XMI3N   trim3b trim3 vss   vss  sg13_hv_nmos w=0.5u  l=0.5u  ng=1
 * bias diode
 * Long channel keeps its gate-source voltage near 0.9 V at 2 uA.
 XMB     nbias nbias vss   vss  sg13_hv_nmos w=2u    l=4u   ng=1
-
-* wire loads
-XW1     sense vss  cparasitic c=5f
-XW2     nbias vss  cparasitic c=10f
-XW3     tseg  vss  cparasitic c=5f
 .ends

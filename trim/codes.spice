@@ -5,7 +5,9 @@
 .param code_trimset0 = -1
 .param code_trimset1 = 1
 .param code_trimset2 = -1
-.param code = {trimset == 1 ? code_trimset1 : (trimset == 2 ? code_trimset2 : code_trimset0)}
+.param code_trimset6 = 6
+.param code_trimset8 = -7
+.param code = {trimset == 1 ? code_trimset1 : (trimset == 2 ? code_trimset2 : (trimset == 6 ? code_trimset6 : (trimset == 8 ? code_trimset8 : code_trimset0)))}
 
 * trimset with no code
 * ngspice keeps the .param lines of every .if branch, so the chain above picks
@@ -13,6 +15,8 @@
 .if (trimset == 0)
 .elseif (trimset == 1)
 .elseif (trimset == 2)
+.elseif (trimset == 6)
+.elseif (trimset == 8)
 .else
 VNO_CODE_FOR_TRIMSET  no_code  0  trimset_has_no_code_in_trim_codes_spice
 .endif
