@@ -175,3 +175,24 @@ def test_sweep_options():
     assert crossings.sweep_options() == ["--at", "temp=-40,27,125",
                                          "--at", "vdd=3.0,3.6",
                                          "--samples", "0", "-j", "1"]
+
+
+#------------------------------------------------------------------------------
+# netlist named in the records
+#------------------------------------------------------------------------------
+def test_netlist_follows_the_layout_key(tmp_path):
+    drawn = tmp_path / "drawn.toml"
+    drawn.write_text('[library]\ncells = ["regard"]\nschematic = "ip/regard.spice"\n'
+                     'layout = "build/layout/regard.gds"\n')
+    plain = tmp_path / "plain.toml"
+    plain.write_text('[library]\ncells = ["regard"]\nschematic = "ip/regard.spice"\n')
+    assert values.netlist_of(drawn) == "extracted layout"
+    assert values.netlist_of(plain) == "schematic"
+
+
+def test_netlist_of_a_missing_or_garbled_configuration(tmp_path):
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[library\ncells = \n")
+    for config in (tmp_path / "missing.toml", garbled):
+        with pytest.raises(values.ValuesError):
+            values.netlist_of(config)

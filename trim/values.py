@@ -5,6 +5,7 @@ import csv
 import math
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -18,6 +19,15 @@ class ValuesError(Exception):
 #------------------------------------------------------------------------------
 # values.csv
 #------------------------------------------------------------------------------
+def netlist_of(config):
+    """Netlist that a configuration's runs simulate: the extraction where regard has a layout."""
+    try:
+        library = tomllib.loads(Path(config).read_text()).get("library", {})
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ValuesError(f"{config}: {error}") from None
+    return "extracted layout" if library.get("layout") else "schematic"
+
+
 def read_values(path):
     """Rows of a values.csv: dicts of row, where, value (float), unit, netlist."""
     path = Path(path)
