@@ -4,7 +4,7 @@
 PYTHON  ?= /usr/bin/python3
 SIGNOFF ?= signoff
 MAGIC   ?= magic
-KPYTHON ?= $(or $(PYTHON_EXE),python3)
+KPYTHON ?= $(PYTHON)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all test unit signoff powerup trim crossings mismatch plots pending layout rules clean
@@ -30,7 +30,7 @@ pending:
 powerup:
 	$(SIGNOFF) sim signoff/regard.toml function --corner tt
 
-test: unit signoff pending
+test: unit rules signoff pending
 
 # binary search of the trim code, once a trimset over every configuration
 trim: layout
@@ -44,9 +44,10 @@ crossings: layout
 mismatch: layout
 	$(PYTHON) trim/mismatch.py --signoff $(SIGNOFF) --jobs 6
 
-# datasheet plot, power-up and dips at tt
-plots:
+# datasheet plots: power-up and dips at tt, and the built layout
+plots: layout
 	$(PYTHON) doc/plot_powerup.py
+	$(PYTHON) doc/plot_layout.py
 
 # macro layout from the kit's device generators, then the resistor layers
 # that Magic leaves out

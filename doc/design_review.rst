@@ -7,9 +7,11 @@ REGARD design review
 The architecture was reviewed before design by readers who had no part in it and worked
 concrete cases by hand. Each finding below states the failing case, its severity, the fix
 that the circuit carries and the run that covers it. A second reading of the architecture
-added case S1. "Passes today" refers to the sign-off run recorded in the README (schematic,
-all three corners) unless the entry says otherwise. Design budgets that the rows do not
-judge and that are still missed stand in signoff/pending.
+added case S1. A review of the corners and layout plan, read against the as-built netlists,
+benches and configurations, added D1-D6 (section 3). "Passes today" refers to the sign-off
+runs recorded in the README (extracted layout, all corners of each configuration) unless the
+entry says otherwise. Design budgets that the rows do not judge and that are still missed
+stand in signoff/pending.
 
 2 Findings
 ----------
@@ -34,7 +36,8 @@ The table lists every finding.
        rhigh units in the detector ladder (4 above fb, 7 below). No mirror current sets H, and
        the trim segment sits in the rppd bias string.
      - rows vth_low, hysteresis at every corner
-     - yes; H spans 0.43-0.67 V, wider than the 0.50 +-0.08 V design budget, which stays open
+     - yes; after trim H spans 0.43-0.68 V over the nine pairings of corners (trim/crossings.md),
+       above the budget of D3 at 125 C, which stays open
    * - R2
      - Switches that bypass a unit when their pin is high make the segment follow the
        unsigned code, so 0000 sits at an end of the range.
@@ -60,10 +63,10 @@ The table lists every finding.
    * - R5
      - Trim steps of 25-30 mV cannot reach the untrimmed spread.
      - serious
-     - One unit is 23 kOhm of rppd below sense, about 37 mV of V_TH,HIGH a step (36-38 mV
-       measured at tt).
+     - Replaced by D2. One unit is a 65 um rppd bar (33 kOhm) below sense, 47-60 mV of
+       V_TH,HIGH a step over the pairings.
      - rows trim_code, trim_record
-     - yes at the three corners; process and resistor crossings reach beyond +-8 steps and stay open
+     - yes
    * - R6
      - A function check with deep, long dips passes even with a weak discharge path.
      - serious
@@ -106,3 +109,82 @@ The table lists every finding.
      - rows released_hold and load_limit_detb in regard_crossings.toml (ff, 3.6 V, -40 C,
        res wcs)
      - yes
+
+3 Corners and layout
+--------------------
+
+The corners and layout plan was read by one reviewer with no part in it, against the
+specification and the as-built files. It worked by reading and hand arithmetic. The runs
+named below were made afterwards on the extracted layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 17 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the circuit or flow
+     - Covered by
+     - Passes today
+   * - D1
+     - The trim search read only the locked configuration, and the selector gave any other
+       trimset the typical corner's code, so the crossing ff_cold_wcs ran at ff_hot's code,
+       which no die at ff with wcs resistors gets.
+     - serious
+     - The search covers every configuration's corners, one search a trimset, and keeps the
+       codes of trimsets it did not search. trim/codes.spice stops any run whose trimset it
+       does not hold. Each of the nine pairings has its own trimset, and
+       regard_crossings.toml carries the trim bench.
+     - selector tests on ngspice (tests/test_trim_search.py); row trim_record_crossings;
+       trim/crossings.md
+     - yes
+   * - D2
+     - A step is a fixed fraction of V_TH,HIGH less nbias. With 37 mV steps, codes -8..+7
+       could not bring 2.439 V (ff, wcs) or 3.105 V (ss, bcs) to 2.78 V.
+     - serious
+     - The bias string is drawn in one 65 um unit bar, 28 above sense, 2 fixed and 15 in the
+       segment. The step is 46.8 mV at (ff, wcs), 52-53 mV at the locked corners and
+       60.1 mV at (ss, bcs), and the codes found run from -7 to +6.
+     - trim/crossings.md (every pairing brackets); trim/mismatch.md (reach against the
+       spread and 4 sigma)
+     - yes
+   * - D3
+     - H moves by about a quarter of a step, so the per-step clause cannot hold.
+     - moderate
+     - The clause is dropped. What V_TH,LOW needs is H within about 0.40-0.65 V after trim.
+     - trim/crossings.md
+     - partly; every point meets the specification's windows (V_TH,LOW at least 2.041 V)
+       but H reaches 0.681 V at 125 C, listed in signoff/pending
+   * - D4
+     - Once drawn, the schematic loses its wire loads, and a configuration without the layout
+       key judges a netlist with no wiring at all.
+     - moderate
+     - regard has its layout key in regard.toml, regard_crossings.toml and the
+       configurations of make crossings and make mismatch, and every code is found on the
+       extraction.
+     - rows of regard_crossings.toml; trim/record.md
+     - yes
+   * - D5
+     - The 1.2 um filter reference does not fit a row of 2 um fingers.
+     - minor
+     - XMR is drawn as its own finger at the end of the NMOS mirror row, inside the dummies.
+     - LVS of regard_layout.toml; row fast_ramp_hold
+     - yes
+   * - D6
+     - A circuit fault patched into ip/ alone only breaks LVS once the rows run on the
+       extraction.
+     - serious (for the faults)
+     - The fault wakeup_cap_left_out removes the wake-up capacitor from
+       ip/regard_schmitt.spice and layout/regard.tcl alike, and its build step rebuilds the
+       layout.
+     - [[fault]] of regard.toml, caught by row fast_ramp_hold
+     - yes
+
+The specification's other crossings were run once each on the extracted layout, outside
+CI, with signoff sim on a scratch configuration. The function, fast-ramp (10 ns, and 1 ns
+to 3.6 V) and ripple benches at ff with wcs passives at -40 C (code -7) and at ss with bcs
+passives at 125 C (code +6) gave no function error, holds of 2270-2359 ns and 1232-1283 ns,
+and ripple margins of 1.143 V and 1.074 V. Slow and cold at 3.0 V and fast and hot at
+3.0 V are points of trim/crossings.md.
+
