@@ -11,7 +11,7 @@ import klayout.lay as lay
 ROOT    = Path(__file__).resolve().parent.parent
 GDS     = ROOT / "build" / "layout" / "regard.gds"
 FIGURE  = ROOT / "doc" / "layout.png"
-PIXELS  = 900
+PIXELS  = 600
 
 # layer, datatype, colour, dither pattern; drawn in this order
 LAYERS = [

@@ -1,7 +1,7 @@
 #------------------------------------------------------------------------------
 # plot_powerup.py   Power-up and dip waveforms of the function bench
 #------------------------------------------------------------------------------
-"""Writes doc/powerup_tt.png from the function bench at tt, schematic.
+"""Writes doc/powerup_tt.png from the function bench at tt, on the netlist that signoff simulates (the extracted layout).
 
 The deck is the one that signoff sim writes for the bench, rerun with the supply and
 por_n saved to a text file.
@@ -48,7 +48,7 @@ def main():
     axes.plot(time, output, label="por_n")
     axes.set_xlabel("time (us)")
     axes.set_ylabel("V")
-    axes.set_title("REGARD function bench, tt, 3.3 V, schematic (doc/plot_powerup.py)", fontsize=9)
+    axes.set_title("REGARD function bench, tt, 3.3 V, extracted layout (doc/plot_powerup.py)", fontsize=9)
     axes.grid(True, alpha=0.3)
     axes.legend(loc="upper right", fontsize=8)
     figure.tight_layout()

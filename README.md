@@ -20,45 +20,75 @@ slow fall still trips. The macro has no clock and no logic.
 
 ## 1 Results
 
-The figures below come from `signoff run signoff/regard.toml` on the schematic
-(ip/regard.spice with estimated wire loads), as run by `.ci/run` in a clean clone on 2026-12-24. Each
-figure is the worst over the rows' conditions at the corner named. The corners are tt
-(3.3 V, 27 C), ss_cold (ss, wcs passives, -40 C) and ff_hot (ff, bcs passives, 125 C); every
-row runs at 3.3 and 3.6 V final supply where it names both. No figure yet comes from an
-extracted layout or from the model.
+The figures below come from `signoff run` on each configuration in signoff/, run on
+2026-12-24 in this checkout with the same commands as `.ci/run`, and every row of
+signoff/regard.toml runs on the extracted layout (Magic's extraction of layout/regard.tcl,
+capacitance only), with the trim codes found on it. Each figure is the range over the row's
+conditions at the corner named. The corners are tt (3.3 V, 27 C), ss_cold (ss, wcs passives,
+-40 C) and ff_hot (ff, bcs passives, 125 C), and every row runs at 3.3 and 3.6 V final
+supply where it names both. No figure yet comes from the model.
 
-| Row | Figure | Limit | tt | ss_cold | ff_hot | Netlist |
-|---|---|---|---|---|---|---|
-| vth_high | V_TH,HIGH after trim, 100 us rise | 2.60-2.95 V | 2.773-2.779 V | 2.751-2.758 V | 2.778-2.783 V | schematic |
-| vth_low | V_TH,LOW after trim, 100 us fall | 2.00-2.45 V | 2.254-2.256 V | 2.321-2.322 V | 2.114-2.115 V | schematic |
-| hysteresis | V_TH,HIGH - V_TH,LOW after trim | >= 0.25 V | 0.517 V | 0.429 V | 0.663 V | schematic |
-| hysteresis_mismatch | hysteresis, 20 fixed-seed samples, 3.3 and 3.6 V | >= 0.25 V | 0.509 V | - | - | schematic |
-| fast_ramp_hold | reset held after VDD reaches 3.0 V, 1-100 ns rises | >= 500 ns | 1550 ns | 1872 ns | 1292 ns | schematic |
-| ripple_immunity | least por_n - VDD/2, 300 mVpp at 100 MHz, 150 mV above V_TH,LOW | >= 0 V | 1.129 V | 1.162 V | 1.059 V | schematic |
-| quiescent_current | current into vdd, released, 3.3 V, 27 C | <= 20 uA | 6.30 uA | 5.66 uA | 7.22 uA | schematic |
-| function_typical | checkpoints where por_n is wrong | 0 | 0 | - | - | schematic |
-| function | checkpoints where por_n is wrong | 0 | 0 | 0 | 0 | schematic |
-| trim_record | code found less code recorded | 0 | 0 | 0 | 0 | schematic |
-| model_agreement | model against transistors on V_TH,HIGH | <= 30 mV | not built | not built | not built | - |
-| peak_current (stretch) | peak current, 100 us ramps | <= 150 uA | 69.7 uA | 65.1 uA | 71.5 uA | schematic |
-| trim_code (stretch) | code found at 27 C | -6..5 | -1 | +1 | -2 | schematic |
-| trim_before (reported) | V_TH,HIGH at code 0, 27 C, 3.3 V | - | 2.735 V | 2.803 V | 2.703 V | schematic |
-| trim_after (stretch) | V_TH,HIGH at the code found, 27 C, 3.3 V | 2.60-2.95 V | 2.773 V | 2.767 V | 2.778 V | schematic |
-| vth_high_10us (reported) | V_TH,HIGH after trim, 10 us rise | - | 3.300-3.369 V | 3.300-3.458 V | 3.234-3.279 V | schematic |
-| vth_low_10us (reported) | V_TH,LOW after trim, 10 us fall | - | 2.085-2.101 V | 2.111-2.132 V | 1.955-1.970 V | schematic |
-| untrimmed_high, untrimmed_low (stretch) | untrimmed V_TH,HIGH over -40 to 125 C, model | 2.60-2.95 V | not built | not built | not built | - |
+| Row | Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| vth_high | V_TH,HIGH after trim, 100 us rise | 2.60-2.95 V | 2.788-2.794 V | 2.736-2.743 V | 2.755-2.760 V |
+| vth_low | V_TH,LOW after trim, 100 us fall | 2.00-2.45 V | 2.248-2.250 V | 2.291-2.293 V | 2.079-2.081 V |
+| hysteresis | V_TH,HIGH - V_TH,LOW after trim | >= 0.25 V | 0.538-0.547 V | 0.443-0.452 V | 0.674-0.682 V |
+| hysteresis_mismatch | hysteresis, 20 fixed-seed samples, 3.3 and 3.6 V | >= 0.25 V | 0.530-0.551 V | - | - |
+| fast_ramp_hold | reset held after VDD reaches 3.0 V, 1-100 ns rises | >= 500 ns | 1656-1792 ns | 1958-2091 ns | 1303-1398 ns |
+| ripple_immunity | least por_n - VDD/2, 300 mVpp at 100 MHz, 150 mV above V_TH,LOW | >= 0 V | 1.126 V | 1.148 V | 1.042 V |
+| quiescent_current | current into vdd, released, 3.3 V, 27 C | <= 20 uA | 6.25 uA | 5.66 uA | 7.23 uA |
+| function_typical | checkpoints where por_n is wrong | 0 | 0 | - | - |
+| function | checkpoints where por_n is wrong | 0 | 0 | 0 | 0 |
+| trim_record | code found less code recorded | 0 | 0 | 0 | 0 |
+| model_agreement | model against transistors on V_TH,HIGH | <= 30 mV | not built | not built | not built |
+| peak_current (stretch) | peak current, 100 us ramps | <= 150 uA | 68.5-69.0 uA | 60.5-61.1 uA | 68.3-68.7 uA |
+| trim_code (stretch) | code found at 27 C | -6..5 | -1 | +1 | -1 |
+| trim_before (reported) | V_TH,HIGH at code 0, 27 C, 3.3 V | - | 2.734 V | 2.804 V | 2.701 V |
+| trim_after (stretch) | V_TH,HIGH at the code found, 27 C, 3.3 V | 2.60-2.95 V | 2.788 V | 2.751 V | 2.755 V |
+| vth_high_10us (reported) | V_TH,HIGH after trim, 10 us rise | - | 3.300-3.423 V | 3.300-3.473 V | 3.244-3.291 V |
+| vth_low_10us (reported) | V_TH,LOW after trim, 10 us fall | - | 2.020-2.042 V | 2.017-2.045 V | 1.852-1.873 V |
+| untrimmed_high, untrimmed_low (stretch) | untrimmed V_TH,HIGH over -40 to 125 C, model | 2.60-2.95 V | not built | not built | not built |
 
-The project's own configuration signoff/regard_crossings.toml holds the supply at 3.6 V for
-190 us after release at ff, -40 C with wcs resistors (rows released_hold and load_limit_detb),
-with the code that the trim search finds at that pairing (trimset 8, row
-trim_record_crossings). No code brackets 2.78 V there yet (untrimmed V_TH,HIGH 2.439 V, see
-trim/record.md), so trim/codes.spice stops these runs and the three rows stand in
-signoff/pending. With ff_hot's code, which no such die would get, por_n stayed 1.80 V above
-VDD/2 and detb at 36 mV.
+The planted fault wakeup_cap_left_out (the Schmitt trigger's wake-up capacitor left out of
+the schematic and the layout script) is caught by fast_ramp_hold at all 24 of its points.
+regard.toml ends in SIGNOFF OPEN, only because model_agreement and the goal
+untrimmed_spread_v wait for the model, so the macro is not signed off.
 
-Rows that are not met yet, and every part of the specification that is not built yet
-(the model, the layout and its configuration of kind analog, the planted faults), stand in
-signoff/pending, which CI prints. The macro has no logic, so no logic fault exists.
+signoff/regard_layout.toml (kind analog) ends in SIGNOFF PASS: zero DRC errors in the kit's
+deck, LVS matched, quiescent current 6.25 uA at tt on the extraction, and its planted
+fault (the PMOS row's NWell tie ring left out) caught by LVS. The macro measures 80.3 by
+134.5 um, 10,798 um^2 as signoff reports it, above the design target of 10,000 um^2
+(listed in signoff/pending). `make rules` finds no LU.b or wide-metal spacing violation in
+the built GDS. The layout is drawn in doc/layout.png.
+
+The macro has no feedback amplifier and no self-biased block. The bias is fed from vdd
+through the rppd string and has one operating point, and the detector and the Schmitt
+trigger are regenerative by design, so no stability or start-up row applies. The rows
+function, function_typical and fast_ramp_hold show the power-up instead.
+
+### 1.1 Crossings and mismatch
+
+trim/crossings.md (make crossings, extracted layout) trims each of the nine pairings of
+transistor corner (tt, ss, ff) and resistor corner (typ, wcs, bcs) at 27 C and runs the
+thresholds at -40, 27 and 125 C and 3.0 and 3.6 V at that code. Every pairing brackets
+2.78 V, with codes from -7 (ff, wcs) to +6 (ss, bcs) and steps of 46.8-60.1 mV, and every
+point meets its window: V_TH,HIGH 2.681-2.794 V, V_TH,LOW 2.041-2.301 V, H 0.433-0.681 V.
+The two pairings that the first circuit could not trim are corners of
+signoff/regard_crossings.toml, which ends in SIGNOFF PASS: V_TH,HIGH at least 2.685 V,
+V_TH,LOW at least 2.041 V, H at least 0.436 V over its four corners at 3.0 and 3.6 V, codes
+that match the search, and por_n held 1.5-1.8 V above VDD/2 at full supply with detb at most
+40 mV (rows released_hold and load_limit_detb). The specification's other crossings were run
+once each outside CI, as doc/design_review.rst records.
+
+trim/mismatch.md (make mismatch, extracted layout) gives, over 200 fixed-seed samples at tt
+and code 0, a sigma of 4.8 mV on V_TH,HIGH, 4.1 mV on V_TH,LOW and 3.1 mV on H, and over 50
+samples at ff_hot a fast-ramp hold of at least 1229 ns. The 15 steps cover the pairings'
+662 mV spread and 4 sigma at every pairing.
+
+Rows that are not met yet and the parts of the specification that are not built yet (the
+model, its bench and the second circuit fault) stand in signoff/pending, which CI prints,
+with the design budgets that are still missed. The macro has no logic, so no logic fault
+exists.
 
 ## 2 Running it
 
@@ -69,12 +99,14 @@ bash .ci/run          # installs the packages, runs the tests and every sign-off
 make powerup          # main job: power-up, dips and power-down at tt (function bench)
 ```
 
-`make test` runs the tests of the project's own measurement code (`pytest tests`), then
-`signoff run` on each configuration in signoff/, then prints signoff/pending. `make trim`
+`make test` runs the tests of the project's own measurement code (`pytest tests`), builds
+the layout (`make layout`, Magic and the kit's device generators into
+build/layout/regard.gds), checks it with layout/rules.py (`make rules`), then runs
+`signoff run` on each configuration in signoff/ and prints signoff/pending. `make trim`
 reruns the trim search once for each trimset that a corner of a configuration in signoff/
 names, and rewrites trim/codes.spice and trim/record.md, keeping the codes of other
 trimsets. A trimset where no code brackets 2.78 V loses its code, and every run that uses it
-then stops with an ngspice error. `make plots` redraws doc/powerup_tt.png.
+then stops with an ngspice error. `make plots` redraws doc/powerup_tt.png and doc/layout.png.
 
 Two longer jobs run outside CI, each with up to six ngspice processes. `make crossings`
 trims each of the nine pairings of transistor corner and resistor corner in
@@ -93,7 +125,9 @@ The project needs these tools, which the machine provides:
 |---|---|
 | signoff | the project's sign-off command; its last line is the verdict, and only SIGNOFF PASS is signed off |
 | ngspice 45 | every simulation, with the kit's PSP and r3_cmc OSDI models |
-| IHP SG13G2 kit under $PDK_ROOT | sg13_hv MOS, rppd, rhigh, cap_cmim and cparasitic models |
+| IHP SG13G2 kit under $PDK_ROOT | sg13_hv MOS, rppd, rhigh and cap_cmim models, Magic set-up and device generators, KLayout layer map |
+| Magic 8.3 | the layout script and, inside signoff, extraction and LVS with Netgen |
+| KLayout's Python module (klayout.db) | layout/rules.py, the resistor layers of the built GDS, the layout plot |
 | Python 3 (/usr/bin/python3) with pytest and matplotlib | trim search, its tests, the plot |
 
 signoff today reports SIGNOFF OPEN for regard.toml because the model rows are open, so the
@@ -113,6 +147,6 @@ took 71 s on an 8-core machine, about 8 minutes of one core for the simulations.
 | benches/ | plain ngspice decks, one a figure group, and the trim pin ties |
 | trim/ | the trim search, the generated codes.spice and record of codes, the crossing and mismatch scripts with their configurations |
 | signoff/ | configurations, the locked limits copy, pending |
-| layout/ | the rule script for LU.b and wide-metal spacing (`make rules`) |
-| tests/ | tests of the trim search, the crossing and mismatch scripts and the rule script; cases/ holds their inputs |
-| doc/ | design review, datasheet, failure notes, plot |
+| layout/ | the Magic Tcl script of the macro, the resistor-layer step and the rule script for LU.b and wide-metal spacing |
+| tests/ | tests of the trim search, the crossing and mismatch scripts and the rule script; cases/ holds their inputs, faults/ the planted faults |
+| doc/ | design review, datasheet, failure notes, plots and their scripts |
