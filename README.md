@@ -20,8 +20,8 @@ slow fall still trips. The macro has no clock and no logic.
 
 ## 1 Results
 
-The figures below come from `signoff run` on each configuration in signoff/, run on
-2026-12-24 in this checkout with the same commands as `.ci/run`, and every row of
+The figures below come from `signoff run` on each configuration in signoff/, run by
+`.ci/run` in a clean clone on 2026-12-24, and every row of
 signoff/regard.toml runs on the extracted layout (Magic's extraction of layout/regard.tcl,
 capacitance only), with the trim codes found on it. Each figure is the range over the row's
 conditions at the corner named. The corners are tt (3.3 V, 27 C), ss_cold (ss, wcs passives,
@@ -135,9 +135,11 @@ macro is not signed off.
 
 ## 4 CI
 
-.ci/run installs make and pytest from Debian's packages, checks that ngspice, signoff and
-the kit are present, and runs `make test`. The last run on a clean clone with an empty HOME
-took 71 s on an 8-core machine, about 8 minutes of one core for the simulations. A 2-core machine was not tried; by that count it needs about 5 minutes.
+.ci/run installs make and pytest from Debian's packages, checks that ngspice, signoff,
+Magic, KLayout's Python module and the kit are present, and runs `make test`. The last run
+on a clean clone with an empty HOME and the shared lock beside it, on 2026-12-24, took
+137 s on an 8-core machine and exited 0. Its simulations take about 14 minutes of one core,
+so a 2-core machine should need about 8 minutes. That machine was not tried.
 
 ## 5 Files
 
