@@ -1,0 +1,219 @@
+#------------------------------------------------------------------------------
+# fit.py   The model's parameters from the block runs
+#------------------------------------------------------------------------------
+"""Parameters of regard_model.sv, one set a temperature, from block runs.
+
+    V_REL(code) = v_rel0 - code * v_rel_step      front end's release trip (DC)
+    V_AST(code) = v_ast0 - code * v_ast_step      front end's assertion trip (DC)
+    tau_rel, tau_ast                              front end's lag, each way
+    I_UP(vdd) = g_up * (vdd - v_up0)              filter charge current
+    I_DN(vdd) = k_dn * (vdd - v_dn0)^2            filter discharge current
+    c_filt                                        capacitance on filt
+    V_SH(vdd) = v_sh0 + v_sh1 * vdd               Schmitt trigger, rising
+    V_SL(vdd) = v_sl0 + v_sl1 * vdd               Schmitt trigger, falling
+
+Trip levels are taken on a 1 ms ramp and the lag from a 100 us ramp; both
+come out of the two runs' difference, so the trips are the DC ones. The filter
+currents are the effective ones over the swing the filter makes: from 0 to
+V_SH while charging, from vdd to V_SL while discharging.
+"""
+import math
+import re
+from pathlib import Path
+
+import blocks
+
+PARAMETERS = ("v_rel0", "v_rel_step", "v_ast0", "v_ast_step",
+              "tau_rel", "tau_ast", "g_up", "v_up0", "k_dn", "v_dn0",
+              "c_filt", "v_sh0", "v_sh1", "v_sl0", "v_sl1")
+NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
+FIT_LOW = 2.0       # V, least supply of the current fits: the trips lie above
+
+
+class FitError(Exception):
+    """Block results that are missing, garbled or give no sensible fit."""
+
+
+#------------------------------------------------------------------------------
+# straight lines
+#------------------------------------------------------------------------------
+def line(xs, ys):
+    """Least-squares intercept and slope of y against x."""
+    if len(xs) != len(ys) or len(xs) < 2:
+        raise FitError("a line needs two points or more")
+    n = len(xs)
+    mx, my = sum(xs) / n, sum(ys) / n
+    sxx = sum((x - mx) ** 2 for x in xs)
+    if sxx == 0:
+        raise FitError("a line needs two different abscissae")
+    slope = sum((x - mx) * (y - my) for x, y in zip(xs, ys)) / sxx
+    return my - slope * mx, slope
+
+
+#------------------------------------------------------------------------------
+# trips and lag
+#------------------------------------------------------------------------------
+def trips(slow, lag, slow_ramp=blocks.SLOW_RAMP, lag_ramp=blocks.LAG_RAMP,
+          vmax=blocks.VMAX, lag_code=blocks.LAG_CODE):
+    """Trip lines and lags from the slow runs {code: (release, assert)} and
+    the lag run (release, assert) at lag_code.
+
+    A first-order lag tau moves a trip by tau times the ramp's slope: later
+    on a rise, earlier on a fall. The two ramps give tau, and the DC trips."""
+    if lag_code not in slow:
+        raise FitError(f"no slow trip run at the lag's code {lag_code}")
+    slow_rate, lag_rate = vmax / slow_ramp, vmax / lag_ramp
+    if lag_rate <= slow_rate:
+        raise FitError("the lag run must ramp faster than the slow runs")
+    release, assertion = slow[lag_code]
+    tau_rel = (lag[0] - release) / (lag_rate - slow_rate)
+    tau_ast = (assertion - lag[1]) / (lag_rate - slow_rate)
+    if tau_rel < 0 or tau_ast < 0:
+        raise FitError(f"the front end leads, which a lag cannot hold: "
+                       f"release {tau_rel * 1e9:.1f} ns, assertion "
+                       f"{tau_ast * 1e9:.1f} ns")
+    codes = sorted(slow)
+    dc_rel = [slow[code][0] - slow_rate * tau_rel for code in codes]
+    dc_ast = [slow[code][1] + slow_rate * tau_ast for code in codes]
+    v_rel0, rel_slope = line(codes, dc_rel)
+    v_ast0, ast_slope = line(codes, dc_ast)
+    if rel_slope >= 0 or ast_slope >= 0:
+        raise FitError("trips must fall as the code rises")
+    if v_ast0 >= v_rel0:
+        raise FitError("assertion trip not below release trip: no hysteresis")
+    return {"v_rel0": v_rel0, "v_rel_step": -rel_slope,
+            "v_ast0": v_ast0, "v_ast_step": -ast_slope,
+            "tau_rel": tau_rel, "tau_ast": tau_ast}
+
+
+#------------------------------------------------------------------------------
+# Schmitt trigger
+#------------------------------------------------------------------------------
+def schmitt(levels):
+    """Lines of the rising and falling levels from {vdd: (up, down)}."""
+    supplies = sorted(levels)
+    for vdd in supplies:
+        up, down = levels[vdd]
+        if not 0 < down < up < vdd:
+            raise FitError(f"Schmitt levels at {vdd:g} V out of order: "
+                           f"down {down:.3f} V, up {up:.3f} V")
+    v_sh0, v_sh1 = line(supplies, [levels[vdd][0] for vdd in supplies])
+    v_sl0, v_sl1 = line(supplies, [levels[vdd][1] for vdd in supplies])
+    return {"v_sh0": v_sh0, "v_sh1": v_sh1, "v_sl0": v_sl0, "v_sl1": v_sl1}
+
+
+#------------------------------------------------------------------------------
+# filter currents
+#------------------------------------------------------------------------------
+def read_filter(path):
+    """Filter DC run: {vdd: [(filt, up, down)]}, from wrdata columns
+    (sweep, vdd, sweep, filt, sweep, i_up, sweep, i_down)."""
+    path = Path(path)
+    if not path.is_file():
+        raise FitError(f"no filter data {path}")
+    table = {}
+    for number, text in enumerate(path.read_text().splitlines(), start=1):
+        fields = text.split()
+        if not fields:
+            continue
+        if len(fields) != 8 or not all(NUMBER.fullmatch(f) for f in fields):
+            raise FitError(f"{path.name}, line {number}: garbled: {text.strip()}")
+        values = [float(field) for field in fields]
+        vdd = round(values[1], 6)
+        table.setdefault(vdd, []).append((values[3], values[5], values[7]))
+    if not table:
+        raise FitError(f"{path.name}: no points")
+    return table
+
+
+def interpolate(points, x):
+    """Linear interpolation in sorted (x, y) points, refusing to extrapolate."""
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        if x0 <= x <= x1:
+            return y0 if x1 == x0 else y0 + (y1 - y0) * (x - x0) / (x1 - x0)
+    raise FitError(f"{x:.3f} V lies outside the swept filt range")
+
+
+def charge_time_per_farad(points, start, stop):
+    """Integral of dV / I from start to stop (s/F) through points (V, I),
+    trapezoids on the grid with the ends interpolated."""
+    low, high = min(start, stop), max(start, stop)
+    inner = [(v, i) for v, i in points if low < v < high]
+    grid = [(low, interpolate(points, low))] + inner + \
+           [(high, interpolate(points, high))]
+    total = 0.0
+    for (v0, i0), (v1, i1) in zip(grid, grid[1:]):
+        if i0 <= 0 or i1 <= 0:
+            raise FitError(f"no current between {v0:.2f} and {v1:.2f} V")
+        total += (v1 - v0) * 0.5 * (1 / i0 + 1 / i1)
+    return total
+
+
+def currents(table, shape, low=FIT_LOW):
+    """Effective charge and discharge currents against vdd, and their fits.
+
+    shape gives V_SH(vdd) and V_SL(vdd). The charge runs filt from 0 to V_SH,
+    the discharge from vdd to V_SL."""
+    supplies = [vdd for vdd in sorted(table) if vdd >= low - 1e-9]
+    if len(supplies) < 3:
+        raise FitError(f"fewer than three supplies at or above {low} V")
+    up, down = [], []
+    for vdd in supplies:
+        rows = sorted(row for row in table[vdd] if row[0] <= vdd + 1e-9)
+        v_sh = shape["v_sh0"] + shape["v_sh1"] * vdd
+        v_sl = shape["v_sl0"] + shape["v_sl1"] * vdd
+        charging = [(filt, i_up) for filt, i_up, _ in rows]
+        falling = [(filt, i_dn) for filt, _, i_dn in rows]
+        up.append(v_sh / charge_time_per_farad(charging, 0.0, v_sh))
+        down.append((vdd - v_sl) / charge_time_per_farad(falling, v_sl,
+                                                          rows[-1][0]))
+    v_up_cross, g_up = line(supplies, up)
+    root_k_cross, root_k = line(supplies, [math.sqrt(i) for i in down])
+    if g_up <= 0 or root_k <= 0:
+        raise FitError("filter currents do not grow with the supply")
+    return {"g_up": g_up, "v_up0": -v_up_cross / g_up,
+            "k_dn": root_k ** 2, "v_dn0": -root_k_cross / root_k}, \
+           list(zip(supplies, up, down))
+
+
+#------------------------------------------------------------------------------
+# whole set, and the file the model reads
+#------------------------------------------------------------------------------
+def parameter_set(slow, lag, levels, table, c_filt):
+    """Every parameter at one temperature."""
+    if not 1e-15 < c_filt < 1e-9:
+        raise FitError(f"capacitance on filt {c_filt:g} F is not sensible")
+    shape = schmitt(levels)
+    fitted, _ = currents(table, shape)
+    found = trips(slow, lag) | shape | fitted | {"c_filt": c_filt}
+    missing = [name for name in PARAMETERS if name not in found]
+    if missing:
+        raise FitError("no value for " + ", ".join(missing))
+    return found
+
+
+def params_text(sets, title):
+    """Parameter file: comment lines, then 'name temperature value' lines."""
+    lines = [f"# {line}" for line in title.splitlines()]
+    for temperature in sorted(sets):
+        for name in PARAMETERS:
+            lines.append(f"{name} {temperature:g} {sets[temperature][name]:.9e}")
+    return "\n".join(lines) + "\n"
+
+
+def read_params(path):
+    """{temperature: {name: value}} of a parameter file, every name at every
+    temperature."""
+    sets = {}
+    for number, text in enumerate(Path(path).read_text().splitlines(), 1):
+        if not text.strip() or text.startswith("#"):
+            continue
+        fields = text.split()
+        if len(fields) != 3 or fields[0] not in PARAMETERS or \
+                not all(NUMBER.fullmatch(f) for f in fields[1:]):
+            raise FitError(f"{path}, line {number}: garbled: {text.strip()}")
+        sets.setdefault(float(fields[1]), {})[fields[0]] = float(fields[2])
+    if len(sets) != 3 or any(set(values) != set(PARAMETERS)
+                             for values in sets.values()):
+        raise FitError(f"{path}: needs every parameter at three temperatures")
+    return sets
