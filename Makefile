@@ -7,7 +7,8 @@ MAGIC   ?= magic
 KPYTHON ?= $(PYTHON)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all test unit signoff powerup trim crossings mismatch plots pending layout rules clean
+.PHONY: all test unit signoff powerup trim crossings mismatch plots pending layout rules \
+        model-test model-params sweep clean
 
 all: test
 
@@ -30,7 +31,31 @@ pending:
 powerup:
 	$(SIGNOFF) sim signoff/regard.toml function --corner tt
 
-test: unit rules signoff pending
+test: unit model-test rules signoff pending
+
+# the model's testbench in Icarus, with each corner's parameter file, at codes
+# -8, 0 and +7 and -40, 27 and 125 C
+MODEL_PARAMS := $(wildcard model/params/*.txt)
+model-test:
+	@mkdir -p build/model
+	iverilog -g2012 -o build/model/tb_regard.vvp model/regard_model.sv model/tb_regard.sv
+	@test -n "$(MODEL_PARAMS)" || { echo "model-test: no parameter files in model/params"; exit 1; }
+	@status=0; for params in $(MODEL_PARAMS); do for code in -8 0 7; do for temp in -40 27 125; do \
+	  out=$$(vvp -n build/model/tb_regard.vvp +regard_params=$$params +code=$$code +temp=$$temp 2>&1) || status=1; \
+	  echo "$$params: $$(echo "$$out" | grep -E '^tb_regard|FATAL' | head -3)"; \
+	  echo "$$out" | grep -q "tb_regard: PASS" || status=1; \
+	done; done; done; exit $$status
+
+# outside CI: the parameter files of model-test, from the model bench (block runs
+# on the extracted layout) at each locked corner and 3.3 V
+model-params: layout
+	@mkdir -p build/model
+	@for corner in tt ss_cold ff_hot; do \
+	  echo "== model bench at $$corner"; \
+	  $(SIGNOFF) sim signoff/regard.toml model --corner $$corner --at vdd=3.3 -j 3 \
+	    --out build/model/$$corner > build/model/$$corner.log 2>&1 || { tail -5 build/model/$$corner.log; exit 1; }; \
+	  cp build/model/$$corner/spec/model/*/regard_params.txt model/params/$$corner.txt || exit 1; \
+	done
 
 # binary search of the trim code, once a trimset over every configuration
 trim: layout

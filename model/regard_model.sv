@@ -60,7 +60,7 @@ module regard_model #(
     // "name temperature value" lines; lines starting with # are comments
     task automatic load(input string path);
         int fd, k, j, fields;
-        string line, name;
+        string line, name, rest;
         real t, value;
         fd = $fopen(path, "r");
         if (fd == 0) $fatal(1, "regard_model: cannot open parameter file %s", path);
@@ -68,7 +68,7 @@ module regard_model #(
         for (int i = 0; i < 3*COUNT; i++) table_set[i] = 0;
         while ($fgets(line, fd)) begin
             if (line.len() == 0 || line[0] == "#" || line == "\n") continue;
-            fields = $sscanf(line, "%s %f %f", name, t, value);
+            fields = $sscanf(line, "%s %f %f %s", name, t, value, rest);
             k = index_of(name);
             if (fields != 3 || k < 0)
                 $fatal(1, "regard_model: %s: garbled line: %s", path, line);
