@@ -7,7 +7,7 @@ MAGIC   ?= magic
 KPYTHON ?= $(PYTHON)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all test unit signoff powerup trim crossings mismatch plots pending layout rules clean
+.PHONY: all test unit signoff powerup trim crossings mismatch sweep plots pending layout rules clean
 
 all: test
 
@@ -43,6 +43,13 @@ crossings: layout
 # outside CI: untrimmed mismatch at tt, fast-ramp hold at ff_hot, trim reach
 mismatch: layout
 	$(PYTHON) trim/mismatch.py --signoff $(SIGNOFF) --jobs 6
+
+# outside CI: the ramp sweep on the transistors, the lowest valid VDD at every
+# corner on a 100 ms rise, then thresholds and delays at tt from 1 ns to 1 ms
+SWEEP_RAMPS := 1e-9,1e-7,1e-5,1e-4,1e-3
+sweep: layout
+	$(SIGNOFF) sim model/sweep.toml floor --corner tt,ss_cold,ff_hot -j 3 --out build/sweep_floor
+	$(SIGNOFF) sim model/sweep.toml ramp --corner tt --at tramp=$(SWEEP_RAMPS) -j 3 --out build/sweep_ramp
 
 # datasheet plots: power-up and dips at tt, and the built layout
 plots: layout
