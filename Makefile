@@ -69,12 +69,11 @@ crossings: layout
 mismatch: layout
 	$(PYTHON) trim/mismatch.py --signoff $(SIGNOFF) --jobs 6
 
-# outside CI: the ramp sweep on the transistors, the lowest valid VDD at every
-# corner on a 100 ms rise, then thresholds and delays at tt from 1 ns to 1 ms
-SWEEP_RAMPS := 1e-9,1e-7,1e-5,1e-4,1e-3
+# outside CI: the model's ramp sweep from 1 ns to 100 ms at every corner, beside
+# transistor runs (floor, codes, and ramps at tt); writes model/sweep.md and
+# doc/thresholds_vs_ramp.png
 sweep: layout
-	$(SIGNOFF) sim model/sweep.toml floor --corner tt,ss_cold,ff_hot -j 3 --out build/sweep_floor
-	$(SIGNOFF) sim model/sweep.toml ramp --corner tt --at tramp=$(SWEEP_RAMPS) -j 3 --out build/sweep_ramp
+	$(PYTHON) model/sweep.py --signoff $(SIGNOFF) --jobs 3
 
 # datasheet plots: power-up and dips at tt, and the built layout
 plots: layout

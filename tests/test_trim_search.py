@@ -453,3 +453,10 @@ def test_step_codes_at_the_range_ends():
     assert search.step_codes(0) == (-1, 0)
     assert search.step_codes(7) == (6, 7)
     assert search.step_codes(-8) == (-8, -7)
+
+
+def test_code_names_of_the_sweep():
+    assert search.code_name(-8) == "vth_high_code_m8"
+    assert search.code_name(0) == "vth_high_code_0"
+    assert search.code_name(7) == "vth_high_code_p7"
+    assert len({search.code_name(code) for code in range(-8, 8)}) == 16

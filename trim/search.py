@@ -537,8 +537,15 @@ def check():
     return 0
 
 
+def code_name(code):
+    """Figure name of V_TH,HIGH at a code: vth_high_code_m8, _0, _p7."""
+    sign = "m" if code < 0 else ("p" if code > 0 else "")
+    return f"vth_high_code_{sign}{abs(code)}"
+
+
 def sweep(codes):
-    """V_TH,HIGH at each code; exits non-zero unless it falls with the code."""
+    """V_TH,HIGH at each code, printed as figures; exits non-zero unless it
+    falls with the code."""
     try:
         simulator  = Simulator(*signoff_files())
         thresholds = [simulator.threshold(code) for code in sorted(codes)]
@@ -546,11 +553,13 @@ def sweep(codes):
         print(f"trim sweep failed: {error}", file=sys.stderr)
         return 1
     for code, threshold in zip(sorted(codes), thresholds):
-        print(f"code {code:+d}: V_TH,HIGH {threshold:.4f} V")
+        print(f"{code_name(code)} = {threshold:.6f}")
     falling = all(later < earlier for earlier, later
                   in zip(thresholds, thresholds[1:]))
-    print("monotonic" if falling else "not monotonic: the search needs "
-          "a threshold that falls as the code rises")
+    print(f"monotonic = {int(falling)}")
+    if not falling:
+        print("trim sweep: V_TH,HIGH does not fall as the code rises, which "
+              "the search needs", file=sys.stderr)
     return 0 if falling else 1
 
 
