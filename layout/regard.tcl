@@ -3,7 +3,7 @@
 #------------------------------------------------------------------------------
 # Bands from the top: channel Z, resistor arrays with the capacitors over the
 # bias array, channel A, PMOS row, channel B, NMOS mirror row, channel C,
-# NMOS row, channel D.
+# NMOS row with the output PMOS in their own NWell at its end, channel D.
 # Device pins rise or fall on Metal3 to horizontal Metal4 tracks in the
 # channel beside their row, and Metal5 trunks join a net's tracks.
 
@@ -109,7 +109,7 @@ proc channel {name top upper_nets lower_nets} {
 #------------------------------------------------------------------------------
 # floorplan
 #------------------------------------------------------------------------------
-set width    80.0
+set width    70.0
 set strap    2.0
 set x_left   [expr {$strap + 1.0}]
 
@@ -221,6 +221,11 @@ set pmos_row {
     MPS   sg13_hv_pmos  2   4    1  {ps pd vdd}
     MPU   sg13_hv_pmos  1   0.5  1  {filt detb ps}
     MAP   sg13_hv_pmos  1   4    1  {mid filt vdd}
+}
+
+# PMOS of the output stage, in their own NWell beside their NMOS at the end
+# of the NMOS row, which is shorter than the PMOS row
+set output_row {
     MBP   sg13_hv_pmos  2   0.5  1  {por_n mid vdd}
     MCP   sg13_hv_pmos  0.3 10   1  {mid por_n vdd}
 }
@@ -256,11 +261,13 @@ set nmos_row {
     MCN   sg13_hv_nmos  0.3 10   1  {mid por_n vss}
 }
 
-# one row centred on y; gates rise to the channel above, drains and sources
-# fall to the channel below; returns the row's extent
-proc row {devices y above below gap} {
+# one row centred on y from x0 (the left edge unless given); gates rise to
+# the channel above, drains and sources fall to the channel below; returns
+# the row's extent
+proc row {devices y above below gap {x0 ""}} {
     global x_left
-    set x $x_left
+    if {$x0 eq ""} { set x0 $x_left }
+    set x $x0
     set top $y
     set bottom $y
     foreach {name gen w l fingers nets} $devices {
@@ -288,7 +295,7 @@ proc row {devices y above below gap} {
         }
         set x [expr {$x + ($x2 - $x1) + $gap}]
     }
-    return [list $x_left $bottom $x $top]
+    return [list $x0 $bottom $x $top]
 }
 
 #------------------------------------------------------------------------------
@@ -300,7 +307,7 @@ set y_top [expr {$y + 4.2}]
 
 set y [channel A [expr {$y_res_bottom - 0.5}] \
     {vdd vss sense tseg t4 t2 t1 det fb {h2 l2 h6} h4} \
-    {trim3 sense lg pd detb filt mid por_n}]
+    {trim3 sense lg pd detb filt}]
 
 # PMOS in one NWell with a vdd tie ring
 set y_row [expr {$y - 3.2}]
@@ -312,7 +319,7 @@ ring nsd nsc {*}$ring_box
 ring_pin vdd [expr {[lindex $ring_box 0]+0.3}] [expr {[lindex $ring_box 1]+0.3}] B
 set y [expr {[lindex $ring_box 1] - 1.6}]
 
-set y [channel B $y {vdd trim3b det detb lm pd ps filt mid por_n} {nbias vss}]
+set y [channel B $y {vdd trim3b det detb lm pd ps filt mid} {nbias vss}]
 
 # mirror row in a vss tie ring
 set y_row [expr {$y - 2.9}]
@@ -333,8 +340,18 @@ ring psd psc {*}$ring_box
 ring_pin vss [expr {[lindex $ring_box 0]+0.3}] [expr {[lindex $ring_box 1]+0.3}] D
 set y [expr {[lindex $ring_box 1] - 0.6}]
 
+# output PMOS in an NWell with a vdd tie ring, 1.5 um right of the vss ring
+set x_output [expr {[lindex $ring_box 2] + 1.5 + 0.4 + 1.2}]
+lassign [row $output_row $y_row C D 0.6 $x_output] x1 y1 x2 y2
+set well_box [list [expr {$x1-1.2}] [expr {$y1-1.3}] [expr {$x2+0.7}] [expr {$y2+1.3}]]
+rect nwell [expr {[lindex $well_box 0]-0.4}] [expr {[lindex $well_box 1]-0.4}] \
+    [expr {[lindex $well_box 2]+0.4}] [expr {[lindex $well_box 3]+0.4}]
+ring nsd nsc {*}$well_box
+ring_pin vdd [expr {[lindex $well_box 0]+0.3}] [expr {[lindex $well_box 1]+0.3}] D
+set y [expr {min($y, [lindex $well_box 1] - 0.6)}]
+
 set y [channel D $y \
-    {vss tseg t4 t2 t1 nbias trim3b detb tail fb hm filt mid por_n} {}]
+    {vss tseg t4 t2 t1 nbias trim3b detb tail fb hm filt mid por_n vdd} {}]
 set y_bottom [expr {$y - 1.0}]
 
 #------------------------------------------------------------------------------
