@@ -128,7 +128,8 @@ The project needs these tools, which the machine provides:
 | IHP SG13G2 kit under $PDK_ROOT | sg13_hv MOS, rppd, rhigh and cap_cmim models, Magic set-up and device generators, KLayout layer map |
 | Magic 8.3 | the layout script and, inside signoff, extraction and LVS with Netgen |
 | KLayout's Python module (klayout.db) | layout/rules.py, the resistor layers of the built GDS, the layout plot |
-| Python 3 (/usr/bin/python3) with pytest and matplotlib | trim search, its tests, the plot |
+| Icarus Verilog 13 (iverilog, vvp) | the real-number model, its testbench and the model bench |
+| Python 3 (/usr/bin/python3) with pytest and matplotlib | trim search, model fits, their tests, the plots |
 
 signoff today reports SIGNOFF OPEN for regard.toml because the model rows are open, so the
 macro is not signed off.
@@ -150,5 +151,6 @@ so a 2-core machine should need about 8 minutes. That machine was not tried.
 | trim/ | the trim search, the generated codes.spice and record of codes, the crossing and mismatch scripts with their configurations |
 | signoff/ | configurations, the locked limits copy, pending |
 | layout/ | the Magic Tcl script of the macro, the resistor-layer step and the rule script for LU.b and wide-metal spacing |
-| tests/ | tests of the trim search, the crossing and mismatch scripts and the rule script; cases/ holds their inputs, faults/ the planted faults |
+| model/ | the real-number model and its testbenches, the block runs and fits of the model bench, the parameter files of model-test, the ramp sweep and its record |
+| tests/ | tests of the trim search, the crossing, mismatch and floor scripts, the model's fits and sweep and the rule script; cases/ holds their inputs, faults/ the planted faults |
 | doc/ | design review, datasheet, failure notes, plots and their scripts |
