@@ -209,15 +209,15 @@ Parameter                              Limit            Extracted        Unit
 =====================================  ===============  ===============  =====
 V_TH,HIGH, 100 us rise                 2.60 to 2.95     2.736 to 2.794   V
 V_TH,LOW, 100 us fall                  2.00 to 2.45     2.079 to 2.293   V
-Hysteresis                             at least 0.25    0.443 to 0.682   V
-Hysteresis, 20 mismatch samples, tt    at least 0.25    0.530 to 0.551   V
-V_TH,HIGH before trim, 27 C, 3.3 V     reported         2.701 to 2.804   V
-V_TH,HIGH, 10 us rise                  reported         3.244 to 3.473   V
+Hysteresis                             at least 0.25    0.442 to 0.681   V
+Hysteresis, 20 mismatch samples, tt    at least 0.25    0.529 to 0.551   V
+V_TH,HIGH before trim, 27 C, 3.3 V     reported         2.701 to 2.803   V
+V_TH,HIGH, 10 us rise                  reported         3.242 to 3.471   V
 V_TH,LOW, 10 us fall                   reported         1.852 to 2.045   V
-Prolonged reset after 1-100 ns rises   at least 500     1303 to 2091     ns
+Prolonged reset after 1-100 ns rises   at least 500     1303 to 2081     ns
 Ripple margin, 300 mVpp at 100 MHz     at least 0       1.042 to 1.149   V
 Quiescent current, 3.3 V, 27 C         at most 20       5.66 to 7.23     uA
-Peak current, 100 us ramps             at most 150      60.5 to 69.0     uA
+Peak current, 100 us ramps             at most 150      59.3 to 68.1     uA
 =====================================  ===============  ===============  =====
 
 The prolonged reset after a 100 ns rise to 3.6 V at ff_hot is at least 1246 ns over 50
@@ -257,12 +257,12 @@ rise, at the corner's own code, and the model's untrimmed V_TH,HIGH over -40 to 
 =========  ======  ==========================  ===================  ===================
 Corner     Supply  Model less extracted (mV)   Untrimmed max (V)    Untrimmed min (V)
 =========  ======  ==========================  ===================  ===================
-tt         3.3 V   10.4                        2.728                2.702
-tt         3.6 V   10.7                        2.728                2.702
-ss_cold    3.3 V   3.8                         2.789                2.761
-ss_cold    3.6 V   3.7                         2.789                2.761
-ff_hot     3.3 V   17.2                        2.703                2.659
-ff_hot     3.6 V   17.6                        2.703                2.659
+tt         3.3 V   10.3                        2.728                2.702
+tt         3.6 V   10.6                        2.728                2.702
+ss_cold    3.3 V   3.6                         2.789                2.760
+ss_cold    3.6 V   3.7                         2.789                2.760
+ff_hot     3.3 V   17.1                        2.703                2.659
+ff_hot     3.6 V   17.5                        2.703                2.659
 =========  ======  ==========================  ===================  ===================
 
 The specification's limit on the model's agreement is 30 mV. Over the three corners the

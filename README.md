@@ -21,50 +21,59 @@ slow fall still trips. The macro has no clock and no logic.
 ## 1 Results
 
 The figures below come from `signoff run` on each configuration in signoff/, run by
-`.ci/run` in a clean clone on 2026-12-24, and every row of
-signoff/regard.toml runs on the extracted layout (Magic's extraction of layout/regard.tcl,
-capacitance only), with the trim codes found on it. Each figure is the range over the row's
-conditions at the corner named. The corners are tt (3.3 V, 27 C), ss_cold (ss, wcs passives,
--40 C) and ff_hot (ff, bcs passives, 125 C), and every row runs at 3.3 and 3.6 V final
-supply where it names both. No figure yet comes from the model.
+`.ci/run` in a clean clone on 2026-12-25 (section 4). Every row of signoff/regard.toml runs
+on the extracted layout (Magic's extraction of layout/regard.tcl, capacitance only), with
+the trim codes found on it. Each figure is the range over the row's conditions at the corner
+named. The corners are tt (3.3 V, 27 C), ss_cold (ss, wcs passives, -40 C) and ff_hot (ff,
+bcs passives, 125 C), and every row runs at 3.3 and 3.6 V final supply where it names both.
+The rows model_agreement, untrimmed_high and untrimmed_low come from the model bench, which
+fits the real-number model to block runs on the same extraction and then compares it with
+the transistors.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | vth_high | V_TH,HIGH after trim, 100 us rise | 2.60-2.95 V | 2.788-2.794 V | 2.736-2.743 V | 2.755-2.760 V |
 | vth_low | V_TH,LOW after trim, 100 us fall | 2.00-2.45 V | 2.248-2.250 V | 2.291-2.293 V | 2.079-2.081 V |
-| hysteresis | V_TH,HIGH - V_TH,LOW after trim | >= 0.25 V | 0.538-0.547 V | 0.443-0.452 V | 0.674-0.682 V |
-| hysteresis_mismatch | hysteresis, 20 fixed-seed samples, 3.3 and 3.6 V | >= 0.25 V | 0.530-0.551 V | - | - |
-| fast_ramp_hold | reset held after VDD reaches 3.0 V, 1-100 ns rises | >= 500 ns | 1656-1792 ns | 1958-2091 ns | 1303-1398 ns |
+| hysteresis | V_TH,HIGH - V_TH,LOW after trim | >= 0.25 V | 0.538-0.546 V | 0.442-0.452 V | 0.673-0.681 V |
+| hysteresis_mismatch | hysteresis, 20 fixed-seed samples, 3.3 and 3.6 V | >= 0.25 V | 0.529-0.551 V | - | - |
+| fast_ramp_hold | reset held after VDD reaches 3.0 V, 1-100 ns rises | >= 500 ns | 1642-1779 ns | 1947-2081 ns | 1303-1394 ns |
 | ripple_immunity | least por_n - VDD/2, 300 mVpp at 100 MHz, 150 mV above V_TH,LOW | >= 0 V | 1.126 V | 1.148 V | 1.042 V |
 | quiescent_current | current into vdd, released, 3.3 V, 27 C | <= 20 uA | 6.25 uA | 5.66 uA | 7.23 uA |
 | function_typical | checkpoints where por_n is wrong | 0 | 0 | - | - |
 | function | checkpoints where por_n is wrong | 0 | 0 | 0 | 0 |
 | trim_record | code found less code recorded | 0 | 0 | 0 | 0 |
-| model_agreement | model against transistors on V_TH,HIGH | <= 30 mV | not built | not built | not built |
-| peak_current (stretch) | peak current, 100 us ramps | <= 150 uA | 68.5-69.0 uA | 60.5-61.1 uA | 68.3-68.7 uA |
+| model_agreement | model less transistors on V_TH,HIGH, 100 us rise, own code (model and extracted) | <= 30 mV | 10.3-10.6 mV | 3.6-3.7 mV | 17.1-17.5 mV |
+| peak_current (stretch) | peak current, 100 us ramps | <= 150 uA | 67.5-68.0 uA | 59.3-59.9 uA | 67.8-68.1 uA |
 | trim_code (stretch) | code found at 27 C | -6..5 | -1 | +1 | -1 |
-| trim_before (reported) | V_TH,HIGH at code 0, 27 C, 3.3 V | - | 2.734 V | 2.804 V | 2.701 V |
+| trim_before (reported) | V_TH,HIGH at code 0, 27 C, 3.3 V | - | 2.734 V | 2.803 V | 2.701 V |
 | trim_after (stretch) | V_TH,HIGH at the code found, 27 C, 3.3 V | 2.60-2.95 V | 2.788 V | 2.751 V | 2.755 V |
-| vth_high_10us (reported) | V_TH,HIGH after trim, 10 us rise | - | 3.300-3.423 V | 3.300-3.473 V | 3.244-3.291 V |
-| vth_low_10us (reported) | V_TH,LOW after trim, 10 us fall | - | 2.020-2.042 V | 2.017-2.045 V | 1.852-1.873 V |
-| untrimmed_high, untrimmed_low (stretch) | untrimmed V_TH,HIGH over -40 to 125 C, model | 2.60-2.95 V | not built | not built | not built |
+| vth_high_10us (reported) | V_TH,HIGH after trim, 10 us rise | - | 3.300-3.421 V | 3.300-3.471 V | 3.242-3.290 V |
+| vth_low_10us (reported) | V_TH,LOW after trim, 10 us fall | - | 2.020-2.043 V | 2.018-2.045 V | 1.852-1.873 V |
+| untrimmed_high (stretch) | highest untrimmed V_TH,HIGH, -40 to 125 C (model) | <= 2.95 V | 2.728 V | 2.789 V | 2.703 V |
+| untrimmed_low (stretch) | lowest untrimmed V_TH,HIGH, -40 to 125 C (model) | >= 2.60 V | 2.702 V | 2.760 V | 2.659 V |
+| untrimmed_spread_v (goal) | untrimmed_high less untrimmed_low over the corners (model) | - | 0.130 V | | |
 
-The planted fault wakeup_cap_left_out (the Schmitt trigger's wake-up capacitor left out of
-the schematic and the layout script) is caught by fast_ramp_hold at all 24 of its points.
-regard.toml ends in SIGNOFF OPEN, only because model_agreement and the goal
-untrimmed_spread_v wait for the model, so the macro is not signed off.
+Two planted circuit faults are caught by fast_ramp_hold at all 24 of its points. In
+wakeup_cap_left_out the Schmitt trigger's wake-up capacitor is left out of the schematic and
+the layout script, and the hold falls to -67..0 ns. In filter_mirror_ratio the output device
+of the filter's charge mirror is drawn at 0.5 um in place of 4 um, in the schematic and the
+layout script alike, and the hold falls to 197-421 ns. That fault also moves the model, whose
+charge current at 3.3 V grows from 1.20 uA to 14.0 uA and whose filter delay falls from
+1.600 us to 0.135 us at tt (model bench on the faulty extraction, recorded in the fault's
+patch). regard.toml ends in SIGNOFF PASS.
 
 signoff/regard_layout.toml (kind analog) ends in SIGNOFF PASS: zero DRC errors in the kit's
 deck, LVS matched, quiescent current 6.25 uA at tt on the extraction, and its planted
-fault (the PMOS row's NWell tie ring left out) caught by LVS. The macro measures 80.3 by
-134.5 um, 10,798 um^2 as signoff reports it, above the design target of 10,000 um^2
-(listed in signoff/pending). `make rules` finds no LU.b or wide-metal spacing violation in
-the built GDS. The layout is drawn in doc/layout.png.
+fault (the PMOS row's NWell tie ring left out) caught by LVS. The macro measures 70.3 by
+133.3 um, 9,369 um^2 as signoff reports it, within the design target of 10,000 um^2.
+`make rules` finds no LU.b or wide-metal spacing violation in the built GDS. The layout is
+drawn in doc/layout.png.
 
 The macro has no feedback amplifier and no self-biased block. The bias is fed from vdd
 through the rppd string and has one operating point, and the detector and the Schmitt
 trigger are regenerative by design, so no stability or start-up row applies. The rows
-function, function_typical and fast_ramp_hold show the power-up instead.
+function, function_typical and fast_ramp_hold show the power-up instead. The macro has no
+logic, so no logic fault exists.
 
 ### 1.1 Crossings and mismatch
 
@@ -72,50 +81,76 @@ trim/crossings.md (make crossings, extracted layout) trims each of the nine pair
 transistor corner (tt, ss, ff) and resistor corner (typ, wcs, bcs) at 27 C and runs the
 thresholds at -40, 27 and 125 C and 3.0 and 3.6 V at that code. Every pairing brackets
 2.78 V, with codes from -7 (ff, wcs) to +6 (ss, bcs) and steps of 46.8-60.1 mV, and every
-point meets its window: V_TH,HIGH 2.681-2.794 V, V_TH,LOW 2.041-2.301 V, H 0.433-0.681 V.
+point meets its window: V_TH,HIGH 2.681-2.794 V, V_TH,LOW 2.042-2.301 V, H 0.433-0.681 V.
 The two pairings that the first circuit could not trim are corners of
 signoff/regard_crossings.toml, which ends in SIGNOFF PASS: V_TH,HIGH at least 2.685 V,
-V_TH,LOW at least 2.041 V, H at least 0.436 V over its four corners at 3.0 and 3.6 V, codes
+V_TH,LOW at least 2.042 V, H at least 0.435 V over its four corners at 3.0 and 3.6 V, codes
 that match the search, and por_n held 1.5-1.8 V above VDD/2 at full supply with detb at most
 40 mV (rows released_hold and load_limit_detb). The specification's other crossings were run
 once each outside CI, as doc/design_review.rst records.
 
 trim/mismatch.md (make mismatch, extracted layout) gives, over 200 fixed-seed samples at tt
-and code 0, a sigma of 4.8 mV on V_TH,HIGH, 4.1 mV on V_TH,LOW and 3.1 mV on H, and over 50
-samples at ff_hot a fast-ramp hold of at least 1229 ns. The 15 steps cover the pairings'
-662 mV spread and 4 sigma at every pairing.
+and code 0, a sigma of 5.1 mV on V_TH,HIGH, 3.8 mV on V_TH,LOW and 3.2 mV on H, and over 50
+samples at ff_hot a fast-ramp hold of at least 1246 ns. The 15 steps cover the pairings'
+663 mV spread and 4 sigma at every pairing.
 
-Rows that are not met yet and the parts of the specification that are not built yet (the
-model, its bench and the second circuit fault) stand in signoff/pending, which CI prints,
-with the design budgets that are still missed. The macro has no logic, so no logic fault
-exists.
+### 1.2 Model
 
-## 2 Running it
+model/regard_model.sv is a timed real-number model of the macro for chip simulation in
+Icarus Verilog, with ports vdd (real), trim[3:0], temperature (real) and por_n. Its fifteen
+parameters (the front end's trips against code and its lag, the filter's charge and
+discharge currents and capacitor, the Schmitt trigger's levels) are fitted at -40, 27 and
+125 C from block runs that the model bench makes on the extraction at the corner under
+test, never from the whole circuit's thresholds. model/tb_regard.sv checks it over a
+power-up, dips, a power-down and a 10 ns rise, and `make model-test` runs it in CI with the
+parameter files of the three corners at codes -8, 0 and +7 and -40, 27 and 125 C (27 runs,
+all passing in the CI run of section 4).
 
-On a fresh machine of this project's kind, from the repository's root:
+model/sweep.md (make sweep) runs the model from 1 ns to 100 ms rises and falls at every
+corner and at codes -8, 0, +7 and the corner's own, beside transistor runs at tt, and
+records the valid-output floor from transistor runs on 100 ms rises (0 V at tt and ss_cold,
+0.351 V at ff_hot). On 100 us and 1 ms rises at tt the model's V_TH,HIGH and V_TH,LOW lie
+within 10 mV of the transistors, and on 1-100 ns rises the model holds the reset 0.33-0.36 us
+longer than the transistors (2.07-2.11 us against 1.71-1.78 us). The datasheet gives the
+tables and doc/thresholds_vs_ramp.png the plot.
+
+Design budgets of the architecture that the rows do not judge and that are still missed
+stand in signoff/pending, which CI prints, each with its best figure and the attempts
+recorded in doc/.
+
+## 2 Set-up and running
+
+On a fresh machine of this project's kind, from the repository's root, two commands set the
+project up and run all that CI runs, the first adding the plotting package that only the
+make targets outside CI need:
 
 ```
+apt-get install -y make python3 python3-pytest python3-matplotlib
 bash .ci/run          # installs the packages, runs the tests and every sign-off configuration
-make powerup          # main job: power-up, dips and power-down at tt (function bench)
 ```
 
-`make test` runs the tests of the project's own measurement code (`pytest tests`), builds
-the layout (`make layout`, Magic and the kit's device generators into
-build/layout/regard.gds), checks it with layout/rules.py (`make rules`), then runs
-`signoff run` on each configuration in signoff/ and prints signoff/pending. `make trim`
-reruns the trim search once for each trimset that a corner of a configuration in signoff/
-names, and rewrites trim/codes.spice and trim/record.md, keeping the codes of other
-trimsets. A trimset where no code brackets 2.78 V loses its code, and every run that uses it
-then stops with an ngspice error. `make plots` redraws doc/powerup_tt.png and doc/layout.png.
+`make powerup` then runs the main job, the power-up, dips and power-down at tt (function
+bench). `make test` runs the tests of the project's own measurement code (`pytest tests`),
+the model's testbench (`make model-test`), builds the layout (`make layout`, Magic and the
+kit's device generators into build/layout/regard.gds), checks it with layout/rules.py
+(`make rules`), then runs `signoff run` on each configuration in signoff/ and prints
+signoff/pending. `make trim` reruns the trim search once for each trimset that a corner of a
+configuration in signoff/ names, and rewrites trim/codes.spice and trim/record.md, keeping
+the codes of other trimsets. A trimset where no code brackets 2.78 V loses its code, and
+every run that uses it then stops with an ngspice error. `make plots` redraws
+doc/powerup_tt.png and doc/layout.png.
 
-Two longer jobs run outside CI, each with up to six ngspice processes. `make crossings`
+Four longer jobs run outside CI, each with up to six ngspice processes. `make crossings`
 trims each of the nine pairings of transistor corner and resistor corner in
 trim/pairings.toml at 27 C, runs the thresholds at -40, 27 and 125 C and 3.0 and 3.6 V with
 each pairing's code, and writes trim/crossings.md; it exits non-zero when any point leaves
 its window. `make mismatch` runs 200 fixed-seed samples of the untrimmed thresholds at tt
 and 50 of the fast-ramp hold at ff_hot (trim/mismatch.toml), and writes trim/mismatch.md
-with the trim reach that the samples and trim/crossings.md call for. The last whole CI run on an 8-core machine took
-the time stated in section 4.
+with the trim reach that the samples and trim/crossings.md call for. `make model-params`
+runs the model bench at each corner and 3.3 V and writes the parameter files of
+model-test. `make sweep` runs model/sweep.toml and the model over every ramp, and writes
+model/sweep.md and doc/thresholds_vs_ramp.png. On this machine they took about 2.5, 5, 4
+and 6 minutes.
 
 ## 3 Tools
 
@@ -129,18 +164,20 @@ The project needs these tools, which the machine provides:
 | Magic 8.3 | the layout script and, inside signoff, extraction and LVS with Netgen |
 | KLayout's Python module (klayout.db) | layout/rules.py, the resistor layers of the built GDS, the layout plot |
 | Icarus Verilog 13 (iverilog, vvp) | the real-number model, its testbench and the model bench |
-| Python 3 (/usr/bin/python3) with pytest and matplotlib | trim search, model fits, their tests, the plots |
+| Python 3 (/usr/bin/python3) with pytest, and matplotlib outside CI | trim search, model fits, their tests, the plots |
 
-signoff today reports SIGNOFF OPEN for regard.toml because the model rows are open, so the
-macro is not signed off.
+signoff's last line for each of the three configurations was SIGNOFF PASS in the CI run of
+section 4.
 
 ## 4 CI
 
 .ci/run installs make and pytest from Debian's packages, checks that ngspice, signoff,
-Magic, KLayout's Python module and the kit are present, and runs `make test`. The last run
-on a clean clone with an empty HOME and the shared lock beside it, on 2026-12-24, took
-137 s on an 8-core machine and exited 0. Its simulations take about 14 minutes of one core,
-so a 2-core machine should need about 8 minutes. That machine was not tried.
+Magic, Icarus Verilog, KLayout's Python module and the kit are present, and runs
+`make test`. The last run, on 2026-12-25 in a clean clone with an empty HOME and nothing
+beside it, took 487 s on an 8-core machine (54 minutes of one core) and exited 0. With no
+lock beside the clone, signoff reports its lock check as not applicable, and `signoff lock`
+in a working copy with the shared lock beside it gave LOCK PASS. A 2-core machine should
+need about 30 minutes, which was not tried.
 
 ## 5 Files
 
