@@ -56,9 +56,10 @@ por_n          output     low while reset is asserted, vdd once released
 -----------
 
 On a slow rise por_n follows vss until the detector releases near V_TH,HIGH, and the filter
-then charges C0 for about 1.3-2.0 us before the Schmitt trigger raises por_n. On a fall the
-detector asserts near V_TH,LOW and the filter discharges C0 in tens of nanoseconds, so the
-reset follows the supply closely. A rise faster than the filter delay reaches full supply
+then charges C0 for 1.3-2.0 us over the three corners before the Schmitt trigger raises
+por_n (model, make sweep, 100 us rises). On a fall the detector asserts near V_TH,LOW and
+the filter discharges C0 within about 0.1 us (model parameters at tt, 27 C), so the reset
+follows the supply closely. A rise faster than the filter delay reaches full supply
 before the release, and por_n then stays low for the filter delay after VDD passes 3.0 V
 (section 7). Below the valid-output floor of section 8 por_n is not defined.
 
