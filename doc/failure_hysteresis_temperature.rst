@@ -152,15 +152,15 @@ rise of about 4 % would bring the greatest H to about 0.65 V, so units of 44 um 
 are the better centre. With them H was 0.414 V (ss, bcs, -40 C, 3.0 V) and 0.613 V (ff, wcs,
 125 C, 3.6 V) at the same codes (runs ``d4d_ss_bcs_-40_ctrim_v3.0`` and
 ``d4d_ff_wcs_125_ctrim_v3.6``). Design 4 has not been drawn, extracted or run through make
-crossings. It is kept as a candidate patch of the netlist in the working copy's build folder
-(design4_ladder_share_string_tilt.patch, with design 3 beside it), not adopted.
+crossings, and it is not adopted.
 
-Note that design 4 departs from the architecture's rule that the hysteresis be a ratio of
-like resistors (section 3 of the REGARD architecture): half of the resistance above fb is
-rppd, so H now follows the rhigh/rppd ratio with about a third of its sensitivity. The bias
-string likewise holds rhigh as well as rppd. Because this changes the architecture, it needs
-the design review before adoption, followed by the layout script, make trim, make crossings
-and make mismatch on the extracted layout, and new model parameters.
+Design 4 leaves the circuit that the specification describes. The specification's block
+list asks for an rppd string in the bias and an rhigh ladder under the detector, and the
+REGARD architecture (section 3) asks for a hysteresis that is a ratio of like resistors.
+Half of the resistance above fb is rppd, so H follows the rhigh/rppd ratio with about a
+third of the sensitivity that the architecture warns of, and the bias string holds rhigh as
+well as rppd. It is recorded as the way the budget can be met if the specification is
+changed.
 
 6 Analysis
 ----------
@@ -186,3 +186,9 @@ the pairings where temperature pushed H to its extremes before, so the spread of
 a ratio of 1.48. The price is the architectural change noted above and a reset hold 11 %
 shorter at ff_hot, where the bias current, which now rises by about 0.1 %/K, charges the
 filter faster.
+
+Within the specification's blocks, designs 1, 2 and 3 are the three recorded attempts, and
+none meets the budget. The best figures on the extracted layout are those of design 2 as
+built (crossings record, make crossings): V_TH,LOW moves -1.3 mV/K at tt from 27 to 125 C,
+and H after trim spans 0.433-0.681 V over the nine pairings, while every point meets the
+specification's windows. Both budgets therefore stay open as unmet, with these figures.

@@ -114,9 +114,13 @@ within 10 mV of the transistors, and on 1-100 ns rises the model holds the reset
 longer than the transistors (2.07-2.11 us against 1.71-1.78 us). The datasheet gives the
 tables and doc/thresholds_vs_ramp.png the plot.
 
-Design budgets of the architecture that the rows do not judge and that are still missed
-stand in signoff/pending, which CI prints, each with its best figure and the attempts
-recorded in doc/.
+Two design budgets of the architecture, which no row judges, are still missed: V_TH,LOW
+moves -1.3 mV/K at tt from 27 to 125 C against +-1.0 mV/K, and H after trim spans
+0.433-0.681 V over the nine pairings against about 0.40-0.65 V (crossings record, extracted
+layout). doc/failure_hysteresis_temperature.rst records three designs within the
+specification's blocks that miss them, and a fourth that meets both on the schematic with a
+ladder of mixed rhigh and rppd, which the specification's block list does not provide for.
+Both stand in signoff/pending, which CI prints, as unmet with these best figures.
 
 ## 2 Set-up and running
 
