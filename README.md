@@ -178,7 +178,7 @@ section 4.
 .ci/run installs make and pytest from Debian's packages, checks that ngspice, signoff,
 Magic, Icarus Verilog, KLayout's Python module and the kit are present, and runs
 `make test`. The last run, on 2026-12-25 in a clean clone with an empty HOME and nothing
-beside it, took 487 s on an 8-core machine (54 minutes of one core) and exited 0. With no
+beside it, took 441 s on an 8-core machine (49 minutes of one core) and exited 0. With no
 lock beside the clone, signoff reports its lock check as not applicable, and `signoff lock`
 in a working copy with the shared lock beside it gave LOCK PASS. A 2-core machine should
 need about 30 minutes, which was not tried.
