@@ -253,10 +253,12 @@ on a 100 us ramp, the filter's charge and discharge currents from DC sweeps of t
 node, C0 from an AC run, and the Schmitt trigger's levels at four supplies. The bench never
 fits the whole circuit's V_TH,HIGH, which it compares with. The table gives its figures in
 the sign-off run that the README names: the model and the transistors on the same 100 us
-rise, at the corner's own code, and the model's untrimmed V_TH,HIGH over -40 to 125 C.
+rise, at the corner's own code, as the size of their difference (the model lay below the
+transistors at every corner in the bench runs of make sweep), and the model's untrimmed
+V_TH,HIGH over -40 to 125 C.
 
 =========  ======  ==========================  ===================  ===================
-Corner     Supply  Model less extracted (mV)   Untrimmed max (V)    Untrimmed min (V)
+Corner     Supply  Difference (mV)             Untrimmed max (V)    Untrimmed min (V)
 =========  ======  ==========================  ===================  ===================
 tt         3.3 V   10.3                        2.728                2.702
 tt         3.6 V   10.6                        2.728                2.702

@@ -17,6 +17,6 @@ XMPU    filt  detb  ps    vdd  sg13_hv_pmos w=1u    l=0.5u ng=1   $ switch only,
 XMPN    filt  detb  vss   vss  sg13_hv_nmos w=1u    l=4u   ng=1
 
 * C0
-XC0     filt  vss   cap_cmim w=26u l=26u
+XC0     filt  vss   cap_cmim w=26u l=26u   $ about 1.1 pF, so about 1.2 uA of charge gives 1.3-2.0 us of delay
 
 .ends

@@ -42,7 +42,7 @@ the transistors.
 | function_typical | checkpoints where por_n is wrong | 0 | 0 | - | - |
 | function | checkpoints where por_n is wrong | 0 | 0 | 0 | 0 |
 | trim_record | code found less code recorded | 0 | 0 | 0 | 0 |
-| model_agreement | model less transistors on V_TH,HIGH, 100 us rise, own code (model and extracted) | <= 30 mV | 10.3-10.6 mV | 3.6-3.7 mV | 17.1-17.5 mV |
+| model_agreement | difference between model and transistors on V_TH,HIGH, 100 us rise, own code (model and extracted) | <= 30 mV | 10.3-10.6 mV | 3.6-3.7 mV | 17.1-17.5 mV |
 | peak_current (stretch) | peak current, 100 us ramps | <= 150 uA | 67.5-68.0 uA | 59.3-59.9 uA | 67.8-68.1 uA |
 | trim_code (stretch) | code found at 27 C | -6..5 | -1 | +1 | -1 |
 | trim_before (reported) | V_TH,HIGH at code 0, 27 C, 3.3 V | - | 2.734 V | 2.803 V | 2.701 V |
@@ -110,7 +110,7 @@ model/sweep.md (make sweep) runs the model from 1 ns to 100 ms rises and falls a
 corner and at codes -8, 0, +7 and the corner's own, beside transistor runs at tt, and
 records the valid-output floor from transistor runs on 100 ms rises (0 V at tt and ss_cold,
 0.351 V at ff_hot). On 100 us and 1 ms rises at tt the model's V_TH,HIGH and V_TH,LOW lie
-within 10 mV of the transistors, and on 1-100 ns rises the model holds the reset 0.33-0.36 us
+within 11 mV of the transistors, and on 1-100 ns rises the model holds the reset 0.33-0.36 us
 longer than the transistors (2.07-2.11 us against 1.71-1.78 us). The datasheet gives the
 tables and doc/thresholds_vs_ramp.png the plot.
 
@@ -177,8 +177,8 @@ section 4.
 
 .ci/run installs make and pytest from Debian's packages, checks that ngspice, signoff,
 Magic, Icarus Verilog, KLayout's Python module and the kit are present, and runs
-`make test`. The last run, on 2026-12-25 in a clean clone with an empty HOME and nothing
-beside it, took 441 s on an 8-core machine (49 minutes of one core) and exited 0. With no
+`make test`. A run of commit 11658c9 on 2026-12-25, in a clean clone with an empty HOME and
+nothing beside it, took 441 s on an 8-core machine (49 minutes of one core) and exited 0. With no
 lock beside the clone, signoff reports its lock check as not applicable, and `signoff lock`
 in a working copy with the shared lock beside it gave LOCK PASS. A 2-core machine should
 need about 30 minutes, which was not tried.
