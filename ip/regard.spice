@@ -6,6 +6,7 @@
 .include regard_hyst.spice
 .include regard_filter.spice
 .include regard_schmitt.spice
+.include regard_stretch.spice
 
 .subckt regard vdd vss trim0 trim1 trim2 trim3 por_n
 
@@ -15,5 +16,6 @@ XDET    vdd vss sense det fb                          regard_detector
 XHYST   vdd vss det fb nbias detb                     regard_hyst
 XFILT   vdd vss detb nbias filt                       regard_filter
 XSCHM   vdd vss filt por_n                            regard_schmitt
+XBO     vdd vss nbias filt por_n                      regard_stretch
 
 .ends
