@@ -15,11 +15,11 @@ XCBO1   tmr   vss   cap_cmim w=19.5u l=19.5u
 XCBO2   tmr   vss   cap_cmim w=19.5u l=19.5u
 
 * reset state
-XMIP    porb  por_n vdd   vdd  sg13_hv_pmos w=0.5u  l=0.5u ng=1
-XMIN    porb  por_n vss   vss  sg13_hv_nmos w=0.5u  l=0.5u ng=1
+XMIP    porb  por_n vdd   vdd  sg13_hv_pmos w=2u    l=0.5u ng=1
+XMIN    porb  por_n vss   vss  sg13_hv_nmos w=0.5u  l=1u   ng=1
 
 * clamp on filt
-XMC1    filt  tmr   clx   vss  sg13_hv_nmos w=2u    l=0.5u ng=1
-XMC2    clx   porb  vss   vss  sg13_hv_nmos w=2u    l=0.5u ng=1
+XMC1    filt  tmr   clx   vss  sg13_hv_nmos w=4u    l=0.5u ng=1
+XMC2    clx   porb  vss   vss  sg13_hv_nmos w=4u    l=0.5u ng=1
 
 .ends
