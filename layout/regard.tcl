@@ -3,7 +3,8 @@
 #------------------------------------------------------------------------------
 # Bands from the top: channel Z, resistor arrays with the capacitors over the
 # bias array, channel A, PMOS row, channel B, NMOS mirror row, channel C,
-# NMOS row with the output PMOS in their own NWell at its end, channel D.
+# NMOS row with the output PMOS in their own NWell at its end, channel D,
+# the brown-out timer's row with its PMOS likewise, channel E.
 # Device pins rise or fall on Metal3 to horizontal Metal4 tracks in the
 # channel beside their row, and Metal5 trunks join a net's tracks.
 
@@ -261,6 +262,23 @@ set nmos_row {
     MCN   sg13_hv_nmos  0.3 10   1  {mid por_n vss}
 }
 
+# brown-out timer; MQN and MQP are its inverter XMIN and XMIP
+set stretch_row {
+    MC1   sg13_hv_nmos  2   0.5  1  {filt tmr clx}
+    MC2   sg13_hv_nmos  2   0.5  1  {clx porb vss}
+    MA    sg13_hv_nmos  0.3 2    1  {vdd por_n tmr}
+    MK1   sg13_hv_nmos  0.5 15   1  {tmr nbias tk}
+    MK2   sg13_hv_nmos  0.5 15   1  {tk nbias vss}
+    MQN   sg13_hv_nmos  0.5 0.5  1  {porb por_n vss}
+}
+set stretch_pmos {
+    MQP   sg13_hv_pmos  0.5 0.5  1  {porb por_n vdd}
+}
+
+# C_BO, plates in a square grid
+set cbo_plate {w 13.79 l 13.79}
+set cbo_side 2
+
 # one row centred on y from x0 (the left edge unless given); gates rise to
 # the channel above, drains and sources fall to the channel below; returns
 # the row's extent
@@ -351,7 +369,27 @@ ring_pin vdd [expr {[lindex $well_box 0]+0.3}] [expr {[lindex $well_box 1]+0.3}]
 set y [expr {min($y, [lindex $well_box 1] - 0.6)}]
 
 set y [channel D $y \
-    {vss tseg t4 t2 t1 nbias trim3b detb tail fb hm filt mid por_n vdd} {}]
+    {vss tseg t4 t2 t1 nbias trim3b detb tail fb hm filt mid por_n vdd} \
+    {por_n porb {tmr nbias}}]
+
+# timer NMOS in a vss tie ring, its PMOS in an NWell beside it
+set y_row [expr {$y - 2.9}]
+lassign [row $stretch_row $y_row D E 0.6] x1 y1 x2 y2
+set ring_box [list [expr {$x1-1.2}] [expr {$y1-1.3}] [expr {$x2+0.7}] [expr {$y2+1.3}]]
+ring psd psc {*}$ring_box
+ring_pin vss [expr {[lindex $ring_box 0]+0.3}] [expr {[lindex $ring_box 1]+0.3}] E
+set y [expr {[lindex $ring_box 1] - 0.6}]
+
+set x_pmos [expr {[lindex $ring_box 2] + 1.5 + 0.4 + 1.2}]
+lassign [row $stretch_pmos $y_row D E 0.6 $x_pmos] x1 y1 x2 y2
+set well_box [list [expr {$x1-1.2}] [expr {$y1-1.3}] [expr {$x2+0.7}] [expr {$y2+1.3}]]
+rect nwell [expr {[lindex $well_box 0]-0.4}] [expr {[lindex $well_box 1]-0.4}] \
+    [expr {[lindex $well_box 2]+0.4}] [expr {[lindex $well_box 3]+0.4}]
+ring nsd nsc {*}$well_box
+ring_pin vdd [expr {[lindex $well_box 0]+0.3}] [expr {[lindex $well_box 1]+0.3}] E
+set y [expr {min($y, [lindex $well_box 1] - 0.6)}]
+
+set y [channel E $y {vss vdd {filt clx tmr tk porb}} {}]
 set y_bottom [expr {$y - 1.0}]
 
 #------------------------------------------------------------------------------
@@ -359,7 +397,9 @@ set y_bottom [expr {$y - 1.0}]
 #------------------------------------------------------------------------------
 # The capacitors lie over the bias array, which their vss and quiet plates
 # shield. C0 sits on the vss strap, the det capacitor beside it, the wake-up
-# capacitor next.
+# capacitor next, C_BO below C0. The filt, det and tmr plates come down on
+# TopMetal1 strips to landings at the array's foot: filt at C0's left edge,
+# det right of the mid trunk, tmr below C_BO.
 set y_caps_top [expr {[lindex $bias_box 3] - 3.0}]
 
 set c0_box [place cap_cmim C0 0 0 w 26 l 26]
@@ -379,6 +419,29 @@ set cw_x [expr {$cd_x + $cd_size + 1.5}]
 move to ${cw_x}um [expr {$y_caps_top - $cw_size}]um
 set y_landing [expr {$y_res_bottom + 1.5}]
 
+set x_filt [expr {$c0_x + 1.62}]
+set x_det  [expr {$cw_x + 2.3}]
+set y_det  [expr {$y_caps_top - $cd_size - 4.0}]
+
+# C_BO's vss plates merge with C0's and the strap; its tmr plates are one
+# TopMetal1 sheet
+set x_cbo [expr {$x_filt + 1.7}]
+set y_cbo [expr {$y_caps_top - $c0_size - 0.1}]
+set k 0
+for {set j 0} {$j < $cbo_side} {incr j} {
+    for {set i 0} {$i < $cbo_side} {incr i} {
+        set box [place cap_cmim CBO[incr k] 0 0 {*}$cbo_plate]
+        set cbo_size [expr {[lindex $box 2] - [lindex $box 0]}]
+        move to [expr {$x_cbo + $i*($cbo_size + 0.6)}]um \
+            [expr {$y_cbo - ($j + 1)*$cbo_size - $j*0.6}]um
+    }
+}
+set cbo_span [expr {$cbo_side*$cbo_size + ($cbo_side - 1)*0.6}]
+rect m5 0 [expr {$y_cbo - $cbo_span}] [expr {$x_cbo + $cbo_span}] [expr {$y_cbo + 0.1}]
+rect m6 [expr {$x_cbo + 0.8}] [expr {$y_cbo - $cbo_span + 0.8}] \
+    [expr {$x_cbo + $cbo_span - 0.8}] [expr {$y_cbo - 0.8}]
+set x_tmr [expr {$x_cbo + $cbo_size/2.0}]
+
 #------------------------------------------------------------------------------
 # stubs and tracks
 #------------------------------------------------------------------------------
@@ -396,9 +459,11 @@ foreach pin $pins {
 set trunk_x [dict create \
     vss   [expr {$strap/2.0}] \
     vdd   [expr {$width - $strap/2.0}] \
-    filt  [expr {$c0_x + $c0_size/2.0}] \
-    det   [expr {$cd_x + $cd_size/2.0}] \
+    filt  $x_filt \
+    det   $x_det \
+    tmr   $x_tmr \
     mid   [expr {$cw_x + 1.0}] \
+    porb  45.0 \
     nbias 52.0 \
     lg    53.0 \
 ]
@@ -441,7 +506,7 @@ foreach net [dict keys $trunk_x] {
         set half [expr {$strap/2.0}]
         lappend ys $y_top $y_bottom
     }
-    if {$net in {filt det}} { lappend ys $y_landing }
+    if {$net in {filt det tmr}} { lappend ys $y_landing }
     if {$net eq "mid"} { lappend ys [expr {$y_caps_top - $cw_size + 0.5}] }
     rect m5 [expr {$x-$half}] [tcl::mathfunc::min {*}$ys] [expr {$x+$half}] [tcl::mathfunc::max {*}$ys]
 }
@@ -454,7 +519,11 @@ proc top_plate {x y_via y_plate} {
     rect via5 [expr {$x-0.31}] [expr {$y_via-0.31}] [expr {$x+0.31}] [expr {$y_via+0.31}]
 }
 top_plate [dict get $trunk_x filt] $y_landing [expr {$y_caps_top - $c0_size/2.0}]
-top_plate [dict get $trunk_x det] $y_landing [expr {$y_caps_top - $cd_size/2.0}]
+top_plate $x_det $y_landing $y_det
+rect m6 [expr {$cd_x + $cd_size - 2.44}] [expr {$y_det - 0.82}] [expr {$x_det + 0.82}] [expr {$y_det + 0.82}]
+rect m6 [expr {$cd_x + $cd_size - 2.44}] [expr {$y_det - 0.82}] [expr {$cd_x + $cd_size - 0.8}] \
+    [expr {$y_caps_top - $cd_size/2.0}]
+top_plate $x_tmr $y_landing [expr {$y_cbo - $cbo_span/2.0}]
 
 # wake-up capacitor: top plate to the vdd strap
 set y_cw [expr {$y_caps_top - $cw_size/2.0}]
