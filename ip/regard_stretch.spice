@@ -20,10 +20,13 @@ XMA     vdd   por_n tmr   vss  sg13_hv_nmos w=0.3u  l=2u   ng=1
 XMK1    tmr   nbias tk    vss  sg13_hv_nmos w=0.5u  l=15u  ng=1
 XMK2    tk    nbias vss   vss  sg13_hv_nmos w=0.5u  l=15u  ng=1
 
-* C_BO, about 1.2 pF
-* Sets T_BO near 35 us at tt with the run-down current; bottom plates on vss.
-XCBO1   tmr   vss   cap_cmim w=19.5u l=19.5u
-XCBO2   tmr   vss   cap_cmim w=19.5u l=19.5u
+* C_BO, about 1.2 pF in four equal plates
+* Sets T_BO near 35 us at tt with the run-down current. Four plates fit the
+* free MIM area over the bias array; their bottom plates are on vss.
+XCBO1   tmr   vss   cap_cmim w=13.79u l=13.79u
+XCBO2   tmr   vss   cap_cmim w=13.79u l=13.79u
+XCBO3   tmr   vss   cap_cmim w=13.79u l=13.79u
+XCBO4   tmr   vss   cap_cmim w=13.79u l=13.79u
 
 * reset state
 * Strong PMOS, weak NMOS: porb rises once por_n falls below about 0.57 VDD,
