@@ -8,7 +8,7 @@ KPYTHON ?= $(PYTHON)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all test unit signoff powerup trim crossings mismatch plots pending layout rules \
-        model-test model-params sweep clean
+        model-test model-params sweep glitch clean
 
 all: test
 
@@ -74,6 +74,14 @@ mismatch: layout
 # doc/thresholds_vs_ramp.png
 sweep: layout
 	$(PYTHON) model/sweep.py --signoff $(SIGNOFF) --jobs 3
+
+# outside CI: the shortest dip of VDD that trips, against its depth, at every
+# corner on the transistors and the model; writes model/glitch.md and
+# doc/glitch.png. GLITCH_NETLIST=schematic runs the schematic in place of the
+# extraction.
+GLITCH_NETLIST ?= extracted
+glitch: $(if $(filter schematic,$(GLITCH_NETLIST)),,layout)
+	$(PYTHON) model/glitch.py --signoff $(SIGNOFF) --jobs 2 --netlist $(GLITCH_NETLIST)
 
 # datasheet plots: power-up and dips at tt, and the built layout
 plots: layout
