@@ -154,7 +154,9 @@ with the trim reach that the samples and trim/crossings.md call for. `make model
 runs the model bench at each corner and 3.3 V and writes the parameter files of
 model-test. `make sweep` runs model/sweep.toml and the model over every ramp, and writes
 model/sweep.md and doc/thresholds_vs_ramp.png. On this machine they took about 2.5, 5, 4
-and 6 minutes.
+and 6 minutes. `make glitch` finds the shortest dip of VDD that trips the transistors and
+the model at each corner and depth, two simulations at a time, and writes model/glitch.md and
+doc/glitch.png (`GLITCH_NETLIST=schematic` for the schematic).
 
 ## 3 Tools
 
