@@ -15,6 +15,18 @@ circuit's V_TH,HIGH.
     cap     capacitance on filt at a quarter of VDD, charging (AC, 1 MHz)
     schmitt filt swept up and down at four supplies: filt where por_n
             crosses VDD/2
+    clamp   current out of filt held above VDD, at a VDD of 1.0 V with detb
+            low (a dip that the front end ignores), against filt - VDD (DC)
+    arm     tmr, left free, against VDD with por_n held at VDD (DC)
+    rundown current out of tmr held by a source, por_n held low, against
+            VDD and tmr (DC)
+    letgo   filt, left free and charging (detb low), against tmr held by a
+            source with por_n held low, at five supplies (DC)
+    timer cap  capacitance on tmr, por_n low (AC, 1 MHz)
+    dip     a released macro with its timer held idle (tmr at 0 V) takes one
+            dip with 5 ns edges from DIP_VDD; it trips when por_n is below
+            VDD/2 while VDD is above 2.0 V within 5 us of the dip's end.
+            model/bench.py searches the shortest tripping width at each depth
 
 Every run is made at -40, 27 and 125 C.
 """
@@ -35,7 +47,24 @@ CAP_SHARE    = 0.25                     # filt at this share of VDD
 CAP_VDD      = 3.0                      # V
 SCHMITT_VDD  = (1.8, 2.4, 3.0, 3.6)     # V
 SCHMITT_EDGE = 100e-6                   # s, each edge of the filt triangle
-OPEN_NETS    = ("detb", "filt")         # inner nets made ports of regard_open
+OPEN_NETS    = ("detb", "filt", "tmr")  # inner nets made ports of regard_open
+CLAMP_VDD    = 1.0                      # V, supply of the clamp run
+CLAMP_STEP   = 0.01                     # V, filt - VDD sweep of the clamp run
+CLAMP_TOP    = 1.2                      # V, top of that sweep
+TIMER_VDD    = (1.8, 3.6, 0.15)         # V, supply sweep of the timer runs
+TIMER_STEP   = 0.05                     # V, tmr sweep of the run-down run
+LETGO_VDD    = (2.0, 2.4, 2.8, 3.2, 3.6)  # V
+LETGO_TOP    = 1.5                      # V, top of the tmr sweep of the let-go run
+LETGO_STEP   = 0.005                    # V
+TIMER_LEVEL  = 1.4                      # V, tmr of the timer's capacitance run
+DIP_VDD      = 3.3                      # V, from which every dip falls
+DIP_EDGE     = 5e-9                     # s, each edge of a dip
+DIP_START    = 25e-6                    # s, the macro released 10 us before
+DIP_RISE     = 10e-6                    # s, the power-up before it
+DIP_JUDGE    = 5e-6                     # s after the dip's end
+DIP_FLOOR    = 2.0                      # V, por_n judged above this VDD
+DIP_SHALLOW  = 0.3                      # V below V_AST(code 0), first depth
+DIP_DEPTHS   = ("shallow", 1.0, 0.0)    # V, the depths of the dip runs
 
 RULE = "*" + "-" * 78
 
@@ -47,40 +76,96 @@ class BlockError(Exception):
 #------------------------------------------------------------------------------
 # netlist with inner nets as ports
 #------------------------------------------------------------------------------
-def open_netlist(text, nets=OPEN_NETS, name="regard_open"):
-    """The subcircuit regard of a netlist renamed to name, with the inner
-    nets added to its ports, so that a bench can drive and probe them."""
-    lines = text.splitlines()
-    start = next((index for index, line in enumerate(lines)
-                  if re.match(r"\s*\.subckt\s+regard(\s|$)", line, re.I)), None)
-    if start is None:
-        raise BlockError("the netlist has no subcircuit regard")
-    end = next((index for index in range(start + 1, len(lines))
-                if re.match(r"\s*\.ends\b", lines[index], re.I)), None)
-    if end is None:
-        raise BlockError("the subcircuit regard has no .ends")
+def subcircuits(lines):
+    """{name: (start, end)} of every .subckt in lines, end at its .ends."""
+    found, name, start = {}, None, 0
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and len(words) > 1:
+            name, start = words[1].lower(), index
+        elif words and words[0].lower() == ".ends" and name is not None:
+            found[name] = (start, index)
+            name = None
+    if name is not None:
+        raise BlockError(f"the subcircuit {name} has no .ends")
+    return found
 
-    # header with its continuation lines
-    head_end = start + 1
-    while head_end < end and lines[head_end].lstrip().startswith("+"):
-        head_end += 1
-    header = " ".join(line.lstrip("+ ").strip() if index else line.strip()
-                      for index, line in enumerate(lines[start:head_end]))
-    words = header.split()
-    ports = [word for word in words[2:] if "=" not in word]
-    body = lines[head_end:end]
-    used = set()
-    for line in body:
-        if line.lstrip().startswith(("*", "+")) or not line.strip():
+
+def joined(lines):
+    """Lines with their + continuations joined, comments and blanks left out."""
+    out = []
+    for line in lines:
+        text = line.strip()
+        if not text or text.startswith("*"):
             continue
-        used.update(word.lower() for word in line.split()[1:] if "=" not in word)
+        if text.startswith("+") and out:
+            out[-1] += " " + text[1:].strip()
+        else:
+            out.append(text)
+    return out
+
+
+def nodes_of(card):
+    """Net names of an instance card: its words after the name, up to the
+    first parameter, less the subcircuit or model name at the end."""
+    words = [word for word in card.split()[1:] if "=" not in word]
+    return words[:-1] if card[0] in "xX" else words
+
+
+def open_netlist(text, nets=OPEN_NETS, name="regard_open"):
+    """The netlist with its subcircuit regard renamed to name and the inner
+    nets added to its ports, so that a bench can drive and probe them.
+
+    A net of regard's own body (the flat extraction) is made a port as it is;
+    one found only inside a block that regard instantiates (the schematic)
+    is brought out through a copy of that block, named BLOCK_open. Every
+    other subcircuit of the netlist is kept."""
+    lines = text.splitlines()
+    blocks_found = subcircuits(lines)
+    if "regard" not in blocks_found:
+        if any(re.match(r"\s*\.subckt\s+regard(\s|$)", line, re.I) for line in lines):
+            raise BlockError("the subcircuit regard has no .ends")
+        raise BlockError("the netlist has no subcircuit regard")
+    start, end = blocks_found["regard"]
+    header, *body = joined(lines[start:end])
+    ports = [word for word in header.split()[2:] if "=" not in word]
+    body = [card for card in body if not card.startswith(".")]
+    used = {net.lower() for card in body for net in nodes_of(card)}
+
+    outside = lines[:start] + lines[end + 1:]
+    copies = []
     for net in nets:
         if net in ports:
             raise BlockError(f"{net} is already a port of regard")
-        if net.lower() not in used:
+        if net.lower() in used:
+            continue
+        holders = []
+        for index, card in enumerate(body):
+            if card[0] not in "xX":
+                continue
+            block = card.split()[len(nodes_of(card)) + 1].lower()
+            if block not in blocks_found:
+                continue
+            first, last = blocks_found[block]
+            inner_head, *inner = joined(lines[first:last])
+            inner_ports = [w.lower() for w in inner_head.split()[2:] if "=" not in w]
+            inner_nets = {n.lower() for c in inner if not c.startswith(".")
+                          for n in nodes_of(c)}
+            if net.lower() in inner_nets and net.lower() not in inner_ports:
+                holders.append((index, block, inner_head, inner))
+        if not holders:
             raise BlockError(f"the netlist's regard has no net {net}")
+        if len(holders) > 1:
+            raise BlockError(f"the net {net} lies in more than one block of regard")
+        index, block, inner_head, inner = holders[0]
+        copy = f"{block}_open"
+        copies.append("\n".join([f"{inner_head.replace(inner_head.split()[1], copy, 1)} {net}"]
+                                + inner + [".ends"]))
+        words = body[index].split()
+        count = len(nodes_of(body[index]))
+        body[index] = " ".join(words[:count + 1] + [net, copy] + words[count + 2:])
     head = f".subckt {name} " + " ".join(ports + list(nets))
-    return "\n".join([head] + body + [".ends"]) + "\n"
+    return "\n".join(outside + copies + [head] + body + [".ends"]) + "\n"
 
 
 #------------------------------------------------------------------------------
@@ -94,17 +179,19 @@ def code_bits(code):
     return [(word >> bit) & 1 for bit in (3, 2, 1, 0)]
 
 
-def macro(name, supply, code, ground="0", detb=None, filt=None, por=None):
+def macro(name, supply, code, ground="0", detb=None, filt=None, por=None,
+          tmr=None):
     """One instance of regard_open with its trim pins tied for code; its
     output drives 20 fF, as the harness's load."""
     por  = por or f"por_{name}"
     detb = detb or f"detb_{name}"
     filt = filt or f"filt_{name}"
+    tmr  = tmr or f"tmr_{name}"
     pins = {bit: supply if level else ground
             for bit, level in zip(("trim3", "trim2", "trim1", "trim0"),
                                   code_bits(code))}
     return (f"X{name} {supply} {ground} {pins['trim0']} {pins['trim1']} "
-            f"{pins['trim2']} {pins['trim3']} {por} {detb} {filt} regard_open\n"
+            f"{pins['trim2']} {pins['trim3']} {por} {detb} {filt} {tmr} regard_open\n"
             f"CL{name} {por} 0 20f\n")
 
 
@@ -194,6 +281,121 @@ def schmitt_deck(header, netlist, temperature, vdd):
             + ".end\n")
 
 
+def dc_data(sweep, data, vectors):
+    """A DC sweep that writes its vectors to data."""
+    return (f".dc {sweep}\n"
+            + ".control\n"
+            + "run\n"
+            + f"wrdata {data} {vectors}\n"
+            + "quit\n"
+            + ".endc\n"
+            + ".end\n")
+
+
+def clamp_deck(header, netlist, temperature, data):
+    """Current out of filt held above VDD: the junctions and the pull-up's
+    channel that clamp filt when VDD falls under it."""
+    return (head("clamp of filt above VDD", header, netlist, temperature)
+            + f"VDD vdd 0 dc {CLAMP_VDD:g}\n"
+            + "VJ fj vdd dc 0\n"
+            + "VTM tm 0 0\n"
+            + macro("J", "vdd", 0, detb="0", filt="fj", tmr="tm")
+            + dc_data(f"VJ 0 {CLAMP_TOP:g} {CLAMP_STEP:g}", data,
+                      "v(fj) i(vj)"))
+
+
+def arm_deck(header, netlist, temperature, data):
+    """tmr against VDD while released: the follower's level."""
+    low, high, step = TIMER_VDD
+    return (head("timer's start level against VDD", header, netlist,
+                 temperature)
+            + "VDD vdd 0 dc 3.3\n"
+            + "EPOR pa 0 vdd 0 1\n"
+            + macro("A", "vdd", 0, por="pa", tmr="ta")
+            + dc_data(f"VDD {low:g} {high:g} {step:g}", data, "v(vdd) v(ta)"))
+
+
+def rundown_deck(header, netlist, temperature, data):
+    """Current out of tmr held by a source, in reset, over tmr and VDD."""
+    low, high, step = TIMER_VDD
+    return (head("timer's run-down current against tmr and VDD", header,
+                 netlist, temperature)
+            + "VDD vdd 0 dc 3.3\n"
+            + "VPR pr 0 0\n"
+            + "VTR tr 0 dc 0\n"
+            + macro("R", "vdd", 0, por="pr", tmr="tr")
+            + dc_data(f"VTR 0 {high:g} {TIMER_STEP:g} VDD {low:g} {high:g} {step:g}",
+                      data, "v(vdd) v(tr) i(vtr)"))
+
+
+def letgo_deck(header, netlist, temperature, data):
+    """filt, charging and free, against tmr held by a source, in reset."""
+    return (head("level of tmr at which the clamp lets filt go", header,
+                 netlist, temperature)
+            + "VDD vdd 0 dc 3.3\n"
+            + "VPL pl 0 0\n"
+            + "VTL tl 0 dc 0\n"
+            + macro("L", "vdd", 0, detb="0", por="pl", tmr="tl")
+            + dc_data(f"VTL 0 {LETGO_TOP:g} {LETGO_STEP:g} VDD "
+                      f"{LETGO_VDD[0]:g} {LETGO_VDD[-1]:g} "
+                      f"{LETGO_VDD[1] - LETGO_VDD[0]:g}",
+                      data, "v(vdd) v(tl) v(filt_l)"))
+
+
+def timer_cap_deck(header, netlist, temperature):
+    """Capacitance on tmr in reset, at TIMER_LEVEL."""
+    return (head("capacitance on tmr", header, netlist, temperature)
+            + f"VDD vdd 0 dc {CAP_VDD:g}\n"
+            + "VPC pc 0 0\n"
+            + f"VTC tc 0 dc {TIMER_LEVEL:g} ac 1\n"
+            + macro("C", "vdd", 0, por="pc", tmr="tc")
+            + f".ac lin 1 {CAP_FREQ:g} {CAP_FREQ:g}\n"
+            + ".control\n"
+            + "run\n"
+            + f"let c_bo = -imag(i(vtc))/(2*pi*{CAP_FREQ:g})\n"
+            + "print c_bo\n"
+            + "quit\n"
+            + ".endc\n"
+            + ".end\n")
+
+
+def dip_points(start, top, depth, width, edge=DIP_EDGE):
+    """(time, VDD) corners of one dip from top to depth, held width."""
+    if width < 0 or edge <= 0:
+        raise ValueError("a dip needs a width of 0 or more and an edge")
+    return [(start, top), (start + edge, depth), (start + edge + width, depth),
+            (start + 2 * edge + width, top)]
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.12g} {volts:.6g}" for time, volts in points) + ")"
+
+
+def dip_deck(header, netlist, temperature, depth, width):
+    """One dip of a released macro whose timer is held idle: low_s, the time
+    that por_n spends below VDD/2 with VDD above DIP_FLOOR, from the dip's
+    start to DIP_JUDGE after its end."""
+    end = DIP_START + 2 * DIP_EDGE + width
+    stop = end + DIP_JUDGE
+    points = [(0.0, 0.0), (DIP_RISE, DIP_VDD)] + \
+        dip_points(DIP_START, DIP_VDD, depth, width) + [(stop, DIP_VDD)]
+    return (head(f"dip to {depth:g} V for {width:g} s, timer idle", header,
+                 netlist, temperature)
+            + ".option rshunt=1e12\n"
+            + f"VDD vdd 0 {pwl(points)}\n"
+            + "EHALF half 0 vdd 0 0.5\n"
+            + "VTM tm 0 0\n"
+            + macro("D", "vdd", 0, por="por", tmr="tm")
+            + f".tran 1n {stop:.12g} 0 20n uic\n"
+            + ".control\n"
+            + "run\n"
+            + f"let low = (v(por) lt v(half)) * (v(vdd) gt {DIP_FLOOR:g})\n"
+            + f"meas tran low_s integ low from={DIP_START:.12g} to={stop:.12g}\n"
+            + "quit\n"
+            + ".endc\n"
+            + ".end\n")
+
+
 def decks(header, netlist, data_folder):
     """Every block deck: (stem, text), at each temperature."""
     found = []
@@ -213,4 +415,11 @@ def decks(header, netlist, data_folder):
         for index, vdd in enumerate(SCHMITT_VDD):
             found.append((f"schmitt{index}_{tag}",
                           schmitt_deck(header, netlist, temperature, vdd)))
+        for kind, deck in (("clamp", clamp_deck), ("arm", arm_deck),
+                           ("rundown", rundown_deck), ("letgo", letgo_deck)):
+            found.append((f"{kind}_{tag}",
+                          deck(header, netlist, temperature,
+                               Path(data_folder) / f"{kind}_{tag}.txt")))
+        found.append((f"timercap_{tag}",
+                      timer_cap_deck(header, netlist, temperature)))
     return found

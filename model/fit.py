@@ -11,11 +11,21 @@
     c_filt                                        capacitance on filt
     V_SH(vdd) = v_sh0 + v_sh1 * vdd               Schmitt trigger, rising
     V_SL(vdd) = v_sl0 + v_sl1 * vdd               Schmitt trigger, falling
+    v_junction                                    filt's clamp above vdd
+    c_bo                                          capacitance on tmr
+    V_ARM(vdd) = v_arm0 + v_arm1 * vdd            tmr while released
+    I_BO(vdd) = g_bo * (vdd - v_bo0)              timer's run-down current
+    V_LET(vdd) = v_let0 + v_let1 * vdd            tmr where the clamp lets go
+    w_shallow, w_mid, w_deep                      shortest tripping dips
 
 Trip levels are taken on a 1 ms ramp and the lag from a 100 us ramp; both
 come out of the two runs' difference, so the trips are the DC ones. The filter
 currents are the effective ones over the swing the filter makes: from 0 to
-V_SH while charging, from vdd to V_SL while discharging.
+V_SH while charging, from vdd to V_SL while discharging; the run-down current
+likewise over the timer's swing, from V_ARM to V_LET. v_junction is filt less
+vdd where the clamp carries the filter's own rate, CLAMP_RATE, out of c_filt.
+The shortest tripping widths come from the bench's search (model/bench.py)
+at V_AST - 0.3 V, 1.0 V and 0 V.
 """
 import math
 import re
@@ -25,9 +35,13 @@ import blocks
 
 PARAMETERS = ("v_rel0", "v_rel_step", "v_ast0", "v_ast_step",
               "tau_rel", "tau_ast", "g_up", "v_up0", "k_dn", "v_dn0",
-              "c_filt", "v_sh0", "v_sh1", "v_sl0", "v_sl1")
+              "c_filt", "v_sh0", "v_sh1", "v_sl0", "v_sl1",
+              "v_junction", "c_bo", "v_arm0", "v_arm1", "g_bo", "v_bo0",
+              "v_let0", "v_let1", "w_shallow", "w_mid", "w_deep")
+DIPS = ("w_shallow", "w_mid", "w_deep")      # in the order of blocks.DIP_DEPTHS
 NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 FIT_LOW = 2.0       # V, least supply of the current fits: the trips lie above
+CLAMP_RATE = 1e6    # V/s, the filter's own rate (about 1.2 uA into 1.1 pF)
 
 
 class FitError(Exception):
@@ -177,16 +191,125 @@ def currents(table, shape, low=FIT_LOW):
 
 
 #------------------------------------------------------------------------------
+# DC sweeps written by wrdata
+#------------------------------------------------------------------------------
+def read_wrdata(path, count):
+    """Rows of count vectors from wrdata's (sweep, value) column pairs."""
+    path = Path(path)
+    if not path.is_file():
+        raise FitError(f"no data {path}")
+    rows = []
+    for number, text in enumerate(path.read_text().splitlines(), start=1):
+        fields = text.split()
+        if not fields:
+            continue
+        if len(fields) != 2 * count or not all(NUMBER.fullmatch(f) for f in fields):
+            raise FitError(f"{path.name}, line {number}: garbled: {text.strip()}")
+        rows.append(tuple(float(field) for field in fields[1::2]))
+    if not rows:
+        raise FitError(f"{path.name}: no points")
+    return rows
+
+
+def crossing(points, level):
+    """First x where y, through sorted (x, y) points, reaches level from
+    the side of the first point."""
+    rising = points[0][1] < level
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        if (rising and y0 < level <= y1) or (not rising and y0 > level >= y1):
+            return x0 + (x1 - x0) * (level - y0) / (y1 - y0)
+    raise FitError(f"the sweep never reaches {level:.4g}")
+
+
+#------------------------------------------------------------------------------
+# filt's clamp and the timer
+#------------------------------------------------------------------------------
+def junction(rows, c_filt, rate=CLAMP_RATE):
+    """v_junction from (filt - vdd, current out of filt): the offset where
+    the clamp carries c_filt * rate."""
+    points = sorted(rows)
+    if points[0][0] > 1e-9 or any(current < -1e-9 for _, current in points):
+        raise FitError("the clamp sweep must start at vdd and draw current out of filt")
+    return {"v_junction": crossing(points, c_filt * rate)}
+
+
+def arm(rows, low=FIT_LOW):
+    """Line of tmr's start level against vdd from (vdd, tmr) while released."""
+    points = [(vdd, tmr) for vdd, tmr in sorted(rows) if vdd >= low - 1e-9]
+    if len(points) < 3:
+        raise FitError(f"fewer than three supplies at or above {low} V")
+    for vdd, tmr in points:
+        if not 0 < tmr < vdd:
+            raise FitError(f"tmr {tmr:.3f} V at {vdd:g} V lies outside 0..vdd")
+    v_arm0, v_arm1 = line(*zip(*points))
+    if v_arm1 <= 0:
+        raise FitError("tmr's start level must rise with the supply")
+    return {"v_arm0": v_arm0, "v_arm1": v_arm1}
+
+
+def let_go(rows):
+    """Line of V_LET against vdd from (vdd, tmr, filt): at each supply the
+    tmr at which filt, charging, falls through vdd/2 as tmr rises."""
+    table = {}
+    for vdd, tmr, filt in rows:
+        table.setdefault(round(vdd, 6), []).append((tmr, filt))
+    if len(table) < 2:
+        raise FitError("the let-go run needs two supplies or more")
+    supplies = sorted(table)
+    levels = []
+    for vdd in supplies:
+        points = sorted(table[vdd])
+        if points[0][1] < vdd / 2:
+            raise FitError(f"filt already below vdd/2 at the lowest tmr, {vdd:g} V")
+        levels.append(crossing(points, vdd / 2))
+    v_let0, v_let1 = line(supplies, levels)
+    return {"v_let0": v_let0, "v_let1": v_let1}
+
+
+def rundown(rows, shape, low=FIT_LOW):
+    """I_BO = g_bo * (vdd - v_bo0) from (vdd, tmr, current out of tmr), the
+    effective current over tmr's swing from V_ARM(vdd) to V_LET(vdd); shape
+    holds those lines."""
+    table = {}
+    for vdd, tmr, current in rows:
+        table.setdefault(round(vdd, 6), []).append((tmr, current))
+    supplies = [vdd for vdd in sorted(table) if vdd >= low - 1e-9]
+    if len(supplies) < 3:
+        raise FitError(f"fewer than three supplies at or above {low} V")
+    currents_found = []
+    for vdd in supplies:
+        top = shape["v_arm0"] + shape["v_arm1"] * vdd
+        bottom = shape["v_let0"] + shape["v_let1"] * vdd
+        if not 0 < bottom < top:
+            raise FitError(f"V_LET {bottom:.3f} V not below V_ARM {top:.3f} V at {vdd:g} V")
+        points = sorted(table[vdd])
+        currents_found.append((top - bottom) / charge_time_per_farad(points, bottom, top))
+    cross, g_bo = line(supplies, currents_found)
+    if g_bo <= 0:
+        raise FitError("the run-down current must grow with the supply")
+    return {"g_bo": g_bo, "v_bo0": -cross / g_bo}
+
+
+def timer(arm_rows, letgo_rows, rundown_rows, c_bo):
+    """Every parameter of the timer at one temperature."""
+    if not 1e-15 < c_bo < 1e-9:
+        raise FitError(f"capacitance on tmr {c_bo:g} F is not sensible")
+    shape = arm(arm_rows) | let_go(letgo_rows)
+    return shape | rundown(rundown_rows, shape) | {"c_bo": c_bo}
+
+
+#------------------------------------------------------------------------------
 # whole set, and the file the model reads
 #------------------------------------------------------------------------------
-def parameter_set(slow, lag, levels, table, c_filt):
-    """Every parameter at one temperature."""
+def parameter_set(slow, lag, levels, table, c_filt, extra=None):
+    """Every parameter at one temperature; extra holds the clamp's, the
+    timer's and the dips'."""
     if not 1e-15 < c_filt < 1e-9:
         raise FitError(f"capacitance on filt {c_filt:g} F is not sensible")
     shape = schmitt(levels)
     fitted, _ = currents(table, shape)
-    found = trips(slow, lag) | shape | fitted | {"c_filt": c_filt}
-    missing = [name for name in PARAMETERS if name not in found]
+    found = trips(slow, lag) | shape | fitted | {"c_filt": c_filt} | (extra or {})
+    missing = [name for name in PARAMETERS if name not in found and name not in DIPS]
     if missing:
         raise FitError("no value for " + ", ".join(missing))
     return found
@@ -199,6 +322,22 @@ def params_text(sets, title):
         for name in PARAMETERS:
             lines.append(f"{name} {temperature:g} {sets[temperature][name]:.9e}")
     return "\n".join(lines) + "\n"
+
+
+def value_at(sets, name, temperature):
+    """A parameter at a temperature: the parabola through the three, as the
+    model takes it."""
+    temperatures = sorted(sets)
+    if len(temperatures) != 3:
+        raise FitError("a parameter needs three temperatures")
+    total = 0.0
+    for i, ti in enumerate(temperatures):
+        weight = 1.0
+        for j, tj in enumerate(temperatures):
+            if j != i:
+                weight *= (temperature - tj) / (ti - tj)
+        total += weight * sets[ti][name]
+    return total
 
 
 def read_params(path):

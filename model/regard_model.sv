@@ -3,14 +3,28 @@
 //------------------------------------------------------------------------------
 // A timed model of the macro for chip simulations, in the blocks' own terms:
 //
-//   front end   v_fe' = (vdd - v_fe) / tau          its view of the supply
-//               released when v_fe >= V_REL(code, T), reset when v_fe <= V_AST(code, T)
+//   front end   released once vdd has stayed at or above V_REL for tau_rel;
+//               reset once the dose D = integral of dt / W(vdd), taken while
+//               vdd stays below V_AST, reaches 1
 //               V_REL = v_rel0 - code * v_rel_step,  V_AST = v_ast0 - code * v_ast_step
-//   filter      c_filt * filt' = +I_UP(vdd)   while released
-//                              = -I_DN(vdd)   in reset,      0 <= filt <= vdd
+//               W(v) piecewise linear through (V_AST, tau_ast),
+//               (V_AST - 0.3 V, w_shallow), (1.0 V, w_mid), (0 V, w_deep)
+//   filter      c_filt * filt' = +I_UP(vdd)   while released, up to vdd
+//                              = -I_DN(vdd)   in reset
+//               0 <= filt <= vdd + v_junction
 //               I_UP = g_up * (vdd - v_up0),  I_DN = k_dn * (vdd - v_dn0)^2
 //   Schmitt     por_n rises at filt >= V_SH = v_sh0 + v_sh1 * vdd
 //               and falls at filt <= V_SL = max(v_sl0 + v_sl1 * vdd, 0)
+//   timer       c_bo * tmr' = -I_BO(vdd),  I_BO = max(g_bo * (vdd - v_bo0), 0)
+//               tmr >= V_ARM = v_arm0 + v_arm1 * vdd   while por_n is high
+//               filt = 0 while por_n is low and tmr > V_LET = v_let0 + v_let1 * vdd
+//               tmr = 0 at the start: a power-up from 0 V finds it idle
+//
+// On a ramp both delays of the front end shift its trips by tau times the
+// slope, as the block runs measure them; on a step the release comes tau_rel
+// after vdd passes V_REL. The widths are the shortest dips (5 ns edges) that
+// trip the macro with its timer idle. tmr keeps its charge while vdd is 0, so
+// a short power cycle after a release counts as a brown-out.
 //
 // Every parameter comes from block runs of the netlist being signed off at
 // -40, 27 and 125 C (model/bench.py writes the file); between them the model
@@ -34,11 +48,16 @@ module regard_model #(
     //--------------------------------------------------------------------------
     // parameters, three temperatures each
     //--------------------------------------------------------------------------
-    localparam int COUNT = 15;
+    localparam int COUNT = 26;
     localparam int V_REL0 = 0, V_REL_STEP = 1, V_AST0 = 2, V_AST_STEP = 3,
                    TAU_REL = 4, TAU_AST = 5, G_UP = 6, V_UP0 = 7, K_DN = 8,
                    V_DN0 = 9, C_FILT = 10, V_SH0 = 11, V_SH1 = 12, V_SL0 = 13,
-                   V_SL1 = 14;
+                   V_SL1 = 14, V_JUNCTION = 15, C_BO = 16, V_ARM0 = 17,
+                   V_ARM1 = 18, G_BO = 19, V_BO0 = 20, V_LET0 = 21, V_LET1 = 22,
+                   W_SHALLOW = 23, W_MID = 24, W_DEEP = 25;
+    localparam real DEPTH_SHALLOW = 0.3;   // V below V_AST, of w_shallow
+    localparam real DEPTH_MID     = 1.0;   // V, of w_mid
+    localparam real DEPTH_DEEP    = 0.0;   // V, of w_deep
 
     real table_value [0:3*COUNT-1];    // parameter k at temperature j: 3*k + j
     bit  table_set   [0:3*COUNT-1];
@@ -51,7 +70,9 @@ module regard_model #(
         string names [0:COUNT-1];
         names = '{"v_rel0", "v_rel_step", "v_ast0", "v_ast_step", "tau_rel",
                   "tau_ast", "g_up", "v_up0", "k_dn", "v_dn0", "c_filt",
-                  "v_sh0", "v_sh1", "v_sl0", "v_sl1"};
+                  "v_sh0", "v_sh1", "v_sl0", "v_sl1", "v_junction", "c_bo",
+                  "v_arm0", "v_arm1", "g_bo", "v_bo0", "v_let0", "v_let1",
+                  "w_shallow", "w_mid", "w_deep"};
         for (int k = 0; k < COUNT; k++)
             if (names[k] == name) return k;
         return -1;
@@ -163,11 +184,51 @@ module regard_model #(
         return released ? at(TAU_AST, t) : at(TAU_REL, t);
     endfunction
 
+    // W(v): the dip below V_AST that trips, by its depth
+    function automatic real w_dip(input real v, input int code, input real t);   // s
+        real x [0:3], w [0:3];
+        x[0] = v_ast(code, t);                  w[0] = at(TAU_AST, t);
+        x[1] = v_ast(code, t) - DEPTH_SHALLOW;  w[1] = at(W_SHALLOW, t);
+        x[2] = DEPTH_MID;                       w[2] = at(W_MID, t);
+        x[3] = DEPTH_DEEP;                      w[3] = at(W_DEEP, t);
+        if (v <= x[3]) return w[3] > 0.0 ? w[3] : 0.0;
+        for (int i = 0; i < 3; i++)
+            if (v >= x[i+1] && v <= x[i])
+                return w[i+1] + (w[i] - w[i+1]) * (v - x[i+1]) / (x[i] - x[i+1]);
+        return w[0];
+    endfunction
+
+    // the front end's rate towards its switch, 1/s; 0 where it does not head
+    function automatic real rate(input bit released, input real v, input int code,
+                                 input real t);
+        real w;
+        if (!released) return v >= v_rel(code, t) ? 1.0 / at(TAU_REL, t) : 0.0;
+        if (v >= v_ast(code, t)) return 0.0;
+        w = w_dip(v, code, t);
+        return w > 0.0 ? 1.0 / w : 1e30;
+    endfunction
+
+    function automatic real i_bo(input real v, input real t);        // A
+        real i;
+        i = at(G_BO, t) * (v - at(V_BO0, t));
+        return i > 0.0 ? i : 0.0;
+    endfunction
+
+    function automatic real v_arm(input real v, input real t);       // V
+        return at(V_ARM0, t) + at(V_ARM1, t) * v;
+    endfunction
+
+    function automatic real v_let(input real v, input real t);       // V
+        return at(V_LET0, t) + at(V_LET1, t) * v;
+    endfunction
+
+
     //--------------------------------------------------------------------------
     // state
     //--------------------------------------------------------------------------
-    real v_fe     = 0.0;       // V, the front end's view of vdd
+    real dose     = 0.0;       // the front end's way to its switch, 0..1
     bit  released = 0;         // front end released (detb low)
+    real tmr      = 0.0;       // V, on the timer's capacitor
     real filt     = 0.0;       // V, on the filter capacitor
     real v_held   = 0.0;       // V, vdd since the last update
     real t_last   = 0.0;       // s
@@ -176,56 +237,85 @@ module regard_model #(
 
     localparam real EDGE = 1e-12;  // V, a level counts as crossed this close
 
+    // the timer's clamp holds filt at 0
+    function automatic bit clamped();
+        return por_n === 1'b0 && tmr > v_let(v_held, temperature);
+    endfunction
+
     // states from t_last to now, vdd held at v_held
     task automatic advance(input real now);
-        real dt, current;
+        real dt, current, top;
+        bit  hold;
         dt = now - t_last;
         if (dt > 0.0) begin
-            v_fe = v_held + (v_fe - v_held) * $exp(-dt / tau(released, temperature));
+            hold = clamped();
+            dose = dose + dt * rate(released, v_held, code_of(trim), temperature);
+            tmr = tmr - i_bo(v_held, temperature) * dt / at(C_BO, temperature);
+            if (tmr < 0.0) tmr = 0.0;
             current = released ? i_up(v_held, temperature) : -i_dn(v_held, temperature);
+            top = filt > v_held ? filt : v_held;
             filt = filt + current * dt / at(C_FILT, temperature);
+            if (current > 0.0 && filt > top) filt = top;
+            if (hold) filt = 0.0;
         end
-        if (filt > v_held) filt = v_held;
-        if (filt < 0.0) filt = 0.0;
+        clamp();
+        follow();
         t_last = now;
+    endtask
+
+    // filt held by the junctions above vdd and by the timer's clamp
+    task automatic clamp();
+        if (filt > v_held + at(V_JUNCTION, temperature))
+            filt = v_held + at(V_JUNCTION, temperature);
+        if (filt < 0.0) filt = 0.0;
+        if (clamped()) filt = 0.0;
+    endtask
+
+    // tmr lifted by the follower while released
+    task automatic follow();
+        if (por_n === 1'b1 && tmr < v_arm(v_held, temperature))
+            tmr = v_arm(v_held, temperature) > 0.0 ? v_arm(v_held, temperature) : 0.0;
     endtask
 
     // switches that the present state calls for
     task automatic decide(input real now);
         int code;
         code = code_of(trim);
-        if (!released && v_fe >= v_rel(code, temperature) - EDGE) begin
-            released = 1;
-            t_trip = now;
-        end else if (released && v_fe <= v_ast(code, temperature) + EDGE) begin
-            released = 0;
+        if (rate(released, v_held, code, temperature) == 0.0) begin
+            dose = 0.0;
+        end else if (dose >= 1.0 - 1e-9 || rate(released, v_held, code, temperature) >= 1e30) begin
+            released = !released;
+            dose = 0.0;
+            if (released) t_trip = now;
         end
-        if (filt > v_held) filt = v_held;
+        clamp();
         if (por_n !== 1'b1 && filt >= v_sh(v_held, temperature) - EDGE && v_held > 0.0)
             por_n = 1'b1;
         else if (por_n !== 1'b0 && filt <= v_sl(v_held, temperature) + EDGE)
             por_n = 1'b0;
+        clamp();
+        follow();      // after the Schmitt trigger: a trip on vdd's return arms nothing
     endtask
 
     // time to the next crossing with vdd held, -1 for none
     function automatic real next_crossing();
-        real best, t, level, current, time_constant;
+        real best, t, level, current, speed;
         int code;
         code = code_of(trim);
         best = -1.0;
-        time_constant = tau(released, temperature);
         // front end
-        if (!released) begin
-            level = v_rel(code, temperature);
-            if (v_held > level && v_fe < level)
-                best = time_constant * $ln((v_held - v_fe) / (v_held - level));
-        end else begin
-            level = v_ast(code, temperature);
-            if (v_held < level && v_fe > level)
-                best = time_constant * $ln((v_fe - v_held) / (level - v_held));
+        speed = rate(released, v_held, code, temperature);
+        if (speed > 0.0) best = (1.0 - dose) / speed;
+        // timer against its clamp's level
+        if (clamped()) begin
+            current = i_bo(v_held, temperature);
+            if (current > 0.0) begin
+                t = (tmr - v_let(v_held, temperature)) * at(C_BO, temperature) / current;
+                if (best < 0.0 || t < best) best = t;
+            end
         end
         // filter against the Schmitt trigger
-        if (released && por_n !== 1'b1) begin
+        if (released && por_n !== 1'b1 && !clamped()) begin
             level = v_sh(v_held, temperature);
             current = i_up(v_held, temperature);
             if (current > 0.0 && level < v_held && filt < level) begin

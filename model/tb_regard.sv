@@ -3,16 +3,22 @@
 //------------------------------------------------------------------------------
 // Plusargs: regard_params=FILE code=N temp=C
 //
-// A power-up, a shallow dip that must not trip, a deep dip that must, a
-// recovery, a power-down and a fast rise, each judged against the model's own
-// levels at the code and temperature given:
+// A power-up with the timer idle, a shallow dip that must not trip, a deep
+// dip that must, a recovery, a brown-out pulse, a collapse of vdd to 0 V, a
+// power-down and a fast rise, each judged against the model's own levels at
+// the code and temperature given:
 //   - por_n is never unknown;
 //   - a release comes no lower than V_REL and no later than the front end's lag
 //     and the slowest charge of the filter allow;
 //   - an assertion comes no higher than V_AST and no later than the lag and
 //     the slowest discharge allow;
 //   - after a fast rise, the release waits at least the fastest charge,
-//     less the rise.
+//     less the rise;
+//   - the timer is idle on the first power-up and armed by its release;
+//   - a short dip to 1.0 V that trips, after a release, holds reset for the
+//     timer's whole run-down from V_ARM to V_LET, then releases within the
+//     dip, the run-down and the slowest charge; a collapse to 0 V likewise,
+//     with the run-down stopped while vdd is absent.
 // Ends with "tb_regard: PASS" or $fatal with the count of failed checks.
 `timescale 1ns/1fs
 
@@ -114,13 +120,67 @@ module tb_regard;
         end
     endtask
 
+    // the longest dip below V_AST, down to v_bottom, that the front end ignores
+    function automatic real longest_dip(input real v_bottom);
+        real v_ast, w, longest;
+        v_ast = dut.v_ast(code, temperature);
+        longest = 0.0;
+        for (int i = 0; i <= 20; i++) begin
+            w = dut.w_dip(v_ast - (v_ast - v_bottom) * i / 20.0, code, temperature);
+            if (w > longest) longest = w;
+        end
+        return longest;
+    endfunction
+
+    // the timer's run-down from the follower's level at VTOP to V_LET, at
+    // the run-down current of VTOP
+    function automatic real timer_length();
+        return (dut.v_arm(VTOP, temperature) - dut.v_let(VTOP, temperature))
+               * dut.at(dut.C_BO, temperature) / dut.i_bo(VTOP, temperature);
+    endfunction
+
+    // a dip with EDGE_BO edges to v_bottom, held `width`, after a release:
+    // reset from the trip for the whole run-down, then a release
+    localparam real EDGE_BO = 5e-9;   // s
+    task automatic judge_brown_out(input string what, input real v_bottom, input real width);
+        // the run-down needs vdd: with vdd at 0 V only the edges take from it
+        real t_start, t_back, shortest, longest;
+        check(por_n === 1'b1, {what, ": not released before the dip"});
+        check(dut.tmr >= dut.v_arm(VTOP, temperature) - 1e-9,
+              $sformatf("%s: timer not armed, tmr %.3f V", what, dut.tmr));
+        t_start = $realtime * 1e-9;
+        ramp(v_bottom, EDGE_BO);
+        hold(width);
+        ramp(VTOP, EDGE_BO);
+        t_back = $realtime * 1e-9;
+        // run-down at VTOP's current or less, none while vdd is 0
+        shortest = timer_length() - (v_bottom > 0.0 ? t_back - t_start : 2.0 * EDGE_BO);
+        longest = timer_length() * dut.i_bo(VTOP, temperature)
+                  / dut.i_bo(VTOP - 1e-3, temperature) + slowest_charge() + 1e-7;
+        watch(VTOP, 0.0, 1'b1, shortest + longest);
+        check(edge_seen, {what, ": no release after the dip"});
+        if ($test$plusargs("verbose"))
+            $display("tb_regard: %s: released %.3f us after the dip", what, (edge_time - t_back) * 1e6);
+        if (edge_seen) begin
+            check(edge_time - t_back >= shortest,
+                  $sformatf("%s: released %.3f us after the dip, before the timer's %.3f us",
+                            what, (edge_time - t_back) * 1e6, shortest * 1e6));
+            check(edge_time - t_back <= longest + (t_back - t_start),
+                  $sformatf("%s: released %.3f us after the dip, later than %.3f us",
+                            what, (edge_time - t_back) * 1e6, (longest + t_back - t_start) * 1e6));
+        end
+        hold(20e-6);
+    endtask
+
     task automatic judge_assertion(input string what, input real v_bottom, input real duration);
-        real v_ast, early, lowest;
+        real v_ast, early, lowest, delay;
         v_ast = dut.v_ast(code, temperature);
         check(edge_seen, {what, ": no assertion"});
         if (edge_seen) begin
+            delay = 5.0 * dut.tau(1, temperature);
+            if (longest_dip(v_bottom) > delay) delay = longest_dip(v_bottom);
             lowest = v_ast - slope(VTOP - v_bottom, duration)
-                     * (5.0 * dut.tau(1, temperature) + slowest_discharge(v_ast)) - 0.002;
+                     * (delay + slowest_discharge(v_ast)) - 0.002;
             check(edge_vdd <= v_ast + 0.002,
                   $sformatf("%s: assertion at %.4f V, above V_AST %.4f V", what, edge_vdd, v_ast));
             check(edge_vdd >= lowest || edge_vdd <= v_bottom + 1e-9,
@@ -142,7 +202,8 @@ module tb_regard;
         if (v_rel >= VTOP - 0.1)
             $fatal(1, "tb_regard: V_REL %.3f V leaves no room below %.1f V", v_rel, VTOP);
 
-        // power-up
+        // power-up, the timer idle
+        check(dut.tmr == 0.0, "power-up: timer not idle at the start");
         watch(VTOP, RAMP, 1'b1, 0.0);
         judge_release("power-up", RAMP, 0.0);
         ramp(VTOP, RAMP * (VTOP - vdd) / VTOP);
@@ -169,6 +230,12 @@ module tb_regard;
               $sformatf("recovery: release at %.4f V, below V_REL %.4f V", edge_vdd, v_rel));
         ramp(VTOP, DIP * (VTOP - vdd) / (VTOP - deep));
         hold(50e-6);
+
+        // brown-out pulse: a dip to 1.0 V three times as wide as the shortest
+        // that trips, then a collapse to 0 V held 5 us
+        judge_brown_out("brown-out to 1.0 V", dut.DEPTH_MID,
+                        3.0 * dut.w_dip(dut.DEPTH_MID, code, temperature) + 10e-9);
+        judge_brown_out("collapse to 0 V", 0.0, 5e-6);
 
         // power-down
         watch(0.0, RAMP, 1'b0, 20e-6);
