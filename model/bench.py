@@ -141,10 +141,10 @@ def shortest_trip(trips, shortest=DIP_SHORTEST, longest=DIP_LONGEST,
     `shortest` when that trips; refuses a depth where `longest` does not."""
     if not 0 < shortest < longest:
         raise BenchError("the search needs 0 < shortest < longest")
-    if trips(0.0):
-        return 0.0
     if not trips(longest):
         raise BenchError(f"no trip at {longest * 1e6:g} us")
+    if trips(0.0):
+        return 0.0
     if trips(shortest):
         return shortest
     low, high = shortest, longest

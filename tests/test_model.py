@@ -29,18 +29,54 @@ NETLIST = """* regard, extracted
 + por_n
 X0 detb det tail vss sg13_hv_nmos w=1u l=1u
 X1 filt detb vss vss sg13_hv_nmos w=1u l=4u
+X2 vdd por_n tmr vss sg13_hv_nmos w=0.3u l=2u
 C0 filt vss 1p
 .ends
 """
 
+# the schematic's form: tmr inside a block that regard instantiates
+HIERARCHY = """* regard, schematic
+.subckt regard_stretch vdd vss filt por_n
+XMA vdd por_n tmr vss sg13_hv_nmos w=0.3u l=2u
+XMC1 filt tmr vss vss sg13_hv_nmos w=2u l=0.5u
+.ends
+.subckt regard vdd vss trim0 trim1 trim2 trim3 por_n
+X0 detb det tail vss sg13_hv_nmos w=1u l=1u
+X1 filt detb vss vss sg13_hv_nmos w=1u l=4u
+XBO vdd vss filt por_n regard_stretch
+.ends
+"""
+
+
+def subckt_head(text, name):
+    return next(line.split() for line in text.splitlines()
+                if line.startswith(f".subckt {name} "))
+
 
 def test_open_netlist_adds_ports():
     text = blocks.open_netlist(NETLIST)
-    head = text.splitlines()[0].split()
-    assert head[:2] == [".subckt", "regard_open"]
+    head = subckt_head(text, "regard_open")
     assert head[2:] == ["vdd", "vss", "trim0", "trim1", "trim2", "trim3",
-                        "por_n", "detb", "filt"]
+                        "por_n", "detb", "filt", "tmr"]
     assert "X1 filt detb vss vss" in text and text.rstrip().endswith(".ends")
+
+
+def test_open_netlist_brings_a_net_out_of_a_block():
+    text = blocks.open_netlist(HIERARCHY)
+    assert subckt_head(text, "regard_open")[-3:] == ["detb", "filt", "tmr"]
+    assert subckt_head(text, "regard_stretch_open")[2:] == \
+        ["vdd", "vss", "filt", "por_n", "tmr"]
+    assert "XBO vdd vss filt por_n tmr regard_stretch_open" in text
+    # the original block stays for any other user
+    assert subckt_head(text, "regard_stretch")[2:] == ["vdd", "vss", "filt", "por_n"]
+
+
+def test_open_netlist_refuses_a_net_in_two_blocks():
+    twice = HIERARCHY.replace("XBO vdd vss filt por_n regard_stretch",
+                              "XBO vdd vss filt por_n regard_stretch\n"
+                              "XB2 vdd vss filt por_n regard_stretch")
+    with pytest.raises(blocks.BlockError, match="more than one block"):
+        blocks.open_netlist(twice)
 
 
 def test_open_netlist_refuses_a_missing_net():
@@ -85,6 +121,42 @@ def test_every_deck_once_at_each_temperature(tmp_path):
         assert f"trip_code-8_{tag}" in stems and f"lag_code+0_{tag}" in stems
         assert f"filter_{tag}" in stems and f"cap_{tag}" in stems
         assert f"schmitt3_{tag}" in stems
+        for kind in ("clamp", "arm", "rundown", "letgo", "timercap"):
+            assert f"{kind}_{tag}" in stems
+
+
+def instance(deck):
+    return next(line.split() for line in deck.splitlines() if line.startswith("X"))
+
+
+def test_timer_decks_hold_the_right_nets():
+    # ports: vdd vss trim0..3 por_n detb filt tmr
+    arm = blocks.arm_deck("h", "n", 27, "a.txt")
+    assert "EPOR pa 0 vdd 0 1" in arm and instance(arm)[7] == "pa"
+    assert ".dc VDD 1.8 3.6 0.15" in arm and "wrdata a.txt v(vdd) v(ta)" in arm
+    rundown = blocks.rundown_deck("h", "n", 27, "r.txt")
+    assert "VPR pr 0 0" in rundown and instance(rundown)[7] == "pr"
+    assert instance(rundown)[10] == "tr" and "i(vtr)" in rundown
+    letgo = blocks.letgo_deck("h", "n", 27, "l.txt")
+    assert instance(letgo)[8] == "0" and instance(letgo)[10] == "tl"
+    assert ".dc VTL 0 1.5 0.005 VDD 2 3.6 0.4" in letgo
+    clamp = blocks.clamp_deck("h", "n", 27, "c.txt")
+    assert "VJ fj vdd dc 0" in clamp and instance(clamp)[9] == "fj"
+    assert instance(clamp)[8] == "0" and instance(clamp)[10] == "tm"
+    cap = blocks.timer_cap_deck("h", "n", 27)
+    assert "VTC tc 0 dc 1.4 ac 1" in cap and "print c_bo" in cap
+
+
+def test_dip_points_and_deck():
+    assert blocks.dip_points(1e-6, 3.3, 1.0, 20e-9) == [
+        (1e-6, 3.3), (1e-6 + 5e-9, 1.0), (1e-6 + 25e-9, 1.0), (1e-6 + 30e-9, 3.3)]
+    with pytest.raises(ValueError):
+        blocks.dip_points(0, 3.3, 1.0, -1e-9)
+    deck = blocks.dip_deck("h", "n", 125, 1.0, 20e-9)
+    assert ".temp 125" in deck and "VTM tm 0 0" in deck and instance(deck)[10] == "tm"
+    assert "pwl(0 0 1e-05 3.3 2.5e-05 3.3 2.5005e-05 1 2.5025e-05 1 2.503e-05 3.3" in deck
+    assert "(v(por) lt v(half)) * (v(vdd) gt 2)" in deck
+    assert "integ low from=2.5e-05 to=3.003e-05" in deck
 
 
 #------------------------------------------------------------------------------
@@ -218,6 +290,87 @@ def test_parameter_file_round_trip_and_refusals(tmp_path):
         fit.read_params(path)
 
 
+def test_read_wrdata(tmp_path):
+    path = tmp_path / "d.txt"
+    path.write_text(" 1.8 1.8 1.8 0.9\n 2.0 2.0 2.0 1.1\n")
+    assert fit.read_wrdata(path, 2) == [(1.8, 0.9), (2.0, 1.1)]
+    with pytest.raises(fit.FitError, match="garbled"):
+        fit.read_wrdata(path, 3)
+    path.write_text(" 1.8 1.8 1.8 nan\n")
+    with pytest.raises(fit.FitError, match="garbled"):
+        fit.read_wrdata(path, 2)
+    path.write_text("\n")
+    with pytest.raises(fit.FitError, match="no points"):
+        fit.read_wrdata(path, 2)
+    with pytest.raises(fit.FitError, match="no data"):
+        fit.read_wrdata(tmp_path / "none.txt", 2)
+
+
+def test_crossing_both_ways():
+    assert fit.crossing([(0, 0), (1, 2)], 0.5) == pytest.approx(0.25)
+    assert fit.crossing([(0, 2), (1, 0)], 0.5) == pytest.approx(0.75)
+    with pytest.raises(fit.FitError, match="never"):
+        fit.crossing([(0, 0), (1, 0.4)], 0.5)
+
+
+def test_junction_known_answer():
+    # 10 uA a volt above vdd: 1 pF at 1 V/us needs 1 uA, at 0.1 V
+    rows = [(0.01 * k, 1e-5 * 0.01 * k) for k in range(121)]
+    assert fit.junction(rows, 1e-12)["v_junction"] == pytest.approx(0.1, abs=1e-9)
+    assert fit.junction(rows, 2e-12)["v_junction"] == pytest.approx(0.2, abs=1e-9)
+    assert fit.junction(list(reversed(rows)), 1e-12)["v_junction"] == pytest.approx(0.1)
+    with pytest.raises(fit.FitError, match="out of filt"):
+        fit.junction([(v, -i) for v, i in rows[1:]], 1e-12)
+
+
+def timer_rows(g_bo=20e-9, v_bo0=0.5, v_let=0.6):
+    arm_rows = [(1.8 + 0.15 * k, -0.5 + 0.8 * (1.8 + 0.15 * k)) for k in range(13)]
+    letgo_rows = [(vdd, 0.005 * k, vdd if 0.005 * k < v_let + 0.01 * vdd else 0.0)
+                  for vdd in (2.0, 2.4, 2.8, 3.2, 3.6) for k in range(301)]
+    rundown_rows = [(1.8 + 0.15 * j, 0.05 * k, g_bo * (1.8 + 0.15 * j - v_bo0))
+                    for j in range(13) for k in range(73)]
+    return arm_rows, letgo_rows, rundown_rows
+
+
+def test_timer_known_answer():
+    found = fit.timer(*timer_rows(), 1.1e-12)
+    assert found["v_arm0"] == pytest.approx(-0.5) and found["v_arm1"] == pytest.approx(0.8)
+    # filt falls between two tmr points 5 mV apart: V_LET within half a step
+    assert found["v_let0"] == pytest.approx(0.6, abs=0.01)
+    assert found["v_let1"] == pytest.approx(0.01, abs=0.003)
+    assert found["g_bo"] == pytest.approx(20e-9, rel=1e-6)
+    assert found["v_bo0"] == pytest.approx(0.5, abs=1e-6)
+    assert found["c_bo"] == 1.1e-12
+    double = fit.timer(*timer_rows(g_bo=40e-9), 1.1e-12)
+    assert double["g_bo"] == pytest.approx(2 * found["g_bo"], rel=1e-6)
+
+
+def test_timer_refusals():
+    arm_rows, letgo_rows, rundown_rows = timer_rows()
+    with pytest.raises(fit.FitError, match="capacitance on tmr"):
+        fit.timer(arm_rows, letgo_rows, rundown_rows, 0.0)
+    with pytest.raises(fit.FitError, match="outside 0..vdd"):
+        fit.timer([(vdd, vdd + 0.1) for vdd, _ in arm_rows], letgo_rows, rundown_rows, 1e-12)
+    # filt rising with tmr: a clamp that holds filt only when tmr is low
+    swapped = [(vdd, tmr, vdd - filt) for vdd, tmr, filt in letgo_rows]
+    with pytest.raises(fit.FitError, match="below vdd/2"):
+        fit.timer(arm_rows, swapped, rundown_rows, 1e-12)
+    # V_LET above V_ARM
+    with pytest.raises(fit.FitError, match="not below V_ARM"):
+        fit.timer(arm_rows, timer_rows(v_let=1.3)[1], rundown_rows, 1e-12)
+    with pytest.raises(fit.FitError, match="grow with the supply"):
+        fit.timer(arm_rows, letgo_rows,
+                  [(vdd, tmr, 1e-7 - i) for vdd, tmr, i in rundown_rows], 1e-12)
+
+
+def test_value_at_is_the_parabola():
+    sets = {t: {"x": 1 + 0.01 * t + 1e-4 * t * t} for t in (-40.0, 27.0, 125.0)}
+    for t in (-40.0, 0.0, 27.0, 85.0, 125.0):
+        assert fit.value_at(sets, "x", t) == pytest.approx(1 + 0.01 * t + 1e-4 * t * t)
+    with pytest.raises(fit.FitError):
+        fit.value_at({27.0: {"x": 1}}, "x", 27)
+
+
 #------------------------------------------------------------------------------
 # the bench's readers
 #------------------------------------------------------------------------------
@@ -244,6 +397,65 @@ def test_worst_in_both_orders():
     assert bench.worst([2.80, 2.65, 2.70]) == (2.80, 2.65)
     with pytest.raises(bench.BenchError):
         bench.worst([])
+
+
+def test_shortest_trip_known_boundary():
+    asked = []
+
+    def trips(width):
+        asked.append(width)
+        return width >= 100e-9
+    found = bench.shortest_trip(trips)
+    assert 100e-9 <= found <= 100e-9 * (5e-6 / 1e-9) ** (1 / 2 ** bench.DIP_STEPS)
+    assert len(asked) == 3 + bench.DIP_STEPS
+    assert bench.shortest_trip(lambda width: True) == 0.0
+    assert bench.shortest_trip(lambda width: width > 0) == bench.DIP_SHORTEST
+
+
+def test_shortest_trip_refusals():
+    with pytest.raises(bench.BenchError, match="no trip"):
+        bench.shortest_trip(lambda width: False)
+    # trips when short, not when long: swapped
+    with pytest.raises(bench.BenchError, match="no trip"):
+        bench.shortest_trip(lambda width: width < 100e-9)
+    with pytest.raises(bench.BenchError):
+        bench.shortest_trip(lambda width: True, shortest=1e-6, longest=1e-9)
+
+
+def test_error_pct_and_disagreements():
+    assert bench.error_pct(33e-6, 30e-6) == pytest.approx(10.0)
+    assert bench.error_pct(27e-6, 30e-6) == pytest.approx(10.0)
+    with pytest.raises(bench.BenchError):
+        bench.error_pct(30e-6, 0.0)
+    assert bench.disagreements([0, 1e-6, 0, 2e-6], [0, 1e-6, 1e-9, 0]) == 2
+    assert bench.disagreements([0, 1e-6, 1e-9, 0], [0, 1e-6, 0, 2e-6]) == 2
+    with pytest.raises(bench.BenchError):
+        bench.disagreements([0, 1], [0])
+    with pytest.raises(bench.BenchError):
+        bench.disagreements([], [])
+
+
+def test_check_dips_and_profiles():
+    sets = fit.read_params(KNOWN)
+    checks = bench.check_dips(sets, 2, 27.0)
+    # V_AST 2.0 - 2 x 0.04 = 1.92 V, less 0.3 V
+    assert checks[0][:2] == ("w_shallow", pytest.approx(1.62))
+    assert [c[2] for c in checks] == pytest.approx(
+        [1e-6 / 3, 3e-6, 20e-9 / 3, 60e-9, 0.0, bench.CHECK_ZERO])
+    assert [c[3] for c in checks] == [False, True] * 3
+    points, windows = bench.check_profile(3.3, 1.0, [10e-9, 60e-9])
+    assert points[:2] == [(0.0, 0.0), (bench.CHECK_RISE, 3.3)]
+    assert windows[0] == pytest.approx((40e-6, 40e-6 + 20e-9 + 8e-6, 2.0))
+    assert windows[1][0] == pytest.approx(40e-6 + 20e-9 + 10e-6)
+    assert points[-1] == (windows[-1][1], 3.3)
+    points, windows = bench.reference_profile(3.6)
+    assert [x for point in points[2:6] for x in point] == pytest.approx(
+        [40e-6, 3.6, 40.01e-6, 1.8, 45.01e-6, 1.8, 45.02e-6, 3.6])
+    assert len(windows) == 1 and windows[0] == pytest.approx((40e-6, 140e-6, -1.0))
+    deck = bench.transistor_deck("h", "n", -1, points, windows, "ref")
+    assert "let low0 = (v(por_n) lt v(half)) * (v(vddp) gt -1)" in deck
+    assert "meas tran low0 integ low0 from=4e-05 to=0.00014" in deck
+    assert ".param code = -1" in deck
 
 
 #------------------------------------------------------------------------------
@@ -325,3 +537,49 @@ def test_testbench_fails_a_planted_model_bug(tmp_path, patch):
     binary = compile_model(tmp_path, "tb_regard.sv", copy / "model" / "regard_model.sv")
     done = run(binary, f"+regard_params={KNOWN}", "+code=0", "+temp=27")
     assert done.returncode != 0 and "tb_regard: PASS" not in done.stdout
+
+
+@pytest.fixture(scope="module")
+def profile_binary(tmp_path_factory):
+    return compile_model(tmp_path_factory.mktemp("profile"), "tb_profile.sv")
+
+
+def test_model_reference_dip_known_pulse(profile_binary, tmp_path):
+    # trip 0.667 us below V_AST (W at 1.8 V between 1 ps at 2.0 V and 1 us at
+    # 1.7 V); the run-down from 1.98 V at 54.5 nA for 5 us, then at 100 nA to
+    # 0.5 V; 1 us of charge: released at 58.09 us, 17.42 us after the trip
+    points, windows = bench.reference_profile(3.3)
+    profile = tmp_path / "p.txt"
+    profile.write_text(bench.profile_text(points, windows))
+    low = bench.model_profile(profile_binary, KNOWN, profile, 0, 27, 1)
+    assert low[0] == pytest.approx(17.42e-6, rel=2e-3)
+
+
+def test_model_trips_on_the_wider_dip_only(profile_binary, tmp_path):
+    points, windows = bench.check_profile(3.3, 1.0, [20e-9 / 3, 60e-9])
+    profile = tmp_path / "p.txt"
+    profile.write_text(bench.profile_text(points, windows))
+    low = bench.model_profile(profile_binary, KNOWN, profile, 0, 27, 2)
+    assert low[0] == 0.0 and low[1] > 7e-6
+
+
+def test_model_profile_refusals(profile_binary, tmp_path):
+    profile = tmp_path / "p.txt"
+    profile.write_text("point 0 0\npoint 1e-6 3.3\nwindow 0 1e-6\n")
+    with pytest.raises(bench.BenchError, match="failed"):
+        bench.model_profile(profile_binary, KNOWN, profile, 0, 27, 1)
+    profile.write_text("point 0 0\npoint 1e-6 3.3\nwindow 0 1e-6 -1\n")
+    with pytest.raises(bench.BenchError, match="windows"):
+        bench.model_profile(profile_binary, KNOWN, profile, 0, 27, 2)
+
+
+def test_model_release_is_a_delay_on_a_step(ramp_binary, tmp_path):
+    # tau_rel 0.4 us: a 1 ns rise releases the front end 0.4 us after V_REL,
+    # and por_n 1 us later (a first-order lag would take 0.4 ln(3.3/0.8) us)
+    path = tmp_path / "slow.txt"
+    path.write_text(KNOWN.read_text().replace("tau_rel 27 1.000000000e-12",
+                                              "tau_rel 27 4.000000000e-07"))
+    figures = ramp_figures(ramp_binary, params=path, trise=1e-9)
+    assert figures["t_hold"] == pytest.approx(1.4e-6, abs=3e-9)
+    # the same delay on a 100 us ramp: V_REL + 33 kV/s x 1.4 us
+    assert ramp_figures(ramp_binary, params=path)["vth_high"] == pytest.approx(2.5462, abs=0.0015)
