@@ -47,12 +47,14 @@ model-test:
 	done; done; done; exit $$status
 
 # outside CI: the parameter files of model-test, from the model bench (block runs
-# on the extracted layout) at each locked corner and 3.3 V
+# on the extracted layout) at each locked corner and 3.3 V; MODEL_FLAGS=--schematic
+# takes them from the schematic while the layout lacks a block
+MODEL_FLAGS ?=
 model-params: layout
 	@mkdir -p build/model
 	@for corner in tt ss_cold ff_hot; do \
 	  echo "== model bench at $$corner"; \
-	  $(SIGNOFF) sim signoff/regard.toml model --corner $$corner --at vdd=3.3 -j 3 \
+	  $(SIGNOFF) sim signoff/regard.toml model --corner $$corner --at vdd=3.3 -j 1 $(MODEL_FLAGS) \
 	    --out build/model/$$corner > build/model/$$corner.log 2>&1 || { tail -5 build/model/$$corner.log; exit 1; }; \
 	  cp build/model/$$corner/spec/model/*/regard_params.txt model/params/$$corner.txt || exit 1; \
 	done

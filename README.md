@@ -97,21 +97,42 @@ samples at ff_hot a fast-ramp hold of at least 1246 ns. The 15 steps cover the p
 ### 1.2 Model
 
 model/regard_model.sv is a timed real-number model of the macro for chip simulation in
-Icarus Verilog, with ports vdd (real), trim[3:0], temperature (real) and por_n. Its fifteen
-parameters (the front end's trips against code and its lag, the filter's charge and
-discharge currents and capacitor, the Schmitt trigger's levels) are fitted at -40, 27 and
-125 C from block runs that the model bench makes on the extraction at the corner under
-test, never from the whole circuit's thresholds. model/tb_regard.sv checks it over a
-power-up, dips, a power-down and a 10 ns rise, and `make model-test` runs it in CI with the
-parameter files of the three corners at codes -8, 0 and +7 and -40, 27 and 125 C (27 runs,
-all passing in the CI run of section 4).
+Icarus Verilog, with ports vdd (real), trim[3:0], temperature (real) and por_n. Its 26
+parameters are fitted at -40, 27 and 125 C from block runs that the model bench makes on
+the netlist under test, never from the whole circuit's thresholds: the front end's trips
+against code and its delay each way, the filter's charge and discharge currents and
+capacitor, the Schmitt trigger's levels, filt's clamp above vdd (the drop at which the
+junctions and the pull-up's channel carry 1 V/us out of the filter capacitor), the
+brown-out timer (capacitance on tmr, tmr's level while released against vdd, the run-down
+current against vdd over the timer's swing, and the tmr at which the clamp lets a charging
+filt rise past VDD/2), and the dip response: the shortest dip with 5 ns edges that trips the
+macro, its timer held idle, at V_AST - 0.3 V, 1.0 V and 0 V, found by halving the ratio
+between a width that does not trip and one that does (7 halvings from 1 ns to 5 us). The
+front end releases once vdd has stayed above V_REL for its delay, and asserts once the dose
+of 1 / W(vdd) reaches 1 below V_AST, with W through those widths. The timer is armed only
+by a release and keeps its charge while vdd is 0 V, so a power-up from 0 V finds it idle and
+a short power cycle counts as a brown-out. model/tb_regard.sv checks the model over a
+power-up with the timer idle, dips, a brown-out pulse from a 1.0 V dip, a collapse to 0 V, a
+power-down and a 10 ns rise, and `make model-test` runs it in CI with the parameter files
+of the three corners at codes -8, 0 and +7 and -40, 27 and 125 C.
+
+The model bench also puts the model and the transistors through the reference dip (3.3 V to
+1.8 V in 10 ns, 5 us held) and through six dips, at each depth one three times and one a
+third as wide as the shortest tripping width. On the schematic at tt the reset after the
+reference dip is 35.1 us in the model against 36.0 us in the transistors (2.6 %; 2.5 % at
+3.6 V), both agree on all six dips, and V_TH,HIGH is 7.2 mV apart. The parameter files in
+model/params/ were made on the schematic (each names its netlist) while the drawn macro
+lacks the timer, and are to be made again on the extraction once it has it.
 
 model/sweep.md (make sweep) runs the model from 1 ns to 100 ms rises and falls at every
 corner and at codes -8, 0, +7 and the corner's own, beside transistor runs at tt, and
 records the valid-output floor from transistor runs on 100 ms rises (0 V at tt and ss_cold,
 0.351 V at ff_hot). On 100 us and 1 ms rises at tt the model's V_TH,HIGH and V_TH,LOW lie
-within 11 mV of the transistors, and on 1-100 ns rises the model holds the reset 0.33-0.36 us
-longer than the transistors (2.07-2.11 us against 1.71-1.78 us). The datasheet gives the
+within 11 mV of the transistors, and on 1-100 ns rises the model held the reset 0.33-0.36 us
+longer than the transistors (2.07-2.11 us against 1.71-1.78 us) while its front end was a
+first-order lag; with the release as a delay of the same block-run length, the schematic's
+tt parameters give 1.64-1.65 us, 4-8 % short of those transistor figures, until the sweep
+is run again. The datasheet gives the
 tables and doc/thresholds_vs_ramp.png the plot.
 
 Two design budgets of the architecture, which no row judges, are still missed: V_TH,LOW
