@@ -239,10 +239,15 @@ temperature  input real      junction temperature, C
 por_n        output logic    as the macro's pin
 ===========  ==============  ============================================================
 
-The front end follows VDD with a first-order lag and releases at V_REL and asserts at
-V_AST, both linear in the code. The filter node charges at I_UP = g_up (VDD - v_up0) and
-discharges at I_DN = k_dn (VDD - v_dn0)^2 on c_filt, and the Schmitt trigger switches at
-levels linear in VDD. Each of the fifteen parameters is fitted at -40, 27 and 125 C, and
+The front end releases once VDD has stayed above V_REL for tau_rel, and asserts once the
+dose of 1 / W(VDD) below V_AST reaches 1, where W runs through tau_ast at V_AST and the
+shortest tripping dips at V_AST - 0.3 V, 1.0 V and 0 V; V_REL and V_AST are linear in the
+code. The filter node charges at I_UP = g_up (VDD - v_up0) and discharges at I_DN = k_dn
+(VDD - v_dn0)^2 on c_filt, clamped at VDD plus a junction drop, and the Schmitt trigger
+switches at levels linear in VDD. The brown-out timer's node runs down at I_BO = g_bo (VDD -
+v_bo0) on c_bo, is lifted to V_ARM (linear in VDD) while por_n is high, and holds the filter
+discharged while por_n is low and it lies above V_LET; it starts at 0 V, so a power-up finds
+it idle. Each of the 26 parameters is fitted at -40, 27 and 125 C, and
 the model takes the parabola through the three. The file is named by the parameter PARAMS
 or by +regard_params=FILE, and a missing, garbled or repeated parameter stops the
 simulation.
@@ -250,7 +255,9 @@ simulation.
 The parameters come from block runs that the model bench makes on the extracted netlist at
 the corner under test: the front end's trips on 1 ms ramps at codes -8, 0 and +7, its lag
 on a 100 us ramp, the filter's charge and discharge currents from DC sweeps of the filter
-node, C0 from an AC run, and the Schmitt trigger's levels at four supplies. The bench never
+node, C0 from an AC run, the Schmitt trigger's levels at four supplies, the clamp and the
+timer from DC sweeps and an AC run, and the shortest tripping dips from a search of dips on
+the macro with its timer held idle. The bench never
 fits the whole circuit's V_TH,HIGH, which it compares with. The table gives its figures in
 the sign-off run that the README names: the model and the transistors on the same 100 us
 rise, at the corner's own code, as the size of their difference (the model lay below the
