@@ -153,6 +153,9 @@ module tb_regard;
         hold(width);
         ramp(VTOP, EDGE_BO);
         t_back = $realtime * 1e-9;
+        // the trip may land on vdd's return, as the filter empties
+        watch(VTOP, 0.0, 1'b0, 1e-6);
+        check(edge_seen, {what, ": no trip"});
         // run-down at VTOP's current or less, none while vdd is 0
         shortest = timer_length() - (v_bottom > 0.0 ? t_back - t_start : 2.0 * EDGE_BO);
         longest = timer_length() * dut.i_bo(VTOP, temperature)
