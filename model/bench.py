@@ -54,7 +54,7 @@ SOURCES     = [HERE / "regard_model.sv", HERE / "tb_ramp.sv"]
 PROFILE_SOURCES = [HERE / "regard_model.sv", HERE / "tb_profile.sv"]
 DIP_SHORTEST = 1e-9         # s, the search's shortest width other than 0
 DIP_LONGEST  = 5e-6         # s, a width that must trip at every depth
-DIP_STEPS    = 7            # halvings of the ratio between them
+DIP_STEPS    = 5            # halvings of the ratio between them, to 1.31
 REFERENCE    = dict(rise=20e-6, start=40e-6, depth=1.8, edge=10e-9, held=5e-6,
                     judged=100e-6)
 CHECK_RISE   = 20e-6        # s, the power-up before the check dips
@@ -255,16 +255,16 @@ def reference_profile(vdd, shape=REFERENCE):
     return points, [(start, stop, -1.0)]
 
 
-def check_dips(sets, code, temperature):
+def check_dips(measured, sets, code, temperature):
     """(name, depth, width, trips by the block runs) of the check dips: at
-    each depth one CHECK_RATIO times the shortest tripping width, one that
-    width over CHECK_RATIO."""
+    each depth one CHECK_RATIO times the shortest tripping width measured,
+    one that width over CHECK_RATIO."""
     found = []
     v_ast = fit.value_at(sets, "v_ast0", temperature) - \
         code * fit.value_at(sets, "v_ast_step", temperature)
     for name, depth in zip(fit.DIPS, blocks.DIP_DEPTHS):
         level = v_ast - blocks.DIP_SHALLOW if depth == "shallow" else depth
-        width = fit.value_at(sets, name, temperature)
+        width = fit.value_at(measured, name, temperature)
         if width < 0:
             raise BenchError(f"{name} is negative at {temperature:g} C")
         found.append((name, level, width / CHECK_RATIO, False))
@@ -348,11 +348,12 @@ def disagreements(model, transistors):
     return sum((a > 0) != (b > 0) for a, b in zip(model, transistors))
 
 
-def dips(folder, header, netlist, binary, params, sets, vdd, code, temperature):
+def dips(folder, header, netlist, binary, params, measured, sets, vdd, code,
+         temperature):
     """The reference dip and the check dips on both: (pulse model, pulse
     transistors, trips model, trips transistors)."""
     cases = [("reference", *reference_profile(vdd))]
-    checks = check_dips(sets, code, temperature)
+    checks = check_dips(measured, sets, code, temperature)
     for name in fit.DIPS:
         mine = [check for check in checks if check[0] == name]
         cases.append((f"check_{name}", *check_profile(vdd, mine[0][1],
@@ -433,6 +434,10 @@ def main():
         folder, header, netlist, vdd, temperature, code = corner_settings()
         sets = block_runs(folder, header, netlist)
         sets = dip_runs(folder, header, Path(folder, OPEN), sets)
+        measured = {t: {name: sets[t][name] for name in fit.DIPS} for t in sets}
+        for t in sets:
+            sets[t].update(fit.dose_widths(measured[t], sets[t]["tau_ast"],
+                                           sets[t]["v_ast0"]))
         params = Path(folder, PARAMS)
         params.write_text(fit.params_text(sets, title(header, netlist)))
         binary = compile_model(folder)
@@ -453,8 +458,8 @@ def main():
         # the reference dip and the check dips
         profile_binary = compile_model(folder, PROFILE_SOURCES, "tb_profile.vvp")
         pulse_model, pulse_transistors, trips_model, trips_transistors = dips(
-            folder, header, netlist, profile_binary, params, sets, vdd, code,
-            temperature)
+            folder, header, netlist, profile_binary, params, measured, sets, vdd,
+            code, temperature)
         pulse_error = error_pct(pulse_model, pulse_transistors)
         disagreeing = disagreements(trips_model, trips_transistors)
     except (BenchError, blocks.BlockError, fit.FitError, OSError) as error:

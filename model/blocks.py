@@ -116,10 +116,11 @@ def open_netlist(text, nets=OPEN_NETS, name="regard_open"):
     """The netlist with its subcircuit regard renamed to name and the inner
     nets added to its ports, so that a bench can drive and probe them.
 
-    A net of regard's own body (the flat extraction) is made a port as it is;
-    one found only inside a block that regard instantiates (the schematic)
-    is brought out through a copy of that block, named BLOCK_open. Every
-    other subcircuit of the netlist is kept."""
+    A net of regard's own body (the flat extraction) is made a port as it is,
+    or under its flattened name XBLOCK_NET where the extraction gives a
+    block's inner net that name; one found only inside a block that regard
+    instantiates (the schematic) is brought out through a copy of that block,
+    named BLOCK_open. Every other subcircuit of the netlist is kept."""
     lines = text.splitlines()
     blocks_found = subcircuits(lines)
     if "regard" not in blocks_found:
@@ -134,10 +135,21 @@ def open_netlist(text, nets=OPEN_NETS, name="regard_open"):
 
     outside = lines[:start] + lines[end + 1:]
     copies = []
+    names = []
     for net in nets:
+        names.append(net)
         if net in ports:
             raise BlockError(f"{net} is already a port of regard")
         if net.lower() in used:
+            continue
+
+        # a block's net in a flat extraction carries its instance's name
+        flat = sorted(name for name in used
+                      if re.fullmatch(r"x[a-z0-9]+_" + re.escape(net.lower()), name))
+        if len(flat) > 1:
+            raise BlockError(f"the net {net} stands as {', '.join(flat)} in regard")
+        if flat:
+            names[-1] = flat[0]
             continue
         holders = []
         for index, card in enumerate(body):
@@ -164,7 +176,7 @@ def open_netlist(text, nets=OPEN_NETS, name="regard_open"):
         words = body[index].split()
         count = len(nodes_of(body[index]))
         body[index] = " ".join(words[:count + 1] + [net, copy] + words[count + 2:])
-    head = f".subckt {name} " + " ".join(ports + list(nets))
+    head = f".subckt {name} " + " ".join(ports + names)
     return "\n".join(outside + copies + [head] + body + [".ends"]) + "\n"
 
 
@@ -386,7 +398,7 @@ def dip_deck(header, netlist, temperature, depth, width):
             + "EHALF half 0 vdd 0 0.5\n"
             + "VTM tm 0 0\n"
             + macro("D", "vdd", 0, por="por", tmr="tm")
-            + f".tran 1n {stop:.12g} 0 20n uic\n"
+            + f".tran 1n {stop:.12g} 0 50n uic\n"
             + ".control\n"
             + "run\n"
             + f"let low = (v(por) lt v(half)) * (v(vdd) gt {DIP_FLOOR:g})\n"

@@ -11,21 +11,27 @@
     c_filt                                        capacitance on filt
     V_SH(vdd) = v_sh0 + v_sh1 * vdd               Schmitt trigger, rising
     V_SL(vdd) = v_sl0 + v_sl1 * vdd               Schmitt trigger, falling
-    v_junction                                    filt's clamp above vdd
+    I_J = c_filt * CLAMP_RATE * exp((filt - vdd - v_junction) / v_junction_slope)
+                                                  filt's clamp above vdd
     c_bo                                          capacitance on tmr
     V_ARM(vdd) = v_arm0 + v_arm1 * vdd            tmr while released
     I_BO(vdd) = g_bo * (vdd - v_bo0)              timer's run-down current
     V_LET(vdd) = v_let0 + v_let1 * vdd            tmr where the clamp lets go
-    w_shallow, w_mid, w_deep                      shortest tripping dips
+    w_shallow, w_mid, w_deep                      W of the front end's dose
 
 Trip levels are taken on a 1 ms ramp and the lag from a 100 us ramp; both
 come out of the two runs' difference, so the trips are the DC ones. The filter
 currents are the effective ones over the swing the filter makes: from 0 to
 V_SH while charging, from vdd to V_SL while discharging; the run-down current
 likewise over the timer's swing, from V_ARM to V_LET. v_junction is filt less
-vdd where the clamp carries the filter's own rate, CLAMP_RATE, out of c_filt.
+vdd where the clamp carries the filter's own rate, CLAMP_RATE, out of c_filt,
+and the clamp's current grows by e every v_junction_slope above it, so a short
+dip empties filt only in part.
 The shortest tripping widths come from the bench's search (model/bench.py)
-at V_AST - 0.3 V, 1.0 V and 0 V.
+at V_AST - 0.3 V, 1.0 V and 0 V. The model trips when the dose, the integral
+of dt / W(vdd) below V_AST, reaches 1, with W linear between V_AST (tau_ast)
+and the three depths; W at each depth is set so that the shortest tripping dip
+found there, its 5 ns edges included, brings the dose to exactly 1.
 """
 import math
 import re
@@ -36,8 +42,8 @@ import blocks
 PARAMETERS = ("v_rel0", "v_rel_step", "v_ast0", "v_ast_step",
               "tau_rel", "tau_ast", "g_up", "v_up0", "k_dn", "v_dn0",
               "c_filt", "v_sh0", "v_sh1", "v_sl0", "v_sl1",
-              "v_junction", "c_bo", "v_arm0", "v_arm1", "g_bo", "v_bo0",
-              "v_let0", "v_let1", "w_shallow", "w_mid", "w_deep")
+              "v_junction", "v_junction_slope", "c_bo", "v_arm0", "v_arm1",
+              "g_bo", "v_bo0", "v_let0", "v_let1", "w_shallow", "w_mid", "w_deep")
 DIPS = ("w_shallow", "w_mid", "w_deep")      # in the order of blocks.DIP_DEPTHS
 NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 FIT_LOW = 2.0       # V, least supply of the current fits: the trips lie above
@@ -225,12 +231,21 @@ def crossing(points, level):
 # filt's clamp and the timer
 #------------------------------------------------------------------------------
 def junction(rows, c_filt, rate=CLAMP_RATE):
-    """v_junction from (filt - vdd, current out of filt): the offset where
-    the clamp carries c_filt * rate."""
+    """v_junction and v_junction_slope from (filt - vdd, current out of filt):
+    the offset where the clamp carries c_filt * rate, and the volts a factor
+    e of current, from a straight line through ln(current) against the offset
+    over the points that carry at least a tenth of c_filt * rate."""
     points = sorted(rows)
     if points[0][0] > 1e-9 or any(current < -1e-9 for _, current in points):
         raise FitError("the clamp sweep must start at vdd and draw current out of filt")
-    return {"v_junction": crossing(points, c_filt * rate)}
+    used = [(offset, math.log(current)) for offset, current in points
+            if current >= 0.1 * c_filt * rate]
+    if len(used) < 3:
+        raise FitError("the clamp sweep reaches too little current for its slope")
+    _, slope = line([offset for offset, _ in used], [log for _, log in used])
+    if not slope > 0:
+        raise FitError("the clamp's current does not grow with the offset")
+    return {"v_junction": crossing(points, c_filt * rate), "v_junction_slope": 1.0 / slope}
 
 
 def arm(rows, low=FIT_LOW):
@@ -296,6 +311,72 @@ def timer(arm_rows, letgo_rows, rundown_rows, c_bo):
         raise FitError(f"capacitance on tmr {c_bo:g} F is not sensible")
     shape = arm(arm_rows) | let_go(letgo_rows)
     return shape | rundown(rundown_rows, shape) | {"c_bo": c_bo}
+
+
+#------------------------------------------------------------------------------
+# the front end's dose on a dip
+#------------------------------------------------------------------------------
+def dose_below(levels, widths, depth):
+    """Integral of dv / W(v) from depth up to levels[0], W linear between the
+    (level, width) points, levels falling and ending at or below depth."""
+    total = 0.0
+    for upper, lower, w_upper, w_lower in zip(levels, levels[1:], widths, widths[1:]):
+        if lower >= upper:
+            raise FitError("the dip levels must fall")
+        if upper <= depth:
+            break
+        bottom = max(lower, depth)
+        w_bottom = w_lower + (w_upper - w_lower) * (bottom - lower) / (upper - lower)
+        if abs(w_upper - w_bottom) < 1e-9 * w_upper:
+            total += (upper - bottom) / w_upper
+        else:
+            total += (upper - bottom) * math.log(w_upper / w_bottom) / (w_upper - w_bottom)
+    return total
+
+
+def dose_widths(measured, tau_ast, v_ast, top=blocks.DIP_VDD, edge=blocks.DIP_EDGE):
+    """{w_shallow, w_mid, w_deep}: W at V_AST - 0.3 V, 1.0 V and 0 V such that
+    the shortest tripping dip measured at each depth (held for its width,
+    with edges of `edge` from and back to `top`) gives a dose of exactly 1.
+    Solved from the shallowest depth down, each by bisection on log W. Where
+    the bare edges trip (a width of 0), W is 0 there: the model trips as vdd
+    reaches that depth, and no deeper depth may follow."""
+    if not tau_ast > 0:
+        raise FitError(f"tau_ast {tau_ast:g} s is not sensible")
+    levels = [v_ast] + [v_ast - blocks.DIP_SHALLOW if depth == "shallow" else depth
+                        for depth in blocks.DIP_DEPTHS]
+    if any(lower >= upper for upper, lower in zip(levels, levels[1:])) or levels[-1] < 0:
+        raise FitError("the dip depths must fall below V_AST down to 0 V")
+    widths, found = [tau_ast], {}
+    for name, depth in zip(DIPS, levels[1:]):
+        if widths[-1] == 0:
+            raise FitError(f"{name} lies below a depth whose bare edges trip")
+        width = measured.get(name)
+        if width is None or not width >= 0:
+            raise FitError(f"no sensible shortest dip for {name}: {width}")
+        ramp = 2 * edge / (top - depth)
+        if width == 0:
+            # the bare edges trip: the dose must run away as vdd reaches depth
+            widths.append(0.0)
+            found[name] = 0.0
+            continue
+
+        def dose(w):
+            return width / w + ramp * dose_below(levels[:len(widths) + 1], widths + [w], depth)
+        low, high = 1e-13, 1e-2
+        if dose(high) >= 1.0:
+            raise FitError(f"the edges alone trip at {depth:g} V: no W for {name}")
+        if dose(low) <= 1.0:
+            raise FitError(f"no W short enough for {name} at {depth:g} V")
+        for _ in range(200):
+            middle = math.sqrt(low * high)
+            if dose(middle) > 1.0:
+                low = middle
+            else:
+                high = middle
+        widths.append(high)
+        found[name] = high
+    return found
 
 
 #------------------------------------------------------------------------------

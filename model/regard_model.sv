@@ -11,7 +11,8 @@
 //               (V_AST - 0.3 V, w_shallow), (1.0 V, w_mid), (0 V, w_deep)
 //   filter      c_filt * filt' = +I_UP(vdd)   while released, up to vdd
 //                              = -I_DN(vdd)   in reset
-//               0 <= filt <= vdd + v_junction
+//               and above vdd the junctions draw I_J out of it,
+//               I_J = c_filt * CLAMP_RATE * exp((filt - vdd - v_junction) / v_junction_slope)
 //               I_UP = g_up * (vdd - v_up0),  I_DN = k_dn * (vdd - v_dn0)^2
 //   Schmitt     por_n rises at filt >= V_SH = v_sh0 + v_sh1 * vdd
 //               and falls at filt <= V_SL = max(v_sl0 + v_sl1 * vdd, 0)
@@ -22,9 +23,11 @@
 //
 // On a ramp both delays of the front end shift its trips by tau times the
 // slope, as the block runs measure them; on a step the release comes tau_rel
-// after vdd passes V_REL. The widths are the shortest dips (5 ns edges) that
-// trip the macro with its timer idle. tmr keeps its charge while vdd is 0, so
-// a short power cycle after a release counts as a brown-out.
+// after vdd passes V_REL. W at each depth is set so that the shortest dip
+// (5 ns edges) that trips the macro with its timer idle, edges included,
+// brings D to 1; W of 0 trips as vdd reaches that depth. The junctions
+// empty filt only in part on a short dip. tmr keeps its charge while vdd is
+// 0, so a short power cycle after a release counts as a brown-out.
 //
 // Every parameter comes from block runs of the netlist being signed off at
 // -40, 27 and 125 C (model/bench.py writes the file); between them the model
@@ -48,13 +51,13 @@ module regard_model #(
     //--------------------------------------------------------------------------
     // parameters, three temperatures each
     //--------------------------------------------------------------------------
-    localparam int COUNT = 26;
+    localparam int COUNT = 27;
     localparam int V_REL0 = 0, V_REL_STEP = 1, V_AST0 = 2, V_AST_STEP = 3,
                    TAU_REL = 4, TAU_AST = 5, G_UP = 6, V_UP0 = 7, K_DN = 8,
                    V_DN0 = 9, C_FILT = 10, V_SH0 = 11, V_SH1 = 12, V_SL0 = 13,
                    V_SL1 = 14, V_JUNCTION = 15, C_BO = 16, V_ARM0 = 17,
                    V_ARM1 = 18, G_BO = 19, V_BO0 = 20, V_LET0 = 21, V_LET1 = 22,
-                   W_SHALLOW = 23, W_MID = 24, W_DEEP = 25;
+                   W_SHALLOW = 23, W_MID = 24, W_DEEP = 25, V_JUNCTION_SLOPE = 26;
     localparam real DEPTH_SHALLOW = 0.3;   // V below V_AST, of w_shallow
     localparam real DEPTH_MID     = 1.0;   // V, of w_mid
     localparam real DEPTH_DEEP    = 0.0;   // V, of w_deep
@@ -72,7 +75,7 @@ module regard_model #(
                   "tau_ast", "g_up", "v_up0", "k_dn", "v_dn0", "c_filt",
                   "v_sh0", "v_sh1", "v_sl0", "v_sl1", "v_junction", "c_bo",
                   "v_arm0", "v_arm1", "g_bo", "v_bo0", "v_let0", "v_let1",
-                  "w_shallow", "w_mid", "w_deep"};
+                  "w_shallow", "w_mid", "w_deep", "v_junction_slope"};
         for (int k = 0; k < COUNT; k++)
             if (names[k] == name) return k;
         return -1;
@@ -236,6 +239,7 @@ module regard_model #(
     real t_trip   = -1.0;      // s, the front end's last release, for benches
 
     localparam real EDGE = 1e-12;  // V, a level counts as crossed this close
+    localparam real CLAMP_RATE = 1e6;  // V/s out of c_filt at v_junction, as fitted
 
     // the timer's clamp holds filt at 0
     function automatic bit clamped();
@@ -256,6 +260,7 @@ module regard_model #(
             top = filt > v_held ? filt : v_held;
             filt = filt + current * dt / at(C_FILT, temperature);
             if (current > 0.0 && filt > top) filt = top;
+            if (filt > v_held) filt = relaxed(filt - v_held, dt) + v_held;
             if (hold) filt = 0.0;
         end
         clamp();
@@ -263,10 +268,17 @@ module regard_model #(
         t_last = now;
     endtask
 
-    // filt held by the junctions above vdd and by the timer's clamp
+    // filt less vdd after dt of the junctions' pull, vdd held:
+    // exp(-(u - v_j) / v_s) grows by CLAMP_RATE * dt / v_s
+    function automatic real relaxed(input real offset, input real dt);
+        real v_j, v_s;
+        v_j = at(V_JUNCTION, temperature);
+        v_s = at(V_JUNCTION_SLOPE, temperature);
+        return v_j - v_s * $ln($exp(-(offset - v_j) / v_s) + CLAMP_RATE * dt / v_s);
+    endfunction
+
+    // filt held by the timer's clamp
     task automatic clamp();
-        if (filt > v_held + at(V_JUNCTION, temperature))
-            filt = v_held + at(V_JUNCTION, temperature);
         if (filt < 0.0) filt = 0.0;
         if (clamped()) filt = 0.0;
     endtask

@@ -5,6 +5,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import math
+
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -69,6 +71,20 @@ def test_open_netlist_brings_a_net_out_of_a_block():
     assert "XBO vdd vss filt por_n tmr regard_stretch_open" in text
     # the original block stays for any other user
     assert subckt_head(text, "regard_stretch")[2:] == ["vdd", "vss", "filt", "por_n"]
+
+
+def test_open_netlist_takes_a_flattened_block_net():
+    flat = NETLIST.replace("tmr", "xbo_tmr")
+    text = blocks.open_netlist(flat)
+    assert subckt_head(text, "regard_open")[-3:] == ["detb", "filt", "xbo_tmr"]
+    assert "X2 vdd por_n xbo_tmr vss" in text
+
+
+def test_open_netlist_refuses_two_flattened_names():
+    twice = NETLIST.replace("tmr", "xbo_tmr").replace(
+        "C0 filt vss 1p", "C0 filt vss 1p\nC1 xst_tmr vss 1p")
+    with pytest.raises(blocks.BlockError, match="xbo_tmr, xst_tmr"):
+        blocks.open_netlist(twice)
 
 
 def test_open_netlist_refuses_a_net_in_two_blocks():
@@ -323,6 +339,18 @@ def test_junction_known_answer():
         fit.junction([(v, -i) for v, i in rows[1:]], 1e-12)
 
 
+def test_junction_slope_known_answer():
+    # 1 uA at 0.3 V above vdd, e times more every 0.2 V
+    rows = [(0.01 * k, 1e-6 * math.exp((0.01 * k - 0.3) / 0.2)) for k in range(121)]
+    found = fit.junction(rows, 1e-12)
+    assert found["v_junction"] == pytest.approx(0.3, abs=2e-3)
+    assert found["v_junction_slope"] == pytest.approx(0.2, rel=1e-6)
+    steeper = [(v, 1e-6 * math.exp((v - 0.3) / 0.1)) for v, _ in rows]
+    assert fit.junction(steeper, 1e-12)["v_junction_slope"] == pytest.approx(0.1, rel=1e-6)
+    with pytest.raises(fit.FitError, match="too little"):
+        fit.junction([(v, i * 1e-6) for v, i in rows], 1e-12)
+
+
 def timer_rows(g_bo=20e-9, v_bo0=0.5, v_let=0.6):
     arm_rows = [(1.8 + 0.15 * k, -0.5 + 0.8 * (1.8 + 0.15 * k)) for k in range(13)]
     letgo_rows = [(vdd, 0.005 * k, vdd if 0.005 * k < v_let + 0.01 * vdd else 0.0)
@@ -435,9 +463,69 @@ def test_error_pct_and_disagreements():
         bench.disagreements([], [])
 
 
+def forward_widths(w, tau_ast, v_ast, top=3.3, edge=5e-9):
+    """The measured shortest dips that W values give: each dip's dose is 1."""
+    levels = [v_ast, v_ast - 0.3, 1.0, 0.0]
+    widths = [tau_ast] + w
+    found = []
+    for i, depth in enumerate(levels[1:], start=1):
+        edges = 2 * edge / (top - depth) * fit.dose_below(levels[:i + 1], widths[:i + 1], depth)
+        found.append((1 - edges) * widths[i])
+    return dict(zip(fit.DIPS, found))
+
+
+def test_dose_widths_without_edges_are_the_measured_widths():
+    measured = {"w_shallow": 800e-9, "w_mid": 120e-9, "w_deep": 3e-9}
+    found = fit.dose_widths(measured, 0.7e-6, 2.25, edge=0.0)
+    assert [found[n] for n in fit.DIPS] == pytest.approx([800e-9, 120e-9, 3e-9], rel=1e-6)
+
+
+def test_dose_widths_take_the_edges_out():
+    # W chosen, the dips it implies computed forward, then W found back
+    w = [900e-9, 150e-9, 6e-9]
+    measured = forward_widths(w, 0.7e-6, 2.25)
+    assert measured["w_deep"] < 0.95 * w[2]      # the edges carry a part at 0 V
+    found = fit.dose_widths(measured, 0.7e-6, 2.25)
+    assert [found[n] for n in fit.DIPS] == pytest.approx(w, rel=1e-6)
+    # a dip twice as long needs a W about twice as long
+    doubled = dict(measured, w_mid=2 * measured["w_mid"])
+    assert fit.dose_widths(doubled, 0.7e-6, 2.25)["w_mid"] > 1.8 * found["w_mid"]
+
+
+def test_dose_widths_with_a_bare_edge_trip():
+    found = fit.dose_widths({"w_shallow": 800e-9, "w_mid": 120e-9, "w_deep": 0.0},
+                            0.7e-6, 2.25)
+    assert found["w_deep"] == 0.0 < found["w_mid"] < found["w_shallow"]
+    with pytest.raises(fit.FitError, match="bare edges"):
+        fit.dose_widths({"w_shallow": 800e-9, "w_mid": 0.0, "w_deep": 1e-9}, 0.7e-6, 2.25)
+
+
+def test_dose_widths_refuse_bad_input():
+    good = {"w_shallow": 800e-9, "w_mid": 120e-9, "w_deep": 3e-9}
+    with pytest.raises(fit.FitError):
+        fit.dose_widths(dict(good, w_mid=-1e-9), 0.7e-6, 2.25)
+    with pytest.raises(fit.FitError):
+        fit.dose_widths({"w_shallow": 800e-9}, 0.7e-6, 2.25)
+    with pytest.raises(fit.FitError):
+        fit.dose_widths(good, 0.7e-6, 1.2)          # V_AST - 0.3 V below 1.0 V
+    with pytest.raises(fit.FitError):
+        fit.dose_widths(good, 0.0, 2.25)
+
+
+def test_dose_below_known_answers():
+    # constant W: length over W
+    assert fit.dose_below([2.0, 1.0], [1e-6, 1e-6], 1.0) == pytest.approx(1e6)
+    # W falling linearly from 2 to 1 us over 1 V: ln 2 / 1 us
+    assert fit.dose_below([2.0, 1.0], [2e-6, 1e-6], 1.0) == pytest.approx(math.log(2) / 1e-6)
+    # half the span
+    assert fit.dose_below([2.0, 1.0], [1e-6, 1e-6], 1.5) == pytest.approx(0.5e6)
+    with pytest.raises(fit.FitError):
+        fit.dose_below([1.0, 2.0], [1e-6, 1e-6], 1.0)
+
+
 def test_check_dips_and_profiles():
     sets = fit.read_params(KNOWN)
-    checks = bench.check_dips(sets, 2, 27.0)
+    checks = bench.check_dips(sets, sets, 2, 27.0)
     # V_AST 2.0 - 2 x 0.04 = 1.92 V, less 0.3 V
     assert checks[0][:2] == ("w_shallow", pytest.approx(1.62))
     assert [c[2] for c in checks] == pytest.approx(
