@@ -50,7 +50,7 @@ SCHMITT_EDGE = 100e-6                   # s, each edge of the filt triangle
 OPEN_NETS    = ("detb", "filt", "tmr")  # inner nets made ports of regard_open
 CLAMP_VDD    = 1.0                      # V, supply of the clamp run
 CLAMP_STEP   = 0.01                     # V, filt - VDD sweep of the clamp run
-CLAMP_TOP    = 1.2                      # V, top of that sweep
+CLAMP_TOP    = 3.0                      # V, top of that sweep
 TIMER_VDD    = (1.8, 3.6, 0.15)         # V, supply sweep of the timer runs
 TIMER_STEP   = 0.05                     # V, tmr sweep of the run-down run
 LETGO_VDD    = (2.0, 2.4, 2.8, 3.2, 3.6)  # V
@@ -275,7 +275,9 @@ def cap_deck(header, netlist, temperature):
 
 
 def schmitt_deck(header, netlist, temperature, vdd):
-    """filt up and down at one supply: filt where por_n crosses VDD/2."""
+    """filt up and down at one supply: filt where por_n crosses VDD/2. The
+    timer is held idle: its clamp would only load the source on filt, and at
+    ff, -40 C it stalled the run on 'timestep too small' at por_n's fall."""
     start = 5e-6
     top = start + SCHMITT_EDGE
     stop = top + SCHMITT_EDGE
@@ -284,7 +286,8 @@ def schmitt_deck(header, netlist, temperature, vdd):
                  temperature)
             + f"VDD vdd 0 pwl(0 0 1u {vdd:g})\n"
             + f"VF f 0 pwl(0 0 {start:g} 0 {top:g} {vdd:g} {stop:g} 0)\n"
-            + macro("S", "vdd", 0, filt="f", por="p")
+            + "VTM tm 0 0\n"
+            + macro("S", "vdd", 0, filt="f", por="p", tmr="tm")
             + f".tran {step:g} {stop:g} 0 {step:g} uic\n"
             + f".meas tran v_up find v(f) when v(p)={vdd / 2:g} rise=1 "
               f"from={start:g}\n"

@@ -12,6 +12,7 @@
     V_SH(vdd) = v_sh0 + v_sh1 * vdd               Schmitt trigger, rising
     V_SL(vdd) = v_sl0 + v_sl1 * vdd               Schmitt trigger, falling
     I_J = c_filt * CLAMP_RATE * exp((filt - vdd - v_junction) / v_junction_slope)
+          up to its knee, then a series resistance r_junction
                                                   filt's clamp above vdd
     c_bo                                          capacitance on tmr
     V_ARM(vdd) = v_arm0 + v_arm1 * vdd            tmr while released
@@ -25,8 +26,9 @@ currents are the effective ones over the swing the filter makes: from 0 to
 V_SH while charging, from vdd to V_SL while discharging; the run-down current
 likewise over the timer's swing, from V_ARM to V_LET. v_junction is filt less
 vdd where the clamp carries the filter's own rate, CLAMP_RATE, out of c_filt,
-and the clamp's current grows by e every v_junction_slope above it, so a short
-dip empties filt only in part.
+and the clamp's current grows by e every v_junction_slope above it until the
+line of the series resistance r_junction, with the same slope there, takes
+over; a short dip therefore empties filt only in part.
 The shortest tripping widths come from the bench's search (model/bench.py)
 at V_AST - 0.3 V, 1.0 V and 0 V. The model trips when the dose, the integral
 of dt / W(vdd) below V_AST, reaches 1, with W linear between V_AST (tau_ast)
@@ -42,12 +44,15 @@ import blocks
 PARAMETERS = ("v_rel0", "v_rel_step", "v_ast0", "v_ast_step",
               "tau_rel", "tau_ast", "g_up", "v_up0", "k_dn", "v_dn0",
               "c_filt", "v_sh0", "v_sh1", "v_sl0", "v_sl1",
-              "v_junction", "v_junction_slope", "c_bo", "v_arm0", "v_arm1",
-              "g_bo", "v_bo0", "v_let0", "v_let1", "w_shallow", "w_mid", "w_deep")
+              "v_junction", "v_junction_slope", "r_junction", "c_bo", "v_arm0",
+              "v_arm1", "g_bo", "v_bo0", "v_let0", "v_let1", "w_shallow", "w_mid",
+              "w_deep")
 DIPS = ("w_shallow", "w_mid", "w_deep")      # in the order of blocks.DIP_DEPTHS
 NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 FIT_LOW = 2.0       # V, least supply of the current fits: the trips lie above
 CLAMP_RATE = 1e6    # V/s, the filter's own rate (about 1.2 uA into 1.1 pF)
+JUNCTION_KNEE = 30  # the exponential fit of the clamp stops at 30 times that current
+SERIES_SHARE = 1 / 3    # the top third of the clamp sweep gives its series resistance
 
 
 class FitError(Exception):
@@ -230,22 +235,34 @@ def crossing(points, level):
 #------------------------------------------------------------------------------
 # filt's clamp and the timer
 #------------------------------------------------------------------------------
-def junction(rows, c_filt, rate=CLAMP_RATE):
-    """v_junction and v_junction_slope from (filt - vdd, current out of filt):
-    the offset where the clamp carries c_filt * rate, and the volts a factor
-    e of current, from a straight line through ln(current) against the offset
-    over the points that carry at least a tenth of c_filt * rate."""
+def junction(rows, c_filt, rate=CLAMP_RATE, knee=JUNCTION_KNEE, series=SERIES_SHARE):
+    """The clamp of filt above vdd from (filt - vdd, current out of filt):
+    v_junction, the offset where it carries c_filt * rate; v_junction_slope,
+    the volts a factor e of current, from a straight line through
+    ln(current) against the offset where the current lies between a tenth
+    and `knee` times c_filt * rate; r_junction, the series resistance that
+    takes over above, from a straight line through the current over the top
+    `series` of the sweep."""
     points = sorted(rows)
     if points[0][0] > 1e-9 or any(current < -1e-9 for _, current in points):
         raise FitError("the clamp sweep must start at vdd and draw current out of filt")
+    unit = c_filt * rate
     used = [(offset, math.log(current)) for offset, current in points
-            if current >= 0.1 * c_filt * rate]
+            if 0.1 * unit <= current <= knee * unit]
     if len(used) < 3:
-        raise FitError("the clamp sweep reaches too little current for its slope")
+        raise FitError("the clamp sweep has too few points for its slope")
     _, slope = line([offset for offset, _ in used], [log for _, log in used])
     if not slope > 0:
         raise FitError("the clamp's current does not grow with the offset")
-    return {"v_junction": crossing(points, c_filt * rate), "v_junction_slope": 1.0 / slope}
+    top = [(offset, current) for offset, current in points
+           if offset >= (1 - series) * points[-1][0]]
+    if len(top) < 3 or top[-1][1] < knee * unit:
+        raise FitError("the clamp sweep does not reach its series resistance")
+    _, conductance = line([offset for offset, _ in top], [current for _, current in top])
+    if not conductance > 0:
+        raise FitError("the clamp's current does not grow at the top of the sweep")
+    return {"v_junction": crossing(points, unit), "v_junction_slope": 1.0 / slope,
+            "r_junction": 1.0 / conductance}
 
 
 def arm(rows, low=FIT_LOW):

@@ -13,6 +13,7 @@
 //                              = -I_DN(vdd)   in reset
 //               and above vdd the junctions draw I_J out of it,
 //               I_J = c_filt * CLAMP_RATE * exp((filt - vdd - v_junction) / v_junction_slope)
+//               up to the knee where its slope is 1 / r_junction, a line above
 //               I_UP = g_up * (vdd - v_up0),  I_DN = k_dn * (vdd - v_dn0)^2
 //   Schmitt     por_n rises at filt >= V_SH = v_sh0 + v_sh1 * vdd
 //               and falls at filt <= V_SL = max(v_sl0 + v_sl1 * vdd, 0)
@@ -51,13 +52,14 @@ module regard_model #(
     //--------------------------------------------------------------------------
     // parameters, three temperatures each
     //--------------------------------------------------------------------------
-    localparam int COUNT = 27;
+    localparam int COUNT = 28;
     localparam int V_REL0 = 0, V_REL_STEP = 1, V_AST0 = 2, V_AST_STEP = 3,
                    TAU_REL = 4, TAU_AST = 5, G_UP = 6, V_UP0 = 7, K_DN = 8,
                    V_DN0 = 9, C_FILT = 10, V_SH0 = 11, V_SH1 = 12, V_SL0 = 13,
                    V_SL1 = 14, V_JUNCTION = 15, C_BO = 16, V_ARM0 = 17,
                    V_ARM1 = 18, G_BO = 19, V_BO0 = 20, V_LET0 = 21, V_LET1 = 22,
-                   W_SHALLOW = 23, W_MID = 24, W_DEEP = 25, V_JUNCTION_SLOPE = 26;
+                   W_SHALLOW = 23, W_MID = 24, W_DEEP = 25, V_JUNCTION_SLOPE = 26,
+                   R_JUNCTION = 27;
     localparam real DEPTH_SHALLOW = 0.3;   // V below V_AST, of w_shallow
     localparam real DEPTH_MID     = 1.0;   // V, of w_mid
     localparam real DEPTH_DEEP    = 0.0;   // V, of w_deep
@@ -75,7 +77,8 @@ module regard_model #(
                   "tau_ast", "g_up", "v_up0", "k_dn", "v_dn0", "c_filt",
                   "v_sh0", "v_sh1", "v_sl0", "v_sl1", "v_junction", "c_bo",
                   "v_arm0", "v_arm1", "g_bo", "v_bo0", "v_let0", "v_let1",
-                  "w_shallow", "w_mid", "w_deep", "v_junction_slope"};
+                  "w_shallow", "w_mid", "w_deep", "v_junction_slope",
+                  "r_junction"};
         for (int k = 0; k < COUNT; k++)
             if (names[k] == name) return k;
         return -1;
@@ -268,13 +271,28 @@ module regard_model #(
         t_last = now;
     endtask
 
-    // filt less vdd after dt of the junctions' pull, vdd held:
-    // exp(-(u - v_j) / v_s) grows by CLAMP_RATE * dt / v_s
+    // filt less vdd after dt of the junctions' pull, vdd held. Above the
+    // knee u_k (current i_k = v_s / r_j) the series resistance gives an
+    // exponential settling towards u_k - i_k r_j with tau = r_j c_filt; below
+    // it exp(-(u - v_j) / v_s) grows by CLAMP_RATE * t / v_s.
     function automatic real relaxed(input real offset, input real dt);
-        real v_j, v_s;
+        real v_j, v_s, r_j, c, i_k, u_k, tau, w, t_knee, rest;
         v_j = at(V_JUNCTION, temperature);
         v_s = at(V_JUNCTION_SLOPE, temperature);
-        return v_j - v_s * $ln($exp(-(offset - v_j) / v_s) + CLAMP_RATE * dt / v_s);
+        r_j = at(R_JUNCTION, temperature);
+        c   = at(C_FILT, temperature);
+        i_k = v_s / r_j;
+        u_k = v_j + v_s * $ln(i_k / (c * CLAMP_RATE));
+        rest = dt;
+        if (offset > u_k) begin
+            tau = r_j * c;
+            w = offset - u_k + i_k * r_j;
+            t_knee = tau * $ln(w / (i_k * r_j));
+            if (rest < t_knee) return u_k - i_k * r_j + w * $exp(-rest / tau);
+            offset = u_k;
+            rest = rest - t_knee;
+        end
+        return v_j - v_s * $ln($exp(-(offset - v_j) / v_s) + CLAMP_RATE * rest / v_s);
     endfunction
 
     // filt held by the timer's clamp

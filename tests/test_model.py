@@ -329,26 +329,42 @@ def test_crossing_both_ways():
         fit.crossing([(0, 0), (1, 0.4)], 0.5)
 
 
+def clamp_rows(v_j=0.3, v_s=0.2, r_j=3e3, unit=1e-6, top=3.0):
+    """A diode of e-fold v_s with unit current at v_j, and the series line
+    of r_j beyond the knee where their slopes meet."""
+    i_k = v_s / r_j
+    u_k = v_j + v_s * math.log(i_k / unit)
+    rows = []
+    for k in range(int(round(top / 0.01)) + 1):
+        u = 0.01 * k
+        rows.append((u, unit * math.exp((u - v_j) / v_s) if u <= u_k
+                     else i_k + (u - u_k) / r_j))
+    return rows
+
+
 def test_junction_known_answer():
-    # 10 uA a volt above vdd: 1 pF at 1 V/us needs 1 uA, at 0.1 V
-    rows = [(0.01 * k, 1e-5 * 0.01 * k) for k in range(121)]
-    assert fit.junction(rows, 1e-12)["v_junction"] == pytest.approx(0.1, abs=1e-9)
-    assert fit.junction(rows, 2e-12)["v_junction"] == pytest.approx(0.2, abs=1e-9)
-    assert fit.junction(list(reversed(rows)), 1e-12)["v_junction"] == pytest.approx(0.1)
-    with pytest.raises(fit.FitError, match="out of filt"):
-        fit.junction([(v, -i) for v, i in rows[1:]], 1e-12)
-
-
-def test_junction_slope_known_answer():
-    # 1 uA at 0.3 V above vdd, e times more every 0.2 V
-    rows = [(0.01 * k, 1e-6 * math.exp((0.01 * k - 0.3) / 0.2)) for k in range(121)]
-    found = fit.junction(rows, 1e-12)
+    found = fit.junction(clamp_rows(), 1e-12)
     assert found["v_junction"] == pytest.approx(0.3, abs=2e-3)
     assert found["v_junction_slope"] == pytest.approx(0.2, rel=1e-6)
-    steeper = [(v, 1e-6 * math.exp((v - 0.3) / 0.1)) for v, _ in rows]
-    assert fit.junction(steeper, 1e-12)["v_junction_slope"] == pytest.approx(0.1, rel=1e-6)
-    with pytest.raises(fit.FitError, match="too little"):
+    assert found["r_junction"] == pytest.approx(3e3, rel=1e-6)
+    # twice the capacitance needs twice the current: 0.2 ln 2 V further up
+    assert fit.junction(clamp_rows(), 2e-12)["v_junction"] == \
+        pytest.approx(0.3 + 0.2 * math.log(2), abs=2e-3)
+    steeper = fit.junction(clamp_rows(v_s=0.1, r_j=1.5e3), 1e-12)
+    assert steeper["v_junction_slope"] == pytest.approx(0.1, rel=1e-6)
+    assert steeper["r_junction"] == pytest.approx(1.5e3, rel=1e-6)
+    assert fit.junction(list(reversed(clamp_rows())), 1e-12)["r_junction"] == \
+        pytest.approx(3e3, rel=1e-6)
+
+
+def test_junction_refusals():
+    rows = clamp_rows()
+    with pytest.raises(fit.FitError, match="out of filt"):
+        fit.junction([(v, -i) for v, i in rows[1:]], 1e-12)
+    with pytest.raises(fit.FitError, match="too few"):
         fit.junction([(v, i * 1e-6) for v, i in rows], 1e-12)
+    with pytest.raises(fit.FitError, match="series resistance"):
+        fit.junction([row for row in rows if row[0] <= 0.6], 1e-12)
 
 
 def timer_rows(g_bo=20e-9, v_bo0=0.5, v_let=0.6):
