@@ -188,3 +188,96 @@ passives at 125 C (code +6) gave no function error, holds of 2270-2359 ns and 12
 and ripple margins of 1.143 V and 1.074 V. Slow and cold at 3.0 V and fast and hot at
 3.0 V are points of trim/crossings.md.
 
+
+4 Later work: the brown-out pulse
+---------------------------------
+
+The plan for the later work (the brown-out pulse, the 1.2 V output and the LEF view) was
+read by one reviewer with no part in it, against the specification, the locked corners and
+the as-built files. It worked by reading and hand arithmetic. The runs named below were made
+afterwards on the extracted layout with the timer drawn (signoff run of regard.toml and
+regard_crossings.toml, 3.3 and 3.6 V) unless the entry names another.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 17 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the circuit or flow
+     - Covered by
+     - Passes today
+   * - L1
+     - A reference dip to 1.8 V held 1 us sits on the trip boundary, and at ff_hot the
+       model's first-order front end gives no pulse at all, so a 10 % agreement row cannot
+       run.
+     - serious
+     - The reference dip holds 1.8 V for 5 us. The shortest tripping dip to about 1.8 V is
+       0.46-0.58 us on the schematic (make glitch), so the dip is ten times past the
+       boundary.
+     - rows bo_pulse (every corner), bo_pulse_crossings (ss_hot_bcs, ff_cold_wcs),
+       bo_model_agreement
+     - yes; 31.5-43.0 us at the locked corners, model within 2.1-3.3 %
+   * - L2
+     - A timer that runs on a power-up pushes the fast-ramp release past the bench's 30 us,
+       hides the filter-mirror fault and moves the ripple bench's release.
+     - serious
+     - tmr starts at 0 V and is lifted only by a follower gated by por_n, so only a release
+       arms the timer. tmr touches only NMOS terminals, a gate and C_BO, so the arm outlives
+       a collapse of vdd: a 10 us dip to 0 V gives a whole pulse at ff_hot.
+     - locked rows fast_ramp_hold and ripple_immunity; faults wakeup_cap_left_out and
+       filter_mirror_ratio; rows powerup_hold_max and bo_runts (10 us at 0 V)
+     - yes; power-up holds 0.77-2.12 us on 1 ns to 10 us rises, and the fault
+       filter_mirror_ratio is still caught
+   * - L3
+     - An end threshold that is a share of vdd lets a sag end the run early (16 us at
+       ff_hot, 3.6 V, with a sag to 2.2 V).
+     - serious
+     - The run ends where tmr has run down to about an NMOS threshold, where the clamp
+       carries less than the filter's charge current. A sag only lowers the run-down
+       current, which is a mirror of nbias.
+     - row bo_sag
+     - yes; the sag lengthens the pulse by 1.8-2.3 us (33.5-45.2 us)
+   * - L4
+     - The model's first-order front end never trips on 100-300 ns dips to 1.0 V, and its
+       clamp of filt at vdd gives runts after dips that the circuit ignores.
+     - serious
+     - The front end trips on a dose of 1 / W(vdd) with W through the shortest tripping
+       widths at V_AST - 0.3 V, 1.0 V and 0 V from block runs; filt's clamp above vdd is an
+       exponential junction with its series resistance, both fitted to a block run; the
+       timer starts on por_n's assertion as in the circuit.
+     - rows bo_model_agreement and trip_agreement; make glitch record
+     - yes; 0 disagreements at every corner
+   * - L5
+     - With vdd at 0 V, VDD/2 is 0 V, so a level shifter that shows released with vdd
+       absent scores no error in ls_sequence.
+     - serious
+     - Belongs to the 1.2 V output, which is not built yet.
+     - row ls_sequence (to come)
+     - no; listed in signoff/pending
+   * - L6
+     - The T_BO window leaves out the trim code, which sets the bias string's length (31
+       to 44 units), so the run-down current spreads with the code as well.
+     - minor
+     - T_BO is centred near 37 us at tt. The run-down mirror's temperature term was matched
+       to tmr's swing (note Brown-out pulse too long when fast and cold), and bo_pulse runs
+       at the two crossings with the extreme codes.
+     - row bo_pulse_crossings (ss_hot_bcs at +6, ff_cold_wcs at -7)
+     - yes; see the README's results
+   * - L7
+     - The free MIM area is cut by trunks into pieces, and the three device rows are full.
+     - minor
+     - A fourth device row with its own channel holds the timer's NMOS, its PMOS has an
+       NWell of its own, and C_BO is four equal plates below C0, with two strips moved.
+     - area from regard_layout.toml
+     - yes against the target of 11,000 um^2 (10,141 um^2); the aim of 10,000 um^2 is
+       missed by 141 um^2
+   * - L8
+     - A 1.8 ms dip grid at a 25 ns step takes about 50 s a run, and the new rows take CI
+       past 60 core-minutes.
+     - minor
+     - The grid runs at a 200 ns step between dips with its edges as breakpoints (18 s a
+       run on the extraction), and the model bench's dip search stops after five halvings.
+     - CI time in the README
+     - partly; see the README's CI section
