@@ -6,16 +6,19 @@ while the supply is below V_TH,HIGH, trimmed at production to 2.60-2.95 V, and a
 again when the supply falls through V_TH,LOW (2.00-2.45 V). An asymmetric RC filter between
 the hysteretic detector and the Schmitt trigger charges slowly through a mirrored current and
 discharges fast through a saturated NMOS, so a fast power-up gives a prolonged reset while a
-slow fall still trips. The macro has no clock and no logic.
+slow fall still trips. A brown-out timer, armed by the release, makes every later reset last
+20-60 us (31.5-43.0 us at the locked corners). The macro has no clock and no logic.
 
 ```
           trim3..0
              |
- vdd --+-> [regard_bias] --nbias--+-------------------+------------------+
-       |      | sense             |                   |                  |
+ vdd --+-> [regard_bias] --nbias--+-------------------+------------------+-------------------+
+       |      | sense             |                   |                  |                   |
        +-> [regard_detector] --det--> [regard_hyst] --detb--> [regard_filter] --filt--> [regard_schmitt] --> por_n
-                  ^ fb                     |                  (C0, cap_cmim)
-                  +------------------------+  fb shorted to vss while detb is high
+                  ^ fb                     |                  (C0, cap_cmim)   ^ clamp            |
+                  +------------------------+                                   |                  |
+                    fb shorted to vss while detb is high              [regard_stretch] <----------+
+                                                                      (C_BO, cap_cmim)
 ```
 
 ## 1 Results
@@ -26,48 +29,63 @@ on the extracted layout (Magic's extraction of layout/regard.tcl, capacitance on
 the trim codes found on it. Each figure is the range over the row's conditions at the corner
 named. The corners are tt (3.3 V, 27 C), ss_cold (ss, wcs passives, -40 C) and ff_hot (ff,
 bcs passives, 125 C), and every row runs at 3.3 and 3.6 V final supply where it names both.
-The rows model_agreement, untrimmed_high and untrimmed_low come from the model bench, which
-fits the real-number model to block runs on the same extraction and then compares it with
-the transistors.
+The rows model_agreement, untrimmed_high, untrimmed_low, bo_model_agreement and
+trip_agreement come from the model bench, which fits the real-number model to block runs on
+the same extraction and then compares it with the transistors. Rows marked (own) are the
+project's own design targets for the brown-out pulse, beside the locked rows of the
+specification; they are not locked.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| vth_high | V_TH,HIGH after trim, 100 us rise | 2.60-2.95 V | 2.788-2.794 V | 2.736-2.743 V | 2.755-2.760 V |
-| vth_low | V_TH,LOW after trim, 100 us fall | 2.00-2.45 V | 2.248-2.250 V | 2.291-2.293 V | 2.079-2.081 V |
-| hysteresis | V_TH,HIGH - V_TH,LOW after trim | >= 0.25 V | 0.538-0.546 V | 0.442-0.452 V | 0.673-0.681 V |
-| hysteresis_mismatch | hysteresis, 20 fixed-seed samples, 3.3 and 3.6 V | >= 0.25 V | 0.529-0.551 V | - | - |
-| fast_ramp_hold | reset held after VDD reaches 3.0 V, 1-100 ns rises | >= 500 ns | 1642-1779 ns | 1947-2081 ns | 1303-1394 ns |
-| ripple_immunity | least por_n - VDD/2, 300 mVpp at 100 MHz, 150 mV above V_TH,LOW | >= 0 V | 1.126 V | 1.148 V | 1.042 V |
-| quiescent_current | current into vdd, released, 3.3 V, 27 C | <= 20 uA | 6.25 uA | 5.66 uA | 7.23 uA |
+| vth_high | V_TH,HIGH after trim, 100 us rise | 2.60-2.95 V | 2.791-2.797 V | 2.739-2.746 V | 2.757-2.763 V |
+| vth_low | V_TH,LOW after trim, 100 us fall | 2.00-2.45 V | 2.246-2.248 V | 2.288-2.291 V | 2.077-2.080 V |
+| hysteresis | V_TH,HIGH - V_TH,LOW after trim | >= 0.25 V | 0.542-0.551 V | 0.448-0.458 V | 0.677-0.686 V |
+| hysteresis_mismatch | hysteresis, 20 fixed-seed samples, 3.3 and 3.6 V | >= 0.25 V | 0.535-0.556 V | - | - |
+| fast_ramp_hold | reset held after VDD reaches 3.0 V, 1-100 ns rises | >= 500 ns | 1692-1823 ns | 1988-2124 ns | 1336-1433 ns |
+| ripple_immunity | least por_n - VDD/2, 300 mVpp at 100 MHz, 150 mV above V_TH,LOW | >= 0 V | 1.126-1.127 V | 1.147-1.149 V | 1.042-1.043 V |
+| quiescent_current | current into vdd, released, 3.3 V, 27 C | <= 20 uA | 6.31 uA | 5.72 uA | 7.30 uA |
 | function_typical | checkpoints where por_n is wrong | 0 | 0 | - | - |
 | function | checkpoints where por_n is wrong | 0 | 0 | 0 | 0 |
 | trim_record | code found less code recorded | 0 | 0 | 0 | 0 |
-| model_agreement | difference between model and transistors on V_TH,HIGH, 100 us rise, own code (model and extracted) | <= 30 mV | 10.3-10.6 mV | 3.6-3.7 mV | 17.1-17.5 mV |
-| peak_current (stretch) | peak current, 100 us ramps | <= 150 uA | 67.5-68.0 uA | 59.3-59.9 uA | 67.8-68.1 uA |
+| model_agreement | difference between model and transistors on V_TH,HIGH, 100 us rise, own code (model and extracted) | <= 30 mV | 10.8-11.1 mV | 3.9 mV | 17.9-18.4 mV |
+| bo_pulse (own) | reset after the reference dip: to 1.8 V in 10 ns, 5 us held, back in 10 ns | 20-60 us | 36.8-38.0 us | 41.2-43.0 us | 31.5-32.2 us |
+| bo_sag (own) | the same with a sag to V_TH,LOW + 0.1 V for 5 us from 0.7 of the pulse | >= 20 us | 38.6-40.2 us | 43.0-45.2 us | 33.5-34.6 us |
+| bo_runts (own) | grid dips that assert reset and release it within 20 us of the dip's start | 0 | 0 | 0 | 0 |
+| powerup_hold_max (own) | reset held after VDD reaches 3.0 V, 1 ns-10 us rises | <= 5000 ns | 1130-1823 ns | 1240-2124 ns | 774-1433 ns |
+| bo_model_agreement (own) | difference between model and transistors on the reference dip's reset, over the transistors' (model and extracted) | <= 10 % | 2.0-2.1 % | 3.1-3.3 % | 2.2-2.3 % |
+| trip_agreement (own) | dips where model and transistors disagree on trip, 6 dips (model and extracted) | 0 | 0 | 0 | 0 |
+| peak_current (stretch) | peak current, 100 us ramps | <= 150 uA | 97.3-98.0 uA | 86.9-87.5 uA | 96.6-97.2 uA |
+| glitch_area (own, stretch) | largest area below V_TH,LOW of a grid dip that leaves por_n high | aim 100 nV s | 90.3-128.2 nV s | 90.3-132.7 nV s | 109.9-110.5 nV s |
 | trim_code (stretch) | code found at 27 C | -6..5 | -1 | +1 | -1 |
-| trim_before (reported) | V_TH,HIGH at code 0, 27 C, 3.3 V | - | 2.734 V | 2.803 V | 2.701 V |
-| trim_after (stretch) | V_TH,HIGH at the code found, 27 C, 3.3 V | 2.60-2.95 V | 2.788 V | 2.751 V | 2.755 V |
-| vth_high_10us (reported) | V_TH,HIGH after trim, 10 us rise | - | 3.300-3.421 V | 3.300-3.471 V | 3.242-3.290 V |
-| vth_low_10us (reported) | V_TH,LOW after trim, 10 us fall | - | 2.020-2.043 V | 2.018-2.045 V | 1.852-1.873 V |
-| untrimmed_high (stretch) | highest untrimmed V_TH,HIGH, -40 to 125 C (model) | <= 2.95 V | 2.728 V | 2.789 V | 2.703 V |
-| untrimmed_low (stretch) | lowest untrimmed V_TH,HIGH, -40 to 125 C (model) | >= 2.60 V | 2.702 V | 2.760 V | 2.659 V |
-| untrimmed_spread_v (goal) | untrimmed_high less untrimmed_low over the corners (model) | - | 0.130 V | | |
+| trim_before (reported) | V_TH,HIGH at code 0, 27 C, 3.3 V | - | 2.737 V | 2.806 V | 2.703 V |
+| trim_after (stretch) | V_TH,HIGH at the code found, 27 C, 3.3 V | 2.60-2.95 V | 2.791 V | 2.754 V | 2.757 V |
+| vth_high_10us (reported) | V_TH,HIGH after trim, 10 us rise | - | 3.300-3.437 V | 3.300-3.487 V | 3.255-3.304 V |
+| vth_low_10us (reported) | V_TH,LOW after trim, 10 us fall | - | 2.008-2.032 V | 2.004-2.032 V | 1.841-1.863 V |
+| untrimmed_high (stretch) | highest untrimmed V_TH,HIGH, -40 to 125 C (model) | <= 2.95 V | 2.730 V | 2.791 V | 2.705 V |
+| untrimmed_low (stretch) | lowest untrimmed V_TH,HIGH, -40 to 125 C (model) | >= 2.60 V | 2.705 V | 2.762 V | 2.661 V |
+| untrimmed_spread_v (goal) | untrimmed_high less untrimmed_low over the locked corners (model) | - | 0.130 V | | |
 
-Two planted circuit faults are caught by fast_ramp_hold at all 24 of its points. In
-wakeup_cap_left_out the Schmitt trigger's wake-up capacitor is left out of the schematic and
-the layout script, and the hold falls to -67..0 ns. In filter_mirror_ratio the output device
-of the filter's charge mirror is drawn at 0.5 um in place of 4 um, in the schematic and the
-layout script alike, and the hold falls to 197-421 ns. That fault also moves the model, whose
-charge current at 3.3 V grows from 1.20 uA to 14.0 uA and whose filter delay falls from
-1.600 us to 0.135 us at tt (model bench on the faulty extraction, recorded in the fault's
-patch). regard.toml ends in SIGNOFF PASS.
+The untrimmed spread of 0.130 V in the last row is the model's spread over the three locked
+corners only. Over the nine pairings of transistor corner and resistor corner the
+transistors' untrimmed release spans 663 mV (trim/crossings.md), above the stretch row's
+350 mV; the trim code takes it up at every pairing (section 1.1).
+
+Three planted circuit faults are caught. In wakeup_cap_left_out the Schmitt trigger's
+wake-up capacitor is left out of the schematic and the layout script, and fast_ramp_hold
+falls to -66.5 to 0.0 ns at all 24 of its points. In filter_mirror_ratio the output device of the
+filter's charge mirror is drawn at 0.5 um in place of 4 um, in the schematic and the layout
+script alike, and the hold falls to 209-442 ns at all 24 points. That fault also moves the
+model: on the faulty extraction the model bench at tt fits a charge current of 14.0 uA at 3.3 V in place of 1.20 uA, and the model's filter delay falls from 1.624 us to 0.137 us (recorded in the fault's patch). In bo_cap_quarter every plate of the timer's C_BO is drawn at half its
+side, in the schematic and the layout script alike, and bo_pulse falls to 10.4-14.1 us at all
+six points. regard.toml ends in SIGNOFF PASS.
 
 signoff/regard_layout.toml (kind analog) ends in SIGNOFF PASS: zero DRC errors in the kit's
-deck, LVS matched, quiescent current 6.25 uA at tt on the extraction, and its planted
-fault (the PMOS row's NWell tie ring left out) caught by LVS. The macro measures 70.3 by
-133.3 um, 9,369 um^2 as signoff reports it, within the design target of 10,000 um^2.
-`make rules` finds no LU.b or wide-metal spacing violation in the built GDS. The layout is
-drawn in doc/layout.png.
+deck, LVS matched, quiescent current 6.31 uA at tt on the extraction, and its planted
+fault (the PMOS row's NWell tie ring left out) caught by LVS. The macro measures
+70.3 by 144.25 um, 10,141 um^2 as signoff reports it, against the target of 11,000 um^2 that
+the later blocks carry (aim 10,000 um^2; 9,369 um^2 before the timer). `make rules` finds no
+LU.b or wide-metal spacing violation in the built GDS. The layout is drawn in
+doc/layout.png.
 
 The macro has no feedback amplifier and no self-biased block. The bias is fed from vdd
 through the rppd string and has one operating point, and the detector and the Schmitt
@@ -97,43 +115,58 @@ samples at ff_hot a fast-ramp hold of at least 1246 ns. The 15 steps cover the p
 ### 1.2 Model
 
 model/regard_model.sv is a timed real-number model of the macro for chip simulation in
-Icarus Verilog, with ports vdd (real), trim[3:0], temperature (real) and por_n. Its 26
+Icarus Verilog, with ports vdd (real), trim[3:0], temperature (real) and por_n. Its 28
 parameters are fitted at -40, 27 and 125 C from block runs that the model bench makes on
-the netlist under test, never from the whole circuit's thresholds: the front end's trips
-against code and its delay each way, the filter's charge and discharge currents and
-capacitor, the Schmitt trigger's levels, filt's clamp above vdd (the drop at which the
-junctions and the pull-up's channel carry 1 V/us out of the filter capacitor), the
-brown-out timer (capacitance on tmr, tmr's level while released against vdd, the run-down
-current against vdd over the timer's swing, and the tmr at which the clamp lets a charging
-filt rise past VDD/2), and the dip response: the shortest dip with 5 ns edges that trips the
-macro, its timer held idle, at V_AST - 0.3 V, 1.0 V and 0 V, found by halving the ratio
-between a width that does not trip and one that does (7 halvings from 1 ns to 5 us). The
-front end releases once vdd has stayed above V_REL for its delay, and asserts once the dose
-of 1 / W(vdd) reaches 1 below V_AST, with W through those widths. The timer is armed only
-by a release and keeps its charge while vdd is 0 V, so a power-up from 0 V finds it idle and
-a short power cycle counts as a brown-out. model/tb_regard.sv checks the model over a
-power-up with the timer idle, dips, a brown-out pulse from a 1.0 V dip, a collapse to 0 V, a
-power-down and a 10 ns rise, and `make model-test` runs it in CI with the parameter files
-of the three corners at codes -8, 0 and +7 and -40, 27 and 125 C.
+the extraction at the corner under test, never from the whole circuit's thresholds: the
+front end's trips against code and its delay each way, the filter's charge and discharge
+currents and capacitor, the Schmitt trigger's levels, filt's clamp above vdd (an
+exponential junction with its series resistance, from a DC sweep of filt above vdd), the
+brown-out timer (capacitance on tmr, tmr's level while released, the run-down current
+against vdd, and the tmr at which the clamp lets a charging filt rise past VDD/2), and the
+dip response: the shortest dip with 5 ns edges that trips the macro, its timer held idle,
+at V_AST - 0.3 V, 1.0 V and 0 V (five halvings from 1 ns to 5 us). The front end releases
+once vdd has stayed above V_REL for its delay, and asserts once the dose of 1 / W(vdd)
+reaches 1 below V_AST, with W set so that each of those dips, edges included, gives a dose
+of 1. The timer is armed only by a release and keeps its charge while vdd is 0 V, so a
+power-up from 0 V finds it idle and a short power cycle counts as a brown-out.
+model/tb_regard.sv checks the model over a power-up with the timer idle, dips, a brown-out
+pulse from a 1.0 V dip, a collapse to 0 V, a power-down and a 10 ns rise, and `make
+model-test` runs it in CI with the parameter files of the three corners (made on the
+extraction by `make model-params`) at codes -8, 0 and +7 and -40, 27 and 125 C (27 runs,
+all passing in the CI run of section 4).
 
-The model bench also puts the model and the transistors through the reference dip (3.3 V to
-1.8 V in 10 ns, 5 us held) and through six dips, at each depth one three times and one a
-third as wide as the shortest tripping width. On the schematic at tt the reset after the
-reference dip is 35.1 us in the model against 36.0 us in the transistors (2.6 %; 2.5 % at
-3.6 V), both agree on all six dips, and V_TH,HIGH is 7.2 mV apart. The parameter files in
-model/params/ were made on the schematic (each names its netlist) while the drawn macro
-lacks the timer, and are to be made again on the extraction once it has it.
+The model bench also puts the model and the transistors through the reference dip and
+through six dips, at each depth one three times and one a third as wide as the shortest
+tripping width. In the CI run the model's reset after the reference dip lies within
+2.0-3.3 % of the transistors' (row bo_model_agreement), and model and transistors agree
+on trip or no trip at all six dips at every corner and supply (row trip_agreement).
 
 model/sweep.md (make sweep) runs the model from 1 ns to 100 ms rises and falls at every
 corner and at codes -8, 0, +7 and the corner's own, beside transistor runs at tt, and
 records the valid-output floor from transistor runs on 100 ms rises (0 V at tt and ss_cold,
 0.351 V at ff_hot). On 100 us and 1 ms rises at tt the model's V_TH,HIGH and V_TH,LOW lie
-within 11 mV of the transistors, and on 1-100 ns rises the model held the reset 0.33-0.36 us
-longer than the transistors (2.07-2.11 us against 1.71-1.78 us) while its front end was a
-first-order lag; with the release as a delay of the same block-run length, the schematic's
-tt parameters give 1.64-1.65 us, 4-8 % short of those transistor figures, until the sweep
-is run again. The datasheet gives the
-tables and doc/thresholds_vs_ramp.png the plot.
+within 11 mV of the transistors, and on 1-100 ns rises the model holds the reset 4-7 %
+longer than the transistors (1.89-1.90 us against 1.77-1.82 us), where its former
+first-order front end held it 19 % longer. The datasheet gives the tables and
+doc/thresholds_vs_ramp.png the plot.
+
+### 1.3 Brown-out pulse
+
+regard_stretch (ip/regard_stretch.spice) holds filt discharged after any assertion that
+follows a release. Its node tmr, on C_BO (1.2 pF of cap_cmim in four plates), is lifted by
+an NMOS follower gated by por_n while released and runs down through a mirror of nbias
+(48-79 nA) once reset is asserted; a clamp gated by tmr and by the inverted por_n holds
+filt low until tmr has fallen to about an NMOS threshold. tmr touches only NMOS terminals,
+a gate and C_BO, so it keeps its charge while vdd is at 0 V: a collapse of 1 ms still gives
+a whole pulse at 125 C (retention bench, outside CI). A power-up from 0 V finds tmr at 0 V,
+so every power-up behaves as before. The brownout bench gives the reset after the reference
+dip (to 1.8 V in 10 ns, held 5 us) and with a sag to V_TH,LOW + 0.1 V from 0.7 of that
+pulse on, which only lengthens it; the runts bench puts 21 dips of 10 ns to 10 us to
+V_TH,LOW - 0.3 V, 1.0 V and 0 V into one run and finds each either clear or followed by a
+whole pulse. `make glitch` records the shortest tripping dip against depth at each corner,
+on the transistors and the model (model/glitch.md, doc/glitch.png): 0.78-0.93 us to about
+1.8 V, 0.21-0.32 us to 1.0 V and 6-8 ns to 0 V. The datasheet's section 9 gives the pulse
+against dip depth and length, the glitch curve, the sag case and the retention.
 
 Two design budgets of the architecture, which no row judges, are still missed: V_TH,LOW
 moves -1.3 mV/K at tt from 27 to 125 C against +-1.0 mV/K, and H after trim spans
@@ -165,7 +198,7 @@ the codes of other trimsets. A trimset where no code brackets 2.78 V loses its c
 every run that uses it then stops with an ngspice error. `make plots` redraws
 doc/powerup_tt.png and doc/layout.png.
 
-Four longer jobs run outside CI, each with up to six ngspice processes. `make crossings`
+Six longer jobs run outside CI, each with up to six ngspice processes. `make crossings`
 trims each of the nine pairings of transistor corner and resistor corner in
 trim/pairings.toml at 27 C, runs the thresholds at -40, 27 and 125 C and 3.0 and 3.6 V with
 each pairing's code, and writes trim/crossings.md; it exits non-zero when any point leaves
@@ -174,10 +207,13 @@ and 50 of the fast-ramp hold at ff_hot (trim/mismatch.toml), and writes trim/mis
 with the trim reach that the samples and trim/crossings.md call for. `make model-params`
 runs the model bench at each corner and 3.3 V and writes the parameter files of
 model-test. `make sweep` runs model/sweep.toml and the model over every ramp, and writes
-model/sweep.md and doc/thresholds_vs_ramp.png. On this machine they took about 2.5, 5, 4
-and 6 minutes. `make glitch` finds the shortest dip of VDD that trips the transistors and
-the model at each corner and depth, two simulations at a time, and writes model/glitch.md and
-doc/glitch.png (`GLITCH_NETLIST=schematic` for the schematic).
+model/sweep.md and doc/thresholds_vs_ramp.png. `make glitch` finds the shortest dip of VDD
+that trips the transistors and the model at each corner and depth, two simulations at a
+time, and writes model/glitch.md and doc/glitch.png (`GLITCH_NETLIST=schematic` for the
+schematic). On this machine they took about 2.5, 5, 6.5, 5.5 and 5 minutes. `signoff sim
+benches/retention.toml retention --corner tt` (and `--at temp=125`, or `--corner ff_hot`)
+gives the brown-out pulse after collapses of vdd to 0 V of 10 us, 100 us and 1 ms and tmr's
+droop meanwhile, about 3 minutes a corner.
 
 ## 3 Tools
 
@@ -211,10 +247,10 @@ need about 30 minutes, which was not tried.
 | Folder | Content |
 |---|---|
 | ip/ | one hand-written SPICE file a block, and the top cell regard.spice |
-| benches/ | plain ngspice decks, one a figure group, and the trim pin ties |
+| benches/ | plain ngspice decks, one a figure group, the trim pin ties, and the retention bench's configuration for use outside CI |
 | trim/ | the trim search, the generated codes.spice and record of codes, the crossing and mismatch scripts with their configurations |
 | signoff/ | configurations, the locked limits copy, pending |
 | layout/ | the Magic Tcl script of the macro, the resistor-layer step and the rule script for LU.b and wide-metal spacing |
-| model/ | the real-number model and its testbenches, the block runs and fits of the model bench, the parameter files of model-test, the ramp sweep and its record |
-| tests/ | tests of the trim search, the crossing, mismatch and floor scripts, the model's fits and sweep and the rule script; cases/ holds their inputs, faults/ the planted faults |
+| model/ | the real-number model and its testbenches, the block runs and fits of the model bench, the parameter files of model-test, the ramp sweep and the glitch search with their records |
+| tests/ | tests of the trim search, the crossing, mismatch and floor scripts, the model's fits, sweep and glitch search and the rule script; cases/ holds their inputs, faults/ the planted faults |
 | doc/ | design review, datasheet, failure notes, plots and their scripts |
