@@ -115,19 +115,19 @@ crossings (trim record and crossings record, extracted, 100 us rise to 3.3 V, 27
 =========  ====  ===========  ============  ===========  =========
 Pairing    Code  Before (V)   After (V)     Step (mV)    Trimset
 =========  ====  ===========  ============  ===========  =========
-tt, typ    -1    2.734        2.788         52.4         0
-ss, wcs    +1    2.803        2.751         52.5         1
-ff, bcs    -1    2.701        2.755         53.1         2
-tt, wcs    -3    2.622        2.773         49.7         3
-tt, bcs    +3    2.902        2.733         56.2         4
-ss, typ    +3    2.923        2.756         55.3         5
-ss, bcs    +6    3.102        2.741         60.1         6
-ff, typ    -4    2.544        2.741         50.0         7
-ff, wcs    -7    2.439        2.767         46.8         8
+tt, typ    -1    2.737        2.791         52.4         0
+ss, wcs    +1    2.806        2.754         52.5         1
+ff, bcs    -1    2.703        2.757         53.1         2
+tt, wcs    -3    2.625        2.776         49.7         3
+tt, bcs    +3    2.905        2.735         56.2         4
+ss, typ    +3    2.926        2.759         55.3         5
+ss, bcs    +6    3.105        2.743         60.2         6
+ff, typ    -4    2.546        2.744         50.1         7
+ff, wcs    -7    2.442        2.770         46.9         8
 =========  ====  ===========  ============  ===========  =========
 
 With 200 fixed-seed mismatch samples at tt, code 0 (make mismatch, extracted), the untrimmed
-V_TH,HIGH has a sigma of 5.1 mV, and codes -8..+7 cover the 663 mV spread of the pairings
+V_TH,HIGH has a sigma of 4.9 mV, and codes -8..+7 cover the 663 mV spread of the pairings
 together with 4 sigma at every pairing.
 
 6 Thresholds before and after trim
@@ -157,8 +157,8 @@ ff_hot       -1   10 us   3.255        1.863       1.392
 =========  ====  ======  ===========  ==========  =======
 
 Over all nine pairings, -40 to 125 C and 3.0 to 3.6 V, each at its own code (make
-crossings, extracted), V_TH,HIGH lies in 2.681-2.794 V, V_TH,LOW in 2.042-2.301 V and the
-hysteresis in 0.433-0.681 V.
+crossings, extracted), V_TH,HIGH lies in 2.683-2.797 V, V_TH,LOW in 2.039-2.299 V and the
+hysteresis in 0.438-0.686 V.
 
 7 Prolonged reset against rise time
 -----------------------------------
@@ -337,7 +337,7 @@ Model trip disagreements (own)             0                0
 Area (regard_layout.toml)                  target 11,000    10,141           um^2
 =========================================  ===============  ===============  ======
 
-The prolonged reset after a 100 ns rise to 3.6 V at ff_hot is at least 1246 ns over 50
+The prolonged reset after a 100 ns rise to 3.6 V at ff_hot is at least 1295 ns over 50
 mismatch samples (make mismatch, extracted).
 
 11 Model

@@ -36,7 +36,7 @@ The table lists every finding.
        rhigh units in the detector ladder (4 above fb, 7 below). No mirror current sets H, and
        the trim segment sits in the rppd bias string.
      - rows vth_low, hysteresis at every corner
-     - yes; after trim H spans 0.43-0.68 V over the nine pairings of corners (trim/crossings.md),
+     - yes; after trim H spans 0.44-0.69 V over the nine pairings of corners (trim/crossings.md),
        above the budget of D3 at 125 C, which stays open
    * - R2
      - Switches that bypass a unit when their pin is high make the segment follow the
@@ -144,8 +144,8 @@ named below were made afterwards on the extracted layout.
        could not bring 2.439 V (ff, wcs) or 3.105 V (ss, bcs) to 2.78 V.
      - serious
      - The bias string is drawn in one 65 um unit bar, 28 above sense, 2 fixed and 15 in the
-       segment. The step is 46.8 mV at (ff, wcs), 52-53 mV at the locked corners and
-       60.1 mV at (ss, bcs), and the codes found run from -7 to +6.
+       segment. The step is 46.9 mV at (ff, wcs), 52-53 mV at the locked corners and
+       60.2 mV at (ss, bcs), and the codes found run from -7 to +6.
      - trim/crossings.md (every pairing brackets); trim/mismatch.md (reach against the
        spread and 4 sigma)
      - yes
@@ -154,8 +154,8 @@ named below were made afterwards on the extracted layout.
      - moderate
      - The clause is dropped. What V_TH,LOW needs is H within about 0.40-0.65 V after trim.
      - trim/crossings.md
-     - partly; every point meets the specification's windows (V_TH,LOW at least 2.042 V)
-       but H reaches 0.681 V at 125 C, listed in signoff/pending
+     - partly; every point meets the specification's windows (V_TH,LOW at least 2.039 V)
+       but H reaches 0.686 V at 125 C, listed in signoff/pending
    * - D4
      - Once drawn, the schematic loses its wire loads, and a configuration without the layout
        key judges a netlist with no wiring at all.
@@ -264,7 +264,7 @@ regard_crossings.toml, 3.3 and 3.6 V) unless the entry names another.
        to tmr's swing (note Brown-out pulse too long when fast and cold), and bo_pulse runs
        at the two crossings with the extreme codes.
      - row bo_pulse_crossings (ss_hot_bcs at +6, ff_cold_wcs at -7)
-     - yes; see the README's results
+     - yes; 24.3-25.1 us at ss_hot_bcs and 54.8-56.4 us at ff_cold_wcs
    * - L7
      - The free MIM area is cut by trunks into pieces, and the three device rows are full.
      - minor

@@ -98,18 +98,18 @@ logic, so no logic fault exists.
 trim/crossings.md (make crossings, extracted layout) trims each of the nine pairings of
 transistor corner (tt, ss, ff) and resistor corner (typ, wcs, bcs) at 27 C and runs the
 thresholds at -40, 27 and 125 C and 3.0 and 3.6 V at that code. Every pairing brackets
-2.78 V, with codes from -7 (ff, wcs) to +6 (ss, bcs) and steps of 46.8-60.1 mV, and every
-point meets its window: V_TH,HIGH 2.681-2.794 V, V_TH,LOW 2.042-2.301 V, H 0.433-0.681 V.
+2.78 V, with codes from -7 (ff, wcs) to +6 (ss, bcs) and steps of 46.9-60.2 mV, and every
+point meets its window: V_TH,HIGH 2.683-2.797 V, V_TH,LOW 2.039-2.299 V, H 0.438-0.686 V.
 The two pairings that the first circuit could not trim are corners of
-signoff/regard_crossings.toml, which ends in SIGNOFF PASS: V_TH,HIGH at least 2.685 V,
-V_TH,LOW at least 2.042 V, H at least 0.435 V over its four corners at 3.0 and 3.6 V, codes
+signoff/regard_crossings.toml, which ends in SIGNOFF PASS: V_TH,HIGH at least 2.687 V,
+V_TH,LOW at least 2.039 V, H at least 0.439 V over its four corners at 3.0 and 3.6 V, codes
 that match the search, and por_n held 1.5-1.8 V above VDD/2 at full supply with detb at most
 40 mV (rows released_hold and load_limit_detb). The specification's other crossings were run
 once each outside CI, as doc/design_review.rst records.
 
 trim/mismatch.md (make mismatch, extracted layout) gives, over 200 fixed-seed samples at tt
-and code 0, a sigma of 5.1 mV on V_TH,HIGH, 3.8 mV on V_TH,LOW and 3.2 mV on H, and over 50
-samples at ff_hot a fast-ramp hold of at least 1246 ns. The 15 steps cover the pairings'
+and code 0, a sigma of 4.9 mV on V_TH,HIGH, 4.0 mV on V_TH,LOW and 2.8 mV on H, and over 50
+samples at ff_hot a fast-ramp hold of at least 1295 ns. The 15 steps cover the pairings'
 663 mV spread and 4 sigma at every pairing.
 
 ### 1.2 Model
@@ -170,7 +170,7 @@ against dip depth and length, the glitch curve, the sag case and the retention.
 
 Two design budgets of the architecture, which no row judges, are still missed: V_TH,LOW
 moves -1.3 mV/K at tt from 27 to 125 C against +-1.0 mV/K, and H after trim spans
-0.433-0.681 V over the nine pairings against about 0.40-0.65 V (crossings record, extracted
+0.438-0.686 V over the nine pairings against about 0.40-0.65 V (crossings record, extracted
 layout). doc/failure_hysteresis_temperature.rst records three designs within the
 specification's blocks that miss them, and a fourth that meets both on the schematic with a
 ladder of mixed rhigh and rppd, which the specification's block list does not provide for.
