@@ -104,8 +104,11 @@ The two pairings that the first circuit could not trim are corners of
 signoff/regard_crossings.toml, which ends in SIGNOFF PASS: V_TH,HIGH at least 2.687 V,
 V_TH,LOW at least 2.039 V, H at least 0.439 V over its four corners at 3.0 and 3.6 V, codes
 that match the search, and por_n held 1.5-1.8 V above VDD/2 at full supply with detb at most
-40 mV (rows released_hold and load_limit_detb). The specification's other crossings were run
-once each outside CI, as doc/design_review.rst records.
+40 mV (rows released_hold and load_limit_detb). Its row bo_pulse_crossings gives the reset
+after the reference dip at the two pairings with the extreme codes: 24.3-25.1 us at
+ss_hot_bcs (code +6) and 54.8-56.4 us at ff_cold_wcs (code -7), inside the project's 20-60
+us. The specification's other crossings were run once each outside CI, as
+doc/design_review.rst records.
 
 trim/mismatch.md (make mismatch, extracted layout) gives, over 200 fixed-seed samples at tt
 and code 0, a sigma of 4.9 mV on V_TH,HIGH, 4.0 mV on V_TH,LOW and 2.8 mV on H, and over 50
