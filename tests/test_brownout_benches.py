@@ -1,0 +1,168 @@
+#------------------------------------------------------------------------------
+# test_brownout_benches.py   Measures of the brownout and runts decks
+#------------------------------------------------------------------------------
+"""The brownout and runts benches take their figures in ngspice. Here each
+deck runs as it stands around a stand-in for the macro whose por_n is VDD
+times a control waveform fixed in time, so every figure has a known answer.
+The stand-in is written into the deck in place of the extracted macro, as
+signoff does with the cell it simulates."""
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+#------------------------------------------------------------------------------
+# deck assembly
+#------------------------------------------------------------------------------
+def inlined(path):
+    """The deck with every .include replaced by its file, relative to the
+    including file, as signoff hands it to ngspice."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        match = re.match(r"\s*\.include\s+(\S+)", line, re.I)
+        if match:
+            lines += inlined(Path(path).parent / match.group(1)).splitlines()
+        else:
+            lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def stand_in(control):
+    """A macro whose por_n is VDD while the control PWL is 1 and 0 while it
+    is 0: (time, level) points."""
+    points = " ".join(f"{t:.12g} {v:g}" for t, v in control)
+    return ("* stand-in for the macro\n"
+            ".subckt regard vdd vss trim0 trim1 trim2 trim3 por_n\n"
+            f"VCTL ctl vss pwl({points})\n"
+            "BPOR por_n vss v = v(vdd, vss) * v(ctl, vss)\n"
+            "RVDD vdd vss 1meg\n"
+            ".ends\n")
+
+
+def run(tmp_path, bench, control):
+    """ngspice on the bench with the stand-in: the printed 'name = value'
+    figures, and the whole output."""
+    if shutil.which("ngspice") is None:
+        raise RuntimeError("ngspice is not installed")
+    osdi = "\n".join(f"osdi {PDK / 'osdi' / name}" for name in
+                      ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"))
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + osdi + "\n")
+    head = (f"* {bench} with a stand-in macro\n"
+            f".lib {PDK / 'models' / 'cornerMOShv.lib'} mos_tt\n"
+            + stand_in(control))
+    body = inlined(BENCHES / bench).split("\n", 1)[1]
+    deck = tmp_path / "run.sp"
+    deck.write_text(head + body)
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True,
+                          text=True, timeout=600)
+    output = done.stdout + done.stderr
+    figures = {}
+    for line in output.splitlines():
+        match = re.match(rf"^(\w+)\s*=\s*({NUMBER})(?:\s|$)", line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures, output
+
+
+def released(pulses, start=10e-6, edge=1e-9):
+    """Control that is 0 until start and then 1, but 0 over each (from, to)."""
+    points = [(0.0, 0.0), (start, 0.0), (start + edge, 1.0)]
+    for low, high in sorted(pulses):
+        points += [(low, 1.0), (low + edge, 0.0), (high, 0.0), (high + edge, 1.0)]
+    return points
+
+
+#------------------------------------------------------------------------------
+# brownout.sp
+#------------------------------------------------------------------------------
+def test_brownout_pulse_sag_and_threshold(tmp_path):
+    # por_n low from 41 to 71 us: 30 us after the dip at 40 us; on run 1's fall
+    # (140 to 240 us, 3.3 V to 0) it goes low at 200 us, where VDD is 1.32 V
+    figures, output = run(tmp_path, "brownout.sp",
+                          released([(41e-6, 71e-6), (200e-6, 300e-6)]))
+    assert figures["bo_pulse_us"] == pytest.approx(30.0, abs=0.05), output[-2000:]
+    assert figures["vth_low_v"] == pytest.approx(1.32, abs=0.005)
+    assert figures["sag_v"] == pytest.approx(1.42, abs=0.005)
+    # the sag reaches V_TH,LOW + 0.1 V (the supply's RC and the integration
+    # leave some mV), and run 2 sees the same 30 us
+    assert figures["sag_min_v"] == pytest.approx(1.42, abs=0.01)
+    assert figures["bo_sag_us"] == pytest.approx(30.0, abs=0.05)
+
+
+def test_brownout_pulse_that_never_ends(tmp_path):
+    # low from 41 us on: the pulse is the rest of run 1 up to its fall at 140 us
+    figures, output = run(tmp_path, "brownout.sp", released([(41e-6, 1.0)]))
+    assert figures["bo_pulse_us"] == pytest.approx(99.0, abs=0.05), output[-2000:]
+
+
+def test_brownout_without_a_release_fails(tmp_path):
+    # por_n never rises, so run 1 finds no assertion on its fall: ngspice reports
+    # the failed measure and the errors that follow from it, which void the run
+    figures, output = run(tmp_path, "brownout.sp", [(0.0, 0.0), (1.0, 0.0)])
+    assert "vth_low_v" not in figures
+    assert re.search(r"^Error", output, re.M)
+
+
+#------------------------------------------------------------------------------
+# runts.sp
+#------------------------------------------------------------------------------
+# Run 1 rises over 100 us, holds 20 us and falls to 0 V at 220 us; the
+# control's drop at 170 us puts V_TH,LOW at 1.65 V. Run 2's dip k starts at
+# 40 + 80 k us: k 0-6 to 1.35 V, 7-13 to 1.0 V, 14-20 to 0 V, each 10 ns, 30 ns,
+# 100 ns, 300 ns, 1 us, 3 us and 10 us wide.
+def dip_start(k):
+    return 40e-6 + 80e-6 * k
+
+
+RUNT_PULSES = [
+    (170e-6, 175e-6),                              # V_TH,LOW, and late in window 1
+    (dip_start(4) + 1e-6, dip_start(4) + 6e-6),    # a runt, released at 6 us
+    (dip_start(10) + 1e-6, dip_start(10) + 36e-6), # a whole pulse
+    (dip_start(16) + 3e-9, dip_start(16) + 106e-9),  # only while VDD is below 2.0 V
+]
+
+
+def dip_area(vth, depth, width, top=3.3, edge=5e-9):
+    """Area below vth of a dip from top to depth, held width, with edges."""
+    below = vth - depth
+    return below * width + below * below / (top - depth) * edge
+
+
+def test_runts_count_and_glitch_area(tmp_path):
+    figures, output = run(tmp_path, "runts.sp", released(RUNT_PULSES))
+    assert figures["vth_low_v"] == pytest.approx(1.65, abs=0.005), output[-2000:]
+    assert figures["bo_runts"] == 1
+    # the largest clear dip is the 10 us one to 0 V
+    vth = figures["vth_low_v"]
+    assert figures["glitch_area_nvs"] == pytest.approx(dip_area(vth, 0.0, 10e-6) * 1e9, rel=0.01)
+
+
+def test_runts_counts_two_runts(tmp_path):
+    # early releases after the 3 us and 10 us dips to 1.0 V (judged only once VDD
+    # is back above 2.0 V), and window 4's pulse made whole
+    pulses = [RUNT_PULSES[0], (dip_start(4) + 1e-6, dip_start(4) + 30e-6),
+              (dip_start(12) + 2e-6, dip_start(12) + 19e-6),
+              (dip_start(13) + 11e-6, dip_start(13) + 15e-6)]
+    figures, output = run(tmp_path, "runts.sp", released(pulses))
+    assert figures["bo_runts"] == 2, output[-2000:]
+    # with the 10 us dip to 0 V tripping too, the largest clear dip is the 3 us one
+    # to 0 V
+    pulses.append((dip_start(20) + 1e-6, dip_start(20) + 30e-6))
+    figures, _ = run(tmp_path, "runts.sp", released(pulses))
+    vth = figures["vth_low_v"]
+    assert figures["glitch_area_nvs"] == pytest.approx(dip_area(vth, 0.0, 3e-6) * 1e9, rel=0.01)
+
+
+def test_runts_without_a_release_fails(tmp_path):
+    # no release in run 1, so no V_TH,LOW: the errors void the run
+    figures, output = run(tmp_path, "runts.sp", [(0.0, 0.0), (1.0, 0.0)])
+    assert "vth_low_v" not in figures
+    assert re.search(r"^Error", output, re.M)

@@ -255,5 +255,5 @@ need about 30 minutes, which was not tried.
 | signoff/ | configurations, the locked limits copy, pending |
 | layout/ | the Magic Tcl script of the macro, the resistor-layer step and the rule script for LU.b and wide-metal spacing |
 | model/ | the real-number model and its testbenches, the block runs and fits of the model bench, the parameter files of model-test, the ramp sweep and the glitch search with their records |
-| tests/ | tests of the trim search, the crossing, mismatch and floor scripts, the model's fits, sweep and glitch search and the rule script; cases/ holds their inputs, faults/ the planted faults |
+| tests/ | tests of the trim search, the crossing, mismatch and floor scripts, the model's fits, sweep and glitch search, the measures of the brownout and runts benches, and the rule script; cases/ holds their inputs, faults/ the planted faults |
 | doc/ | design review, datasheet, failure notes, plots and their scripts |
