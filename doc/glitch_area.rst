@@ -15,7 +15,7 @@ clear dip at the depth where the boundary falls.
 The clamp's first sizing (porb from an inverter of equal 0.5/0.5 um devices, 2 um clamp)
 left a 1 us dip to V_TH,LOW - 0.3 V clear at ss_cold and 3.6 V, 393 nV s on the schematic
 (runts bench, signoff sim). The skewed inverter and the 4 um clamp of the note Runt after
-a short dip to 1.0 V latch the brief fall of por_n that such a dip gives on its return, so
+a short dip to 1.0 V latch the short fall of por_n that such a dip gives on its return, so
 the same dip now trips, and on the schematic the figure fell to 90.2-90.4 nV s at every
 locked corner and supply (the 300 ns dip to V_TH,LOW - 0.3 V).
 
