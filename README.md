@@ -7,7 +7,8 @@ again when the supply falls through V_TH,LOW (2.00-2.45 V). An asymmetric RC fil
 the hysteretic detector and the Schmitt trigger charges slowly through a mirrored current and
 discharges fast through a saturated NMOS, so a fast power-up gives a prolonged reset while a
 slow fall still trips. A brown-out timer, armed by the release, makes every later reset last
-20-60 us (31.5-43.0 us at the locked corners). The macro has no clock and no logic.
+31.5-43.0 us at the locked corners and 24.3-56.4 us at the crossings with the extreme trim
+codes, inside the project's window of 20-60 us. The macro has no clock and no logic.
 
 ```
           trim3..0
@@ -72,12 +73,14 @@ transistors' untrimmed release spans 663 mV (trim/crossings.md), above the stret
 
 Three planted circuit faults are caught. In wakeup_cap_left_out the Schmitt trigger's
 wake-up capacitor is left out of the schematic and the layout script, and fast_ramp_hold
-falls to -66.5 to 0.0 ns at all 24 of its points. In filter_mirror_ratio the output device of the
-filter's charge mirror is drawn at 0.5 um in place of 4 um, in the schematic and the layout
-script alike, and the hold falls to 209-442 ns at all 24 points. That fault also moves the
-model: on the faulty extraction the model bench at tt fits a charge current of 14.0 uA at 3.3 V in place of 1.20 uA, and the model's filter delay falls from 1.624 us to 0.137 us (recorded in the fault's patch). In bo_cap_quarter every plate of the timer's C_BO is drawn at half its
-side, in the schematic and the layout script alike, and bo_pulse falls to 10.4-14.1 us at all
-six points. regard.toml ends in SIGNOFF PASS.
+falls to -66.5 to 0.0 ns at all 24 of its points. In filter_mirror_ratio the output device
+of the filter's charge mirror is drawn at 0.5 um in place of 4 um, in the schematic and the
+layout script alike, and the hold falls to 209-442 ns at all 24 points. That fault also
+moves the model: on the faulty extraction the model bench at tt fits a charge current of
+14.0 uA at 3.3 V in place of 1.20 uA, and the model's filter delay falls from 1.624 us to
+0.137 us (recorded in the fault's patch). In bo_cap_quarter every plate of the timer's C_BO
+is drawn at half its side, in the schematic and the layout script alike, and bo_pulse falls
+to 10.4-14.1 us at all six points. regard.toml ends in SIGNOFF PASS.
 
 signoff/regard_layout.toml (kind analog) ends in SIGNOFF PASS: zero DRC errors in the kit's
 deck, LVS matched, quiescent current 6.31 uA at tt on the extraction, and its planted
