@@ -142,18 +142,18 @@ release.
 =========  ====  ======  ===========  ==========  =======
 Corner     Code  Ramp    V_TH,HIGH    V_TH,LOW    H (V)
 =========  ====  ======  ===========  ==========  =======
-tt            0   100 us  2.737        2.207       0.530
-tt            0   10 us   3.300        1.988       1.311
-tt           -1   100 us  2.791        2.248       0.542
-tt           -1   10 us   3.300        2.032       1.268
-ss_cold       0   100 us  2.789        2.332       0.458
-ss_cold       0   10 us   3.300        2.078       1.221
-ss_cold      +1   100 us  2.739        2.291       0.448
-ss_cold      +1   10 us   3.300        2.032       1.267
-ff_hot        0   100 us  2.699        2.038       0.660
-ff_hot        0   10 us   3.192        1.818       1.373
-ff_hot       -1   100 us  2.757        2.080       0.677
-ff_hot       -1   10 us   3.255        1.863       1.392
+tt           0   100 us  2.737        2.207       0.530
+tt           0   10 us   3.300        1.988       1.311
+tt          -1   100 us  2.791        2.248       0.542
+tt          -1   10 us   3.300        2.032       1.268
+ss_cold      0   100 us  2.789        2.332       0.458
+ss_cold      0   10 us   3.300        2.078       1.221
+ss_cold     +1   100 us  2.739        2.291       0.448
+ss_cold     +1   10 us   3.300        2.032       1.267
+ff_hot       0   100 us  2.699        2.038       0.660
+ff_hot       0   10 us   3.192        1.818       1.373
+ff_hot      -1   100 us  2.757        2.080       0.677
+ff_hot      -1   10 us   3.255        1.863       1.392
 =========  ====  ======  ===========  ==========  =======
 
 Over all nine pairings, -40 to 125 C and 3.0 to 3.6 V, each at its own code (make
