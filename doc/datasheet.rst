@@ -14,7 +14,7 @@ trigger gives por_n. A fast rise therefore gives a prolonged reset, and a slow f
 within a few millivolts of the detector.
 
 A brown-out timer makes every reset that follows a release last 31-43 us at the locked
-corners and 24-57 us over the crossings with the extreme trim codes (section 9).
+corners and 24-56 us over the crossings with the extreme trim codes (section 9).
 Its node tmr sits on a 1.2 pF cap_cmim, is lifted by an NMOS follower while por_n is high
 and runs down through a small mirror of the bias once reset is asserted. While it is above
 about an NMOS threshold, a clamp holds the filter discharged. A power-up from 0 V finds tmr
