@@ -242,11 +242,14 @@ section 4.
 
 .ci/run installs make and pytest from Debian's packages, checks that ngspice, signoff,
 Magic, Icarus Verilog, KLayout's Python module and the kit are present, and runs
-`make test`. A run of commit 11658c9 on 2026-12-25, in a clean clone with an empty HOME and
-nothing beside it, took 441 s on an 8-core machine (49 minutes of one core) and exited 0. With no
-lock beside the clone, signoff reports its lock check as not applicable, and `signoff lock`
-in a working copy with the shared lock beside it gave LOCK PASS. A 2-core machine should
-need about 30 minutes, which was not tried.
+`make test`. A run of commit f318a16 on 2026-12-25, in a clean clone with an empty HOME and
+nothing beside it, held to two cores by the CPU affinity of its own processes (`taskset -c
+0,1`), exited 0 in 1860 s (31 minutes). It used 3590 s of processor time (60 core-minutes),
+of which the three signoff runs took about 59; the spec check of regard.toml alone took
+1611 s, most of it in the model bench's nine runs. Its figures are those of section 1, and
+every signoff value matched a run on eight cores of the same netlists. With no lock beside
+the clone, signoff reports its lock check as not applicable, and `signoff lock` in a working
+copy with the shared lock beside it gave LOCK PASS.
 
 ## 5 Files
 
