@@ -66,7 +66,7 @@ por_n          output     low while reset is asserted, vdd once released
 -----------
 
 On a slow rise por_n follows vss until the detector releases near V_TH,HIGH, and the filter
-then charges C0 for 1.3-2.0 us over the three corners before the Schmitt trigger raises
+then charges C0 for 1.3-2.1 us over the three corners before the Schmitt trigger raises
 por_n (model, make sweep, 100 us rises). On a fall the detector asserts near V_TH,LOW and
 the filter discharges C0 within about 0.1 us (model parameters at tt, 27 C), so the reset
 follows the supply closely. A rise faster than the filter delay reaches full supply

@@ -214,7 +214,7 @@ regard_crossings.toml, 3.3 and 3.6 V) unless the entry names another.
        run.
      - serious
      - The reference dip holds 1.8 V for 5 us. The shortest tripping dip to about 1.8 V is
-       0.46-0.58 us on the schematic (make glitch), so the dip is ten times past the
+       0.78-0.93 us on the extraction (make glitch), so the dip lasts five to six times the
        boundary.
      - rows bo_pulse (every corner), bo_pulse_crossings (ss_hot_bcs, ff_cold_wcs),
        bo_model_agreement

@@ -14,9 +14,9 @@ XMA     vdd   por_n tmr   vss  sg13_hv_nmos w=0.3u  l=2u   ng=1
 
 * run-down current, a mirror of nbias
 * Two 15 um units in series carry about 1/35 of the bias diode's current
-* (50-110 nA over the corners), which is also the block's idle current. At
-* this width the ratio rises with temperature about as fast as tmr's swing
-* does, so T_BO barely moves from -40 to 125 C.
+* (about 40-110 nA over the corners and crossings), which is also the block's
+* idle current. At this width the ratio rises with temperature about as fast
+* as tmr's swing does, so T_BO moves only a few percent from -40 to 125 C.
 XMK1    tmr   nbias tk    vss  sg13_hv_nmos w=0.5u  l=15u  ng=1
 XMK2    tk    nbias vss   vss  sg13_hv_nmos w=0.5u  l=15u  ng=1
 
