@@ -192,9 +192,11 @@ def code_bits(code):
 
 
 def macro(name, supply, code, ground="0", detb=None, filt=None, por=None,
-          tmr=None):
+          tmr=None, core="0"):
     """One instance of regard_open with its trim pins tied for code; its
-    output drives 20 fF, as the harness's load."""
+    output drives 20 fF, as the harness's load. The core side sits on core
+    (vss by default: the shifter then draws nothing), its outputs on
+    por_n_lv_NAME and por_lv_NAME."""
     por  = por or f"por_{name}"
     detb = detb or f"detb_{name}"
     filt = filt or f"filt_{name}"
@@ -203,7 +205,8 @@ def macro(name, supply, code, ground="0", detb=None, filt=None, por=None,
             for bit, level in zip(("trim3", "trim2", "trim1", "trim0"),
                                   code_bits(code))}
     return (f"X{name} {supply} {ground} {pins['trim0']} {pins['trim1']} "
-            f"{pins['trim2']} {pins['trim3']} {por} {detb} {filt} {tmr} regard_open\n"
+            f"{pins['trim2']} {pins['trim3']} {por} {core} por_n_lv_{name} "
+            f"por_lv_{name} {detb} {filt} {tmr} regard_open\n"
             f"CL{name} {por} 0 20f\n")
 
 
