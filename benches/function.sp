@@ -58,6 +58,23 @@ VSRC    src   0     pwl(0 0 {t_up} {vdd} {t_hold1} {vdd}
 .meas tran margin6_v find par('v(por_n) - v(half)') when v(vddp)=1.90 fall=1 from={t_hold3}
 
 *------------------------------------------------------------------------------
+* core outputs at the same checkpoints, por_n_lv less vdd_lv/2
+*------------------------------------------------------------------------------
+* por_lv is the complement, so its margin is read with the sign turned.
+.meas tran lv_margin1_v find par('v(por_n_lv) - v(halflv)') when v(vddp)=2.50 rise=1
+.meas tran lv_margin2_v find par('v(por_n_lv) - v(halflv)') at={t_hold1}
+.meas tran lv_margin3_v find par('v(por_n_lv) - v(halflv)') at={t_dip1end}
+.meas tran lv_margin4_v find par('v(por_n_lv) - v(halflv)') at={t_dip2end}
+.meas tran lv_margin5_v find par('v(por_n_lv) - v(halflv)') at={t_hold3}
+.meas tran lv_margin6_v find par('v(por_n_lv) - v(halflv)') when v(vddp)=1.90 fall=1 from={t_hold3}
+.meas tran lv_comp1_v   find par('v(halflv) - v(por_lv)') when v(vddp)=2.50 rise=1
+.meas tran lv_comp2_v   find par('v(halflv) - v(por_lv)') at={t_hold1}
+.meas tran lv_comp3_v   find par('v(halflv) - v(por_lv)') at={t_dip1end}
+.meas tran lv_comp4_v   find par('v(halflv) - v(por_lv)') at={t_dip2end}
+.meas tran lv_comp5_v   find par('v(halflv) - v(por_lv)') at={t_hold3}
+.meas tran lv_comp6_v   find par('v(halflv) - v(por_lv)') when v(vddp)=1.90 fall=1 from={t_hold3}
+
+*------------------------------------------------------------------------------
 * checkpoints failed, 1 each
 *------------------------------------------------------------------------------
 .meas tran check1 param='margin1_v < 0 ? 0 : 1'
@@ -67,5 +84,14 @@ VSRC    src   0     pwl(0 0 {t_up} {vdd} {t_hold1} {vdd}
 .meas tran check5 param='margin5_v > 0 ? 0 : 1'
 .meas tran check6 param='margin6_v < 0 ? 0 : 1'
 .meas tran errors param='check1 + check2 + check3 + check4 + check5 + check6'
+
+* core outputs wrong at a checkpoint, 1 each
+.meas tran lv_check1 param='lv_margin1_v < 0 && lv_comp1_v < 0 ? 0 : 1'
+.meas tran lv_check2 param='lv_margin2_v > 0 && lv_comp2_v > 0 ? 0 : 1'
+.meas tran lv_check3 param='lv_margin3_v > 0 && lv_comp3_v > 0 ? 0 : 1'
+.meas tran lv_check4 param='lv_margin4_v < 0 && lv_comp4_v < 0 ? 0 : 1'
+.meas tran lv_check5 param='lv_margin5_v > 0 && lv_comp5_v > 0 ? 0 : 1'
+.meas tran lv_check6 param='lv_margin6_v < 0 && lv_comp6_v < 0 ? 0 : 1'
+.meas tran ls_errors param='lv_check1 + lv_check2 + lv_check3 + lv_check4 + lv_check5 + lv_check6'
 
 .end

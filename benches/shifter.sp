@@ -173,13 +173,13 @@ foreach net $lv_nets
   let bottom = (v($net) lt bottom)*v($net) + (v($net) ge bottom)*bottom
 end
 let spread = top - bottom
-meas tran stress3 max spread
+* from 1 ns on: the first steps only settle the forced initial state
+meas tran stress3 max spread from=1n
 let wrong = ((v(por_n_lv) gt v(halflv)) + (v(por_lv) lt v(halflv))) gt 0
 let t_a = 1u
 let t_b = t_stop - 1u
 meas tran wrong3a find wrong at=$&t_a
 meas tran wrong3b find wrong at=$&t_b
-meas tran started_n find v(por_n_lv) at=1n
 let errors3 = wrong3a + wrong3b
 
 let ls_sequence = $errors1 + $errors2 + errors3

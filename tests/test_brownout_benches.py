@@ -6,70 +6,34 @@ deck runs as it stands around a stand-in for the macro whose por_n is VDD
 times a control waveform fixed in time, so every figure has a known answer.
 The stand-in is written into the deck in place of the extracted macro, as
 signoff does with the cell it simulates."""
-import os
 import re
-import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-BENCHES = ROOT / "benches"
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+from standin import PORTS, run as run_deck
+
 
 #------------------------------------------------------------------------------
-# deck assembly
+# stand-in macro
 #------------------------------------------------------------------------------
-def inlined(path):
-    """The deck with every .include replaced by its file, relative to the
-    including file, as signoff hands it to ngspice."""
-    lines = []
-    for line in Path(path).read_text().splitlines():
-        match = re.match(r"\s*\.include\s+(\S+)", line, re.I)
-        if match:
-            lines += inlined(Path(path).parent / match.group(1)).splitlines()
-        else:
-            lines.append(line)
-    return "\n".join(lines) + "\n"
-
-
 def stand_in(control):
     """A macro whose por_n is VDD while the control PWL is 1 and 0 while it
-    is 0: (time, level) points."""
+    is 0: (time, level) points. Its core outputs sit at vss."""
     points = " ".join(f"{t:.12g} {v:g}" for t, v in control)
     return ("* stand-in for the macro\n"
-            ".subckt regard vdd vss trim0 trim1 trim2 trim3 por_n\n"
+            f".subckt regard {PORTS}\n"
             f"VCTL ctl vss pwl({points})\n"
             "BPOR por_n vss v = v(vdd, vss) * v(ctl, vss)\n"
             "RVDD vdd vss 1meg\n"
+            "RLVN por_n_lv vss 1meg\n"
+            "RLVP por_lv vss 1meg\n"
             ".ends\n")
 
 
 def run(tmp_path, bench, control):
     """ngspice on the bench with the stand-in: the printed 'name = value'
     figures, and the whole output."""
-    if shutil.which("ngspice") is None:
-        raise RuntimeError("ngspice is not installed")
-    osdi = "\n".join(f"osdi {PDK / 'osdi' / name}" for name in
-                      ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"))
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + osdi + "\n")
-    head = (f"* {bench} with a stand-in macro\n"
-            f".lib {PDK / 'models' / 'cornerMOShv.lib'} mos_tt\n"
-            + stand_in(control))
-    body = inlined(BENCHES / bench).split("\n", 1)[1]
-    deck = tmp_path / "run.sp"
-    deck.write_text(head + body)
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True,
-                          text=True, timeout=600)
-    output = done.stdout + done.stderr
-    figures = {}
-    for line in output.splitlines():
-        match = re.match(rf"^(\w+)\s*=\s*({NUMBER})(?:\s|$)", line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures, output
+    return run_deck(tmp_path, bench, stand_in(control))
 
 
 def released(pulses, start=10e-6, edge=1e-9):
