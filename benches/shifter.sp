@@ -164,7 +164,7 @@ alterparam run = 3
 reset
 alter @vsrc[pwl] = [ 0 0 1 0 ]
 alter @vlv[pwl]  = [ 0 $&vdd_lv 1 $&vdd_lv ]
-save vddp half vlvp halflv por_n por_n_lv por_lv vlvm xdut.xls.rst xdut.xls.rstb loadn loadr
+save vddp half vlvp halflv por_n por_n_lv por_lv vlvm xdut.xls.rst xdut.xls.rstb loadn loadr vmetlv#branch
 tran 1n $&t_stop 0 20n uic
 let top = v(vlvp)*0
 let bottom = v(vlvp)*0
@@ -181,6 +181,10 @@ let t_b = t_stop - 1u
 meas tran wrong3a find wrong at=$&t_a
 meas tran wrong3b find wrong at=$&t_b
 let errors3 = wrong3a + wrong3b
+* vdd_lv current with vdd absent
+meas tran i_no_vdd avg vmetlv#branch from=$&t_a to=$&t_b
+let ls_current_no_vdd_na = i_no_vdd*1e9
+print ls_current_no_vdd_na
 
 let ls_sequence = $errors1 + $errors2 + errors3
 let stress1     = $stress1
