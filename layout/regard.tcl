@@ -3,8 +3,9 @@
 #------------------------------------------------------------------------------
 # Bands from the top: channel Z, resistor arrays with the capacitors over the
 # bias array, channel A, PMOS row, channel B, NMOS mirror row, channel C,
-# NMOS row with the output PMOS in their own NWell at its end, channel D,
-# the brown-out timer's row with its PMOS likewise, channel E.
+# NMOS row with the output and timer PMOS in their own NWell at its end,
+# channel D, the brown-out timer's row with the level shifter at its end,
+# channel E.
 # Device pins rise or fall on Metal3 to horizontal Metal4 tracks in the
 # channel beside their row, and Metal5 trunks join a net's tracks.
 
@@ -224,11 +225,13 @@ set pmos_row {
     MAP   sg13_hv_pmos  1   4    1  {mid filt vdd}
 }
 
-# PMOS of the output stage, in their own NWell beside their NMOS at the end
-# of the NMOS row, which is shorter than the PMOS row
+# PMOS of the output stage and the timer's inverter, in their own NWell
+# beside their NMOS at the end of the NMOS row, which is shorter than the
+# PMOS row
 set output_row {
     MBP   sg13_hv_pmos  2   0.5  1  {por_n mid vdd}
     MCP   sg13_hv_pmos  0.3 10   1  {mid por_n vdd}
+    MQP   sg13_hv_pmos  2   0.5  1  {porb por_n vdd}
 }
 
 # NMOS mirrors of nbias: 2 um fingers about the diode MB, the 1.2 um filter
@@ -262,7 +265,7 @@ set nmos_row {
     MCN   sg13_hv_nmos  0.3 10   1  {mid por_n vss}
 }
 
-# brown-out timer; MQN and MQP are its inverter XMIN and XMIP
+# brown-out timer; MQN is its inverter's XMIN, MQP is in the output row
 set stretch_row {
     MC1   sg13_hv_nmos  4   0.5  1  {filt tmr clx}
     MC2   sg13_hv_nmos  4   0.5  1  {clx porb vss}
@@ -271,25 +274,48 @@ set stretch_row {
     MK2   sg13_hv_nmos  0.5 15   1  {tk nbias vss}
     MQN   sg13_hv_nmos  0.5 1    1  {porb por_n vss}
 }
-set stretch_pmos {
-    MQP   sg13_hv_pmos  2   0.5  1  {porb por_n vdd}
+
+# level shifter, named L and the schematic's name; thin and thick devices in
+# groups 1 um apart for the thick oxide's spacing
+set shifter_nmos_lv {
+    LMBN  sg13_lv_nmos  0.3 0.13 1  {por_lv rstb vss}
+    LMCN  sg13_lv_nmos  0.3 0.13 1  {por_n_lv rst vss}
+    LMAN  sg13_lv_nmos  0.3 0.13 1  {rstb rst vss}
+}
+set shifter_nmos_hv {
+    LMIN  sg13_hv_nmos  1   0.5  1  {rst por_n rn}
+    LMIV  sg13_hv_nmos  1   0.5  1  {rn vdd vss}
+}
+set shifter_pmos_hv {
+    LMIP  sg13_hv_pmos  1   0.5  1  {rst por_n vdd_lv}
+}
+set shifter_pmos_lv {
+    LMAP  sg13_lv_pmos  0.3 0.5  1  {rstb rst vdd_lv}
+    LMCP  sg13_lv_pmos  0.6 0.5  1  {por_n_lv rst vdd_lv}
+    LMBP  sg13_lv_pmos  0.6 0.5  1  {por_lv rstb vdd_lv}
 }
 
 # C_BO, plates in a square grid
 set cbo_plate {w 13.79 l 13.79}
 set cbo_side 2
 
+# At 0.3 um width the generator puts a thin device's gate contact closer to
+# its drain and source contacts than Metal1 and Metal2 spacing allow, so the
+# gate contact is moved out.
+set lv_gate {gate_to_polycont 0.36}
+
 # one row centred on y from x0 (the left edge unless given); gates rise to
 # the channel above, drains and sources fall to the channel below; returns
 # the row's extent
 proc row {devices y above below gap {x0 ""}} {
-    global x_left
+    global x_left lv_gate
     if {$x0 eq ""} { set x0 $x_left }
     set x $x0
     set top $y
     set bottom $y
     foreach {name gen w l fingers nets} $devices {
-        lassign [place $gen $name $x $y w $w l $l nf $fingers botc 0] x1 y1 x2 y2
+        set extra [expr {[string match sg13_lv_* $gen] ? $lv_gate : {}}]
+        lassign [place $gen $name $x $y w $w l $l nf $fingers botc 0 {*}$extra] x1 y1 x2 y2
         set height [expr {$y2 - $y1}]
         move to ${x}um [expr {$y - $height/2.0}]um
         set top [expr {max($top, $y + $height/2.0)}]
@@ -369,10 +395,10 @@ ring_pin vdd [expr {[lindex $well_box 0]+0.3}] [expr {[lindex $well_box 1]+0.3}]
 set y [expr {min($y, [lindex $well_box 1] - 0.6)}]
 
 set y [channel D $y \
-    {vss tseg t4 t2 t1 nbias trim3b detb tail fb hm filt mid por_n vdd} \
-    {por_n porb {tmr nbias}}]
+    {vss tseg t4 t2 t1 nbias trim3b detb tail fb hm {filt porb} mid por_n vdd} \
+    {por_n {porb rstb} {tmr nbias vdd} rst}]
 
-# timer NMOS in a vss tie ring, its PMOS in an NWell beside it
+# timer NMOS in a vss tie ring
 set y_row [expr {$y - 2.9}]
 lassign [row $stretch_row $y_row D E 0.6] x1 y1 x2 y2
 set ring_box [list [expr {$x1-1.2}] [expr {$y1-1.3}] [expr {$x2+0.7}] [expr {$y2+1.3}]]
@@ -380,16 +406,29 @@ ring psd psc {*}$ring_box
 ring_pin vss [expr {[lindex $ring_box 0]+0.3}] [expr {[lindex $ring_box 1]+0.3}] E
 set y [expr {[lindex $ring_box 1] - 0.6}]
 
-set x_pmos [expr {[lindex $ring_box 2] + 1.5 + 0.4 + 1.2}]
-lassign [row $stretch_pmos $y_row D E 0.6 $x_pmos] x1 y1 x2 y2
-set well_box [list [expr {$x1-1.2}] [expr {$y1-1.3}] [expr {$x2+0.7}] [expr {$y2+1.3}]]
+# level shifter: NMOS in a vss tie ring beside the timer's, PMOS in an
+# NWell of their own with a vdd_lv tie ring
+set x0 [expr {[lindex $ring_box 2] + 1.0 + 1.2}]
+lassign [row $shifter_nmos_lv $y_row D E 0.4 $x0] x1 y1 x2 y2
+lassign [row $shifter_nmos_hv $y_row D E 0.6 [expr {$x2 + 0.6}]] - y3 x2 y4
+set ring_box [list [expr {$x1-1.2}] [expr {min($y1,$y3)-1.3}] [expr {$x2+0.7}] [expr {max($y2,$y4)+1.3}]]
+ring psd psc {*}$ring_box
+ring_pin vss [expr {[lindex $ring_box 0]+0.3}] [expr {[lindex $ring_box 1]+0.3}] E
+set x_rst [expr {[lindex $ring_box 2] + 0.75}]
+
+set x0 [expr {[lindex $ring_box 2] + 1.5 + 0.4 + 1.2}]
+lassign [row $shifter_pmos_hv $y_row D E 0.2 $x0] x1 y1 x2 y2
+lassign [row $shifter_pmos_lv $y_row D E 0.2 $x2] - y3 x2 y4
+set well_box [list [expr {$x1-1.2}] [expr {min($y1,$y3)-1.3}] [expr {$x2+0.7}] [expr {max($y2,$y4)+1.3}]]
 rect nwell [expr {[lindex $well_box 0]-0.4}] [expr {[lindex $well_box 1]-0.4}] \
     [expr {[lindex $well_box 2]+0.4}] [expr {[lindex $well_box 3]+0.4}]
 ring nsd nsc {*}$well_box
-ring_pin vdd [expr {[lindex $well_box 0]+0.3}] [expr {[lindex $well_box 1]+0.3}] E
-set y [expr {min($y, [lindex $well_box 1] - 0.6)}]
+ring_pin vdd_lv [expr {[lindex $well_box 0]+0.3}] [expr {[lindex $well_box 1]+0.3}] E
+set x_rstb [expr {$x_rst + 1.7}]
+set y [expr {min($y, [lindex $ring_box 1] - 0.6, [lindex $well_box 1] - 0.6)}]
 
-set y [channel E $y {vss vdd {filt clx tmr tk porb}} {}]
+set y [channel E $y \
+    {{vss vdd_lv} vdd {filt clx tmr tk porb rn} rst rstb por_lv por_n_lv} {}]
 set y_bottom [expr {$y - 1.0}]
 
 #------------------------------------------------------------------------------
@@ -466,6 +505,8 @@ set trunk_x [dict create \
     porb  45.0 \
     nbias 52.0 \
     lg    53.0 \
+    rst   $x_rst \
+    rstb  $x_rstb \
 ]
 set x_next 54.0
 foreach key [lsort [array names track]] {
@@ -480,9 +521,11 @@ foreach net [lsort [array names tracks]] {
     }
 }
 
-# ports at the edge: trim inputs on the left, por_n on the right
+# ports at the edge: trim inputs on the left, outputs and vdd_lv on the
+# right
 foreach net {trim0 trim1 trim2 trim3} { lappend span(C,up,$net) 0.0 }
 lappend span(D,down,por_n) $width
+foreach net {vdd_lv por_lv por_n_lv} { lappend span(E,down,$net) $width }
 
 foreach key [array names span] {
     lassign [split $key ,] channel part net
@@ -544,8 +587,10 @@ foreach net {trim0 trim1 trim2 trim3} {
     set yt $track(C,up,$net)
     port_label $net m4 0 [expr {$yt-0.15}] 0.3 [expr {$yt+0.15}]
 }
-set yt $track(D,down,por_n)
-port_label por_n m4 [expr {$width-0.3}] [expr {$yt-0.15}] $width [expr {$yt+0.15}]
+foreach {net key} {por_n D,down,por_n vdd_lv E,down,vdd_lv por_lv E,down,por_lv por_n_lv E,down,por_n_lv} {
+    set yt $track($key)
+    port_label $net m4 [expr {$width-0.3}] [expr {$yt-0.15}] $width [expr {$yt+0.15}]
+}
 
 #------------------------------------------------------------------------------
 # output
