@@ -5,7 +5,7 @@
 # bias array, channel A, PMOS row, channel B, NMOS mirror row, channel C,
 # NMOS row with the output and timer PMOS in their own NWell at its end,
 # channel D, the brown-out timer's row with the level shifter at its end,
-# channel E.
+# channel E. The lower left corner is moved to 0, 0 at the end.
 # Device pins rise or fall on Metal3 to horizontal Metal4 tracks in the
 # channel beside their row, and Metal5 trunks join a net's tracks.
 
@@ -523,9 +523,9 @@ foreach net [lsort [array names tracks]] {
 
 # ports at the edge: trim inputs on the left, outputs and vdd_lv on the
 # right
-foreach net {trim0 trim1 trim2 trim3} { lappend span(C,up,$net) 0.0 }
-lappend span(D,down,por_n) $width
-foreach net {vdd_lv por_lv por_n_lv} { lappend span(E,down,$net) $width }
+foreach net {trim0 trim1 trim2 trim3} { lappend span(C,up,$net) 0.15 }
+lappend span(D,down,por_n) [expr {$width - 0.15}]
+foreach net {vdd_lv por_lv por_n_lv} { lappend span(E,down,$net) [expr {$width - 0.15}] }
 
 foreach key [array names span] {
     lassign [split $key ,] channel part net
@@ -595,6 +595,15 @@ foreach {net key} {por_n D,down,por_n vdd_lv E,down,vdd_lv por_lv E,down,por_lv 
 #------------------------------------------------------------------------------
 # output
 #------------------------------------------------------------------------------
+# lower left corner to 0, 0
+select top cell
+set bbox [box values]
+select area
+foreach inst [cellname list childinst] { select more cell $inst }
+box {*}[lmap v $bbox {string cat $v um}]
+move to 0 0
+select clear
+
 select top cell
 puts "regard: [box values]"
 file mkdir build/layout
