@@ -91,11 +91,12 @@ plots: layout
 	$(PYTHON) doc/plot_layout.py
 
 # macro layout from the kit's device generators, then the resistor layers
-# that Magic leaves out
+# that Magic leaves out; the same Magic run writes the LEF abstract
+# build/layout/regard.lef
 layout: build/layout/regard.gds
 
 build/layout/regard.gds: layout/regard.tcl layout/resistor_layers.py
-	@mkdir -p build/layout; rm -f $@
+	@mkdir -p build/layout; rm -f $@ build/layout/regard.lef
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/regard.tcl < /dev/null > build/layout/magic.log 2>&1 \
 	  || { tail -20 build/layout/magic.log; exit 1; }
 	$(KPYTHON) layout/resistor_layers.py $@

@@ -576,20 +576,27 @@ rect via5 [expr {$width-$strap/2.0-0.31}] [expr {$y_cw-0.31}] [expr {$width-$str
 #------------------------------------------------------------------------------
 # port labels
 #------------------------------------------------------------------------------
-proc port_label {net layer x1 y1 x2 y2} {
+proc port_label {net class use layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
     label $net c $layer
     port make
+    port class $class
+    port use $use
 }
-port_label vss m5 0 [expr {$y_bottom + 1.0}] $strap [expr {$y_bottom + 2.0}]
-port_label vdd m5 [expr {$width - $strap}] [expr {$y_bottom + 1.0}] $width [expr {$y_bottom + 2.0}]
+port_label vss input ground m5 0 [expr {$y_bottom + 1.0}] $strap [expr {$y_bottom + 2.0}]
+port_label vdd input power m5 [expr {$width - $strap}] [expr {$y_bottom + 1.0}] $width [expr {$y_bottom + 2.0}]
 foreach net {trim0 trim1 trim2 trim3} {
     set yt $track(C,up,$net)
-    port_label $net m4 0 [expr {$yt-0.15}] 0.3 [expr {$yt+0.15}]
+    port_label $net input signal m4 0 [expr {$yt-0.15}] 0.3 [expr {$yt+0.15}]
 }
-foreach {net key} {por_n D,down,por_n vdd_lv E,down,vdd_lv por_lv E,down,por_lv por_n_lv E,down,por_n_lv} {
+foreach {net class use key} {
+    por_n    output signal D,down,por_n
+    vdd_lv   input  power  E,down,vdd_lv
+    por_lv   output signal E,down,por_lv
+    por_n_lv output signal E,down,por_n_lv
+} {
     set yt $track($key)
-    port_label $net m4 [expr {$width-0.3}] [expr {$yt-0.15}] $width [expr {$yt+0.15}]
+    port_label $net $class $use m4 [expr {$width-0.3}] [expr {$yt-0.15}] $width [expr {$yt+0.15}]
 }
 
 #------------------------------------------------------------------------------
@@ -608,4 +615,5 @@ select top cell
 puts "regard: [box values]"
 file mkdir build/layout
 gds write build/layout/regard.gds
+lef write build/layout/regard.lef -hide
 quit -noprompt
