@@ -583,8 +583,8 @@ proc port_label {net class use layer x1 y1 x2 y2} {
     port class $class
     port use $use
 }
-port_label vss input ground m5 0 [expr {$y_bottom + 1.0}] $strap [expr {$y_bottom + 2.0}]
-port_label vdd input power m5 [expr {$width - $strap}] [expr {$y_bottom + 1.0}] $width [expr {$y_bottom + 2.0}]
+port_label vss input ground m5 0 $y_bottom $strap $y_top
+port_label vdd input power m5 [expr {$width - $strap}] $y_bottom $width $y_top
 foreach net {trim0 trim1 trim2 trim3} {
     set yt $track(C,up,$net)
     port_label $net input signal m4 0 [expr {$yt-0.15}] 0.3 [expr {$yt+0.15}]
