@@ -117,8 +117,9 @@ meas tran i_reset    avg vmetlv#branch from=$&t_i1 to=$&t_i2
 meas tran i_released avg vmetlv#branch from=$&t_i3 to=$&t_i4
 let ls_current_reset_na    = i_reset*1e9
 let ls_current_released_na = i_released*1e9
-let ls_current_na = (i_reset gt i_released)*ls_current_reset_na
-+                 + (i_reset le i_released)*ls_current_released_na
+* the larger in size: a current pushed back into vdd_lv counts too
+let ls_current_na = (abs(i_reset) gt abs(i_released))*abs(ls_current_reset_na)
++                 + (abs(i_reset) le abs(i_released))*abs(ls_current_released_na)
 print ls_current_reset_na ls_current_released_na ls_current_na
 let errors1 = wrong1a + wrong1b + wrong1c + wrong1d + wrong1e + wrong1f
 set errors1 = $&errors1

@@ -13,15 +13,19 @@ XMIP    rst   por_n vdd_lv vdd_lv sg13_hv_pmos w=1u    l=0.5u ng=1   $ no wider:
 XMIN    rst   por_n rn     vss    sg13_hv_nmos w=1u    l=0.5u ng=1
 XMIV    rn    vdd   vss    vss    sg13_hv_nmos w=1u    l=0.5u ng=1
 
-* outputs, sg13_lv inverters in the vdd_lv well
-* Shortest NMOS and 0.5 um PMOS: at ff and 125 C the lv NMOS leaks least at
-* its shortest length and the PMOS at longer ones, so each state draws a few
-* nA from vdd_lv.
+* inner inverter, sg13_lv in the vdd_lv well
+* Shortest NMOS, 0.5 um PMOS: at ff and 125 C the lv NMOS leaks least at its
+* shortest length and the PMOS at longer ones.
 XMAP    rstb  rst   vdd_lv vdd_lv sg13_lv_pmos w=0.3u  l=0.5u  ng=1
 XMAN    rstb  rst   vss    vss    sg13_lv_nmos w=0.3u  l=0.13u ng=1
-XMBP    por_lv   rstb vdd_lv vdd_lv sg13_lv_pmos w=0.6u l=0.5u  ng=1
+
+* output inverters
+* Shortest PMOS, so that a high output is held against its gate's edge: at
+* 0.5 um, rstb's rise lifted por_lv 43 mV above vdd_lv at ff_hot on the
+* extraction. Each state then draws 5-15 nA from vdd_lv at ff and 125 C.
+XMBP    por_lv   rstb vdd_lv vdd_lv sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMBN    por_lv   rstb vss    vss    sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMCP    por_n_lv rst  vdd_lv vdd_lv sg13_lv_pmos w=0.6u l=0.5u  ng=1
+XMCP    por_n_lv rst  vdd_lv vdd_lv sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMCN    por_n_lv rst  vss    vss    sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 .ends

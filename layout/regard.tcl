@@ -291,8 +291,8 @@ set shifter_pmos_hv {
 }
 set shifter_pmos_lv {
     LMAP  sg13_lv_pmos  0.3 0.5  1  {rstb rst vdd_lv}
-    LMCP  sg13_lv_pmos  0.6 0.5  1  {por_n_lv rst vdd_lv}
-    LMBP  sg13_lv_pmos  0.6 0.5  1  {por_lv rstb vdd_lv}
+    LMCP  sg13_lv_pmos  0.6 0.13 1  {por_n_lv rst vdd_lv}
+    LMBP  sg13_lv_pmos  0.6 0.13 1  {por_lv rstb vdd_lv}
 }
 
 # C_BO, plates in a square grid
@@ -583,15 +583,15 @@ proc port_label {net class use layer x1 y1 x2 y2} {
     port class $class
     port use $use
 }
-port_label vss input ground m5 0 $y_bottom $strap $y_top
-port_label vdd input power m5 [expr {$width - $strap}] $y_bottom $width $y_top
+port_label vss inout ground m5 0 $y_bottom $strap $y_top
+port_label vdd inout power m5 [expr {$width - $strap}] $y_bottom $width $y_top
 foreach net {trim0 trim1 trim2 trim3} {
     set yt $track(C,up,$net)
     port_label $net input signal m4 0 [expr {$yt-0.15}] 0.3 [expr {$yt+0.15}]
 }
 foreach {net class use key} {
     por_n    output signal D,down,por_n
-    vdd_lv   input  power  E,down,vdd_lv
+    vdd_lv   inout  power  E,down,vdd_lv
     por_lv   output signal E,down,por_lv
     por_n_lv output signal E,down,por_n_lv
 } {

@@ -78,6 +78,12 @@ def test_the_later_edge_and_the_larger_current_win_in_the_other_order(tmp_path):
     assert figures["ls_current_na"] == pytest.approx(60, rel=0.02)
 
 
+def test_a_current_pushed_back_into_vdd_lv_counts_by_its_size(tmp_path):
+    figures, output = run(tmp_path, "shifter.sp", stand_in(reset_na=20, released_na=-70))
+    assert figures["ls_current_released_na"] == pytest.approx(-70, rel=0.02), output[-3000:]
+    assert figures["ls_current_na"] == pytest.approx(70, rel=0.02)
+
+
 def test_a_shifter_that_remembers_its_state_fails_the_sequence(tmp_path):
     # with vdd at 0 V it keeps rst where it started: at vss (released) in run 1
     # while vdd_lv rises alone, and where the initial conditions put it in run 3;
