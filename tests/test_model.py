@@ -146,19 +146,20 @@ def instance(deck):
 
 
 def test_timer_decks_hold_the_right_nets():
-    # ports: vdd vss trim0..3 por_n detb filt tmr
+    # ports: vdd vss trim0..3 por_n vdd_lv por_n_lv por_lv detb filt tmr
     arm = blocks.arm_deck("h", "n", 27, "a.txt")
     assert "EPOR pa 0 vdd 0 1" in arm and instance(arm)[7] == "pa"
+    assert instance(arm)[8:11] == ["0", "por_n_lv_A", "por_lv_A"]
     assert ".dc VDD 1.8 3.6 0.15" in arm and "wrdata a.txt v(vdd) v(ta)" in arm
     rundown = blocks.rundown_deck("h", "n", 27, "r.txt")
     assert "VPR pr 0 0" in rundown and instance(rundown)[7] == "pr"
-    assert instance(rundown)[10] == "tr" and "i(vtr)" in rundown
+    assert instance(rundown)[13] == "tr" and "i(vtr)" in rundown
     letgo = blocks.letgo_deck("h", "n", 27, "l.txt")
-    assert instance(letgo)[8] == "0" and instance(letgo)[10] == "tl"
+    assert instance(letgo)[11] == "0" and instance(letgo)[13] == "tl"
     assert ".dc VTL 0 1.5 0.005 VDD 2 3.6 0.4" in letgo
     clamp = blocks.clamp_deck("h", "n", 27, "c.txt")
-    assert "VJ fj vdd dc 0" in clamp and instance(clamp)[9] == "fj"
-    assert instance(clamp)[8] == "0" and instance(clamp)[10] == "tm"
+    assert "VJ fj vdd dc 0" in clamp and instance(clamp)[12] == "fj"
+    assert instance(clamp)[11] == "0" and instance(clamp)[13] == "tm"
     cap = blocks.timer_cap_deck("h", "n", 27)
     assert "VTC tc 0 dc 1.4 ac 1" in cap and "print c_bo" in cap
 
@@ -169,7 +170,7 @@ def test_dip_points_and_deck():
     with pytest.raises(ValueError):
         blocks.dip_points(0, 3.3, 1.0, -1e-9)
     deck = blocks.dip_deck("h", "n", 125, 1.0, 20e-9)
-    assert ".temp 125" in deck and "VTM tm 0 0" in deck and instance(deck)[10] == "tm"
+    assert ".temp 125" in deck and "VTM tm 0 0" in deck and instance(deck)[13] == "tm"
     assert "pwl(0 0 1e-05 3.3 2.5e-05 3.3 2.5005e-05 1 2.5025e-05 1 2.503e-05 3.3" in deck
     assert "(v(por) lt v(half)) * (v(vdd) gt 2)" in deck
     assert "integ low from=2.5e-05 to=3.003e-05" in deck
