@@ -25,8 +25,10 @@ vth_high_untrimmed_max, vth_high_untrimmed_min, filter_delay_model_us (the
 model's time from the front end's release to por_n's on the shared rise),
 bo_pulse_model_us, bo_pulse_transistors_us, bo_pulse_error_pct
 (|model - transistors| / transistors x 100), trip_dips and
-trip_disagreements (dips where one trips and the other does not), and exits
-non-zero when any run fails.
+trip_disagreements (dips where one trips and the other does not),
+ls_release_block_ns and ls_assertion_block_ns (the shifter's block run at the
+corner's temperature: por_n at VDD/2 to the later output at vdd_lv/2, each
+way), and exits non-zero when any run fails.
 """
 import concurrent.futures
 import datetime
@@ -97,7 +99,7 @@ def block_runs(folder, header, netlist, jobs=JOBS):
     wanted = {"trip": ("v_release", "v_assert"), "lag": ("v_release", "v_assert"),
               "filter": (), "cap": ("c_filt",), "schmitt": ("v_up", "v_down"),
               "clamp": (), "arm": (), "rundown": (), "letgo": (),
-              "timercap": ("c_bo",)}
+              "timercap": ("c_bo",), "shifter": fit.SHIFTER}
 
     def one(run):
         stem, text = run
@@ -125,7 +127,7 @@ def block_runs(folder, header, netlist, jobs=JOBS):
             fit.read_wrdata(folder / f"letgo_{tag}.txt", 3),
             [(vdd, tmr, -current) for vdd, tmr, current in
              fit.read_wrdata(folder / f"rundown_{tag}.txt", 3)],
-            results[f"timercap_{tag}"]["c_bo"])
+            results[f"timercap_{tag}"]["c_bo"]) | fit.shifter(results[f"shifter_{tag}"])
         sets[temperature] = fit.parameter_set(slow, lag, levels, table, c_filt,
                                               extra)
     return sets
@@ -462,6 +464,10 @@ def main():
             code, temperature)
         pulse_error = error_pct(pulse_model, pulse_transistors)
         disagreeing = disagreements(trips_model, trips_transistors)
+        ls_release, _ = worst([fit.value_at(sets, name, temperature)
+                               for name in ("ls_rel_n", "ls_rel_p")])
+        ls_assertion, _ = worst([fit.value_at(sets, name, temperature)
+                                 for name in ("ls_ast_n", "ls_ast_p")])
     except (BenchError, blocks.BlockError, fit.FitError, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
@@ -478,6 +484,8 @@ def main():
     print(f"bo_pulse_error_pct = {pulse_error:.3f}")
     print(f"trip_dips = {len(trips_model)}")
     print(f"trip_disagreements = {disagreeing}")
+    print(f"ls_release_block_ns = {ls_release * 1e9:.3f}")
+    print(f"ls_assertion_block_ns = {ls_assertion * 1e9:.3f}")
     return 0
 
 

@@ -27,6 +27,11 @@ circuit's V_TH,HIGH.
             dip with 5 ns edges from DIP_VDD; it trips when por_n is below
             VDD/2 while VDD is above 2.0 V within 5 us of the dip's end.
             model/bench.py searches the shortest tripping width at each depth
+    shifter vdd and vdd_lv at the corner's levels, the outputs loaded as in
+            the harness: filt, driven at about the filter's own rates, makes
+            por_n release and assert; then the released macro's vdd runs
+            down to 0 V with filt on it. Delays from por_n at VDD/2 to each
+            output at vdd_lv/2, and vdd where the first output shows reset
 
 Every run is made at -40, 27 and 125 C.
 """
@@ -65,6 +70,13 @@ DIP_JUDGE    = 5e-6                     # s after the dip's end
 DIP_FLOOR    = 2.0                      # V, por_n judged above this VDD
 DIP_SHALLOW  = 0.3                      # V below V_AST(code 0), first depth
 DIP_DEPTHS   = ("shallow", 1.0, 0.0)    # V, the depths of the dip runs
+LS_START     = 2e-6                     # s, filt's rise, the supplies up since 1 us
+LS_CHARGE    = 3e-6                     # s, filt from 0 to vdd: about 1.1 V/us, I_UP / c_filt
+LS_ASSERT    = 7e-6                     # s, filt's fall
+LS_DISCHARGE = 50e-9                    # s, filt from vdd to 0: about I_DN / c_filt
+LS_AGAIN     = 8e-6                     # s, filt's second rise
+LS_RUNDOWN   = 13e-6                    # s, vdd and filt down to 0 V from here
+LS_FALL      = 10e-6                    # s, in this time: 1 mV in 3 ns
 
 RULE = "*" + "-" * 78
 
@@ -414,6 +426,61 @@ def dip_deck(header, netlist, temperature, depth, width):
             + ".end\n")
 
 
+def shifter_deck(header, netlist, temperature):
+    """por_n released and asserted by filt, then vdd run down under a
+    released macro: ls_rel_n, ls_rel_p, ls_ast_n, ls_ast_p, the time from
+    por_n at VDD/2 to por_n_lv and por_lv at vdd_lv/2 on its rise (release)
+    and fall (assertion), and ls_vdd, vdd where the first output shows
+    reset on the run-down. The timer is held idle. The release delays may
+    be negative: the shifter's input trips below VDD/2."""
+    top = LS_START + LS_CHARGE
+    low = LS_ASSERT + LS_DISCHARGE
+    again = LS_AGAIN + LS_CHARGE
+    stop = LS_RUNDOWN + LS_FALL + 2e-6
+    down = f"{LS_RUNDOWN:g} {{vdd}} {LS_RUNDOWN + LS_FALL:g} 0"
+    return (head("shifter delays and the lowest vdd it passes a release at",
+                 header, netlist, temperature)
+            + f"VDD vdd 0 pwl(0 0 1u {{vdd}} {down})\n"
+            + "VLV vlv 0 pwl(0 0 1u {vdd_lv})\n"
+            + f"VF f 0 pwl(0 0 {LS_START:g} 0 {top:g} {{vdd}} {LS_ASSERT:g} {{vdd}} "
+              f"{low:g} 0 {LS_AGAIN:g} 0 {again:g} {{vdd}} {down})\n"
+            + "EHALF half 0 vdd 0 0.5\n"
+            + "EHALFLV halflv 0 vlv 0 0.5\n"
+            + "VTM tm 0 0\n"
+            + macro("S", "vdd", 0, filt="f", por="p", tmr="tm", core="vlv")
+            + "* loads of the harness\n"
+            + "XLP lp p vdd vdd sg13_hv_pmos w=2u l=0.5u\n"
+            + "XLN lp p 0 0 sg13_hv_nmos w=1u l=0.5u\n"
+            + "XLPN ln por_n_lv_S vlv vlv sg13_lv_pmos w=1.12u l=0.13u\n"
+            + "XLNN ln por_n_lv_S 0 0 sg13_lv_nmos w=0.74u l=0.13u\n"
+            + "CLN por_n_lv_S 0 20f\n"
+            + "XLPR lr por_lv_S vlv vlv sg13_lv_pmos w=1.12u l=0.13u\n"
+            + "XLNR lr por_lv_S 0 0 sg13_lv_nmos w=0.74u l=0.13u\n"
+            + "CLR por_lv_S 0 20f\n"
+            + f".tran 1n {stop:g} 0 50n uic\n"
+            + ".control\n"
+            + "run\n"
+            + f"meas tran t_rel   when v(p)=v(half) rise=1 from={LS_START:g}\n"
+            + f"meas tran t_rel_n when v(por_n_lv_S)=v(halflv) rise=1 from={LS_START:g}\n"
+            + f"meas tran t_rel_p when v(por_lv_S)=v(halflv) fall=1 from={LS_START:g}\n"
+            + f"meas tran t_ast   when v(p)=v(half) fall=1 from={LS_ASSERT:g}\n"
+            + f"meas tran t_ast_n when v(por_n_lv_S)=v(halflv) fall=1 from={LS_ASSERT:g}\n"
+            + f"meas tran t_ast_p when v(por_lv_S)=v(halflv) rise=1 from={LS_ASSERT:g}\n"
+            + f"meas tran v_off_n find v(vdd) when v(por_n_lv_S)=v(halflv) fall=1 "
+              f"from={LS_RUNDOWN:g}\n"
+            + f"meas tran v_off_p find v(vdd) when v(por_lv_S)=v(halflv) rise=1 "
+              f"from={LS_RUNDOWN:g}\n"
+            + "let ls_rel_n = t_rel_n - t_rel\n"
+            + "let ls_rel_p = t_rel_p - t_rel\n"
+            + "let ls_ast_n = t_ast_n - t_ast\n"
+            + "let ls_ast_p = t_ast_p - t_ast\n"
+            + "let ls_vdd = (v_off_n gt v_off_p)*v_off_n + (v_off_n le v_off_p)*v_off_p\n"
+            + "print ls_rel_n ls_rel_p ls_ast_n ls_ast_p ls_vdd\n"
+            + "quit\n"
+            + ".endc\n"
+            + ".end\n")
+
+
 def decks(header, netlist, data_folder):
     """Every block deck: (stem, text), at each temperature."""
     found = []
@@ -440,4 +507,6 @@ def decks(header, netlist, data_folder):
                                Path(data_folder) / f"{kind}_{tag}.txt")))
         found.append((f"timercap_{tag}",
                       timer_cap_deck(header, netlist, temperature)))
+        found.append((f"shifter_{tag}",
+                      shifter_deck(header, netlist, temperature)))
     return found

@@ -34,6 +34,9 @@ at V_AST - 0.3 V, 1.0 V and 0 V. The model trips when the dose, the integral
 of dt / W(vdd) below V_AST, reaches 1, with W linear between V_AST (tau_ast)
 and the three depths; W at each depth is set so that the shortest tripping dip
 found there, its 5 ns edges included, brings the dose to exactly 1.
+The shifter's figures come as the block run prints them, at the corner's vdd
+and vdd_lv. Its input trips below VDD/2, so a release delay may be negative
+(the model takes it at 0); an assertion delay may not.
 """
 import math
 import re
@@ -48,6 +51,8 @@ PARAMETERS = ("v_rel0", "v_rel_step", "v_ast0", "v_ast_step",
               "v_arm1", "g_bo", "v_bo0", "v_let0", "v_let1", "w_shallow", "w_mid",
               "w_deep")
 DIPS = ("w_shallow", "w_mid", "w_deep")      # in the order of blocks.DIP_DEPTHS
+SHIFTER = ("ls_rel_n", "ls_rel_p", "ls_ast_n", "ls_ast_p", "ls_vdd")
+LS_LONGEST = 1e-6   # s, the longest shifter delay taken as a measurement
 NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 FIT_LOW = 2.0       # V, least supply of the current fits: the trips lie above
 CLAMP_RATE = 1e6    # V/s, the filter's own rate (about 1.2 uA into 1.1 pF)
@@ -328,6 +333,32 @@ def timer(arm_rows, letgo_rows, rundown_rows, c_bo):
         raise FitError(f"capacitance on tmr {c_bo:g} F is not sensible")
     shape = arm(arm_rows) | let_go(letgo_rows)
     return shape | rundown(rundown_rows, shape) | {"c_bo": c_bo}
+
+
+#------------------------------------------------------------------------------
+# the level shifter
+#------------------------------------------------------------------------------
+def shifter(figures, longest=LS_LONGEST, vmax=blocks.VMAX):
+    """The shifter's parameters from the block run's printed figures:
+    delays within +-longest, assertion delays not negative (por_n passes
+    VDD/2 before the shifter's input trips), ls_vdd within 0..vmax."""
+    found = {}
+    for name in SHIFTER:
+        value = figures.get(name)
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise FitError(f"no sensible shifter figure {name}: {value}")
+        found[name] = float(value)
+    for name in ("ls_rel_n", "ls_rel_p", "ls_ast_n", "ls_ast_p"):
+        if abs(found[name]) > longest:
+            raise FitError(f"{name} {found[name] * 1e9:.1f} ns lies beyond "
+                           f"{longest * 1e9:g} ns")
+    for name in ("ls_ast_n", "ls_ast_p"):
+        if found[name] < 0:
+            raise FitError(f"{name} {found[name] * 1e9:.2f} ns: an output leads "
+                           "por_n's fall, edges swapped?")
+    if not 0 < found["ls_vdd"] < vmax:
+        raise FitError(f"ls_vdd {found['ls_vdd']:.3f} V lies outside 0..{vmax:g} V")
+    return found
 
 
 #------------------------------------------------------------------------------

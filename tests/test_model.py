@@ -1,5 +1,6 @@
 """Tests of the model's block-run decks, its fits, the bench's readers, and
 the model itself in Icarus (known answers and planted bugs)."""
+import os
 import shutil
 import subprocess
 import sys
@@ -137,7 +138,7 @@ def test_every_deck_once_at_each_temperature(tmp_path):
         assert f"trip_code-8_{tag}" in stems and f"lag_code+0_{tag}" in stems
         assert f"filter_{tag}" in stems and f"cap_{tag}" in stems
         assert f"schmitt3_{tag}" in stems
-        for kind in ("clamp", "arm", "rundown", "letgo", "timercap"):
+        for kind in ("clamp", "arm", "rundown", "letgo", "timercap", "shifter"):
             assert f"{kind}_{tag}" in stems
 
 
@@ -174,6 +175,101 @@ def test_dip_points_and_deck():
     assert "pwl(0 0 1e-05 3.3 2.5e-05 3.3 2.5005e-05 1 2.5025e-05 1 2.503e-05 3.3" in deck
     assert "(v(por) lt v(half)) * (v(vdd) gt 2)" in deck
     assert "integ low from=2.5e-05 to=3.003e-05" in deck
+
+
+def test_shifter_deck_drives_the_core_side():
+    deck = blocks.shifter_deck("h", "n", -40)
+    # ports: vdd vss trim0..3 por_n vdd_lv por_n_lv por_lv detb filt tmr
+    assert instance(deck)[7:14] == ["p", "vlv", "por_n_lv_S", "por_lv_S", "detb_S", "f", "tm"]
+    assert "VLV vlv 0 pwl(0 0 1u {vdd_lv})" in deck and ".temp -40" in deck
+    assert "VDD vdd 0 pwl(0 0 1u {vdd} 1.3e-05 {vdd} 2.3e-05 0)" in deck
+    assert "print ls_rel_n ls_rel_p ls_ast_n ls_ast_p ls_vdd" in deck
+
+
+#------------------------------------------------------------------------------
+# the shifter's deck in ngspice, around a stand-in with known edges
+#------------------------------------------------------------------------------
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+
+
+def control(edges, level=0, edge=1e-9):
+    """A 0/1 PWL that starts at level and switches at each time given."""
+    points = [(0.0, level)]
+    for time in edges:
+        points += [(time, level), (time + edge, 1 - level)]
+        level = 1 - level
+    return "pwl(" + " ".join(f"{t:.12g} {v}" for t, v in points) + ")"
+
+
+def shifter_run(tmp_path, por_n, por_n_lv, por_lv):
+    """blocks.shifter_deck on a regard_open whose por_n is vdd, and whose
+    outputs are vdd_lv, while a control is 1: the figures it prints."""
+    if shutil.which("ngspice") is None:
+        raise RuntimeError("ngspice is not installed")
+    osdi = "\n".join(f"osdi {PDK / 'osdi' / name}" for name in
+                      ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"))
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + osdi + "\n")
+    header = tmp_path / "header.spice"
+    header.write_text(f".lib {PDK / 'models' / 'cornerMOSlv.lib'} mos_tt\n"
+                      f".lib {PDK / 'models' / 'cornerMOShv.lib'} mos_tt\n"
+                      ".param vdd=3.3 vdd_lv=1.2\n")
+    netlist = tmp_path / "open.spice"
+    netlist.write_text(
+        "* stand-in for the macro with its inner nets as ports\n"
+        ".subckt regard_open vdd vss trim0 trim1 trim2 trim3 por_n vdd_lv por_n_lv por_lv"
+        " detb filt tmr\n"
+        f"VC c vss {control(por_n)}\n"
+        f"VCN cn vss {control(por_n_lv)}\n"
+        f"VCP cp vss {control(por_lv, 1)}\n"
+        "BP por_n vss v = v(vdd, vss) * v(c, vss)\n"
+        "BN por_n_lv vss v = v(vdd_lv, vss) * v(cn, vss)\n"
+        "BL por_lv vss v = v(vdd_lv, vss) * v(cp, vss)\n"
+        "RF filt vss 1meg\n"
+        ".ends\n")
+    deck = tmp_path / "shifter.sp"
+    deck.write_text(blocks.shifter_deck(header, netlist, 27))
+    log = tmp_path / "shifter.log"
+    with open(log, "w") as stream:
+        subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, stdout=stream,
+                       stderr=subprocess.STDOUT, timeout=300)
+    return log
+
+
+# por_n rises at 4 us, falls at 7.2 us and rises again at 10 us; the run-down
+# takes vdd from 3.3 V at 13 us to 0 at 23 us, so 19 us is 1.32 V and 20 us
+# 0.99 V
+RISE, FALL, AGAIN = 4e-6, 7.2e-6, 10e-6
+
+
+def test_shifter_deck_known_delays(tmp_path):
+    log = shifter_run(tmp_path, [RISE, FALL, AGAIN],
+                      [RISE - 2e-9, FALL + 5e-9, AGAIN, 19e-6],
+                      [RISE + 3e-9, FALL + 7e-9, AGAIN, 20e-6])
+    found = fit.shifter(bench.search.read_log(log, fit.SHIFTER))
+    assert found["ls_rel_n"] == pytest.approx(-2e-9, abs=0.01e-9)
+    assert found["ls_rel_p"] == pytest.approx(3e-9, abs=0.01e-9)
+    assert found["ls_ast_n"] == pytest.approx(5e-9, abs=0.01e-9)
+    assert found["ls_ast_p"] == pytest.approx(7e-9, abs=0.01e-9)
+    # the higher of the two outputs' levels on the run-down
+    assert found["ls_vdd"] == pytest.approx(1.32, abs=0.002)
+
+
+def test_shifter_deck_picks_the_first_output_to_give_up(tmp_path):
+    # por_lv gives up first this time, at 19 us
+    log = shifter_run(tmp_path, [RISE, FALL, AGAIN],
+                      [RISE - 2e-9, FALL + 5e-9, AGAIN, 20e-6],
+                      [RISE + 3e-9, FALL + 7e-9, AGAIN, 19e-6])
+    found = bench.search.read_log(log, fit.SHIFTER)
+    assert found["ls_vdd"] == pytest.approx(1.32, abs=0.002)
+
+
+def test_shifter_deck_fails_without_an_edge(tmp_path):
+    # por_lv never shows reset on the run-down: the measure fails
+    log = shifter_run(tmp_path, [RISE, FALL, AGAIN],
+                      [RISE - 2e-9, FALL + 5e-9, AGAIN, 19e-6],
+                      [RISE + 3e-9, FALL + 7e-9, AGAIN])
+    with pytest.raises(bench.search.SimulationError):
+        bench.search.read_log(log, fit.SHIFTER)
 
 
 #------------------------------------------------------------------------------
@@ -406,6 +502,30 @@ def test_timer_refusals():
     with pytest.raises(fit.FitError, match="grow with the supply"):
         fit.timer(arm_rows, letgo_rows,
                   [(vdd, tmr, 1e-7 - i) for vdd, tmr, i in rundown_rows], 1e-12)
+
+
+SHIFTER_FIGURES = {"ls_rel_n": -2.6e-9, "ls_rel_p": -2.64e-9, "ls_ast_n": 2.4e-9,
+                   "ls_ast_p": 2.6e-9, "ls_vdd": 0.58}
+
+
+def test_shifter_fit_known_answer():
+    assert fit.shifter(SHIFTER_FIGURES) == SHIFTER_FIGURES
+    assert fit.shifter(dict(SHIFTER_FIGURES, ls_rel_n=3e-9))["ls_rel_n"] == 3e-9
+
+
+def test_shifter_fit_refusals():
+    # swapped edges: an output leads por_n's fall
+    swapped = dict(SHIFTER_FIGURES, ls_ast_n=-2.6e-9, ls_rel_n=2.4e-9)
+    with pytest.raises(fit.FitError, match="swapped"):
+        fit.shifter(swapped)
+    with pytest.raises(fit.FitError, match="ls_vdd"):
+        fit.shifter({k: v for k, v in SHIFTER_FIGURES.items() if k != "ls_vdd"})
+    with pytest.raises(fit.FitError, match="ls_ast_p"):
+        fit.shifter(dict(SHIFTER_FIGURES, ls_ast_p=float("nan")))
+    with pytest.raises(fit.FitError, match="beyond"):
+        fit.shifter(dict(SHIFTER_FIGURES, ls_rel_p=-2e-6))
+    with pytest.raises(fit.FitError, match="outside"):
+        fit.shifter(dict(SHIFTER_FIGURES, ls_vdd=0.0))
 
 
 def test_value_at_is_the_parabola():
