@@ -19,6 +19,11 @@
     I_BO(vdd) = g_bo * (vdd - v_bo0)              timer's run-down current
     V_LET(vdd) = v_let0 + v_let1 * vdd            tmr where the clamp lets go
     w_shallow, w_mid, w_deep                      W of the front end's dose
+    ls_rel_n, ls_rel_p                            shifter, por_n's rise to
+                                                  por_n_lv's rise, por_lv's fall
+    ls_ast_n, ls_ast_p                            and por_n's fall to theirs
+    ls_vdd                                        vdd below which the shifter
+                                                  shows reset whatever por_n
 
 Trip levels are taken on a 1 ms ramp and the lag from a 100 us ramp; both
 come out of the two runs' difference, so the trips are the DC ones. The filter
@@ -49,7 +54,7 @@ PARAMETERS = ("v_rel0", "v_rel_step", "v_ast0", "v_ast_step",
               "c_filt", "v_sh0", "v_sh1", "v_sl0", "v_sl1",
               "v_junction", "v_junction_slope", "r_junction", "c_bo", "v_arm0",
               "v_arm1", "g_bo", "v_bo0", "v_let0", "v_let1", "w_shallow", "w_mid",
-              "w_deep")
+              "w_deep", "ls_rel_n", "ls_rel_p", "ls_ast_n", "ls_ast_p", "ls_vdd")
 DIPS = ("w_shallow", "w_mid", "w_deep")      # in the order of blocks.DIP_DEPTHS
 SHIFTER = ("ls_rel_n", "ls_rel_p", "ls_ast_n", "ls_ast_p", "ls_vdd")
 LS_LONGEST = 1e-6   # s, the longest shifter delay taken as a measurement

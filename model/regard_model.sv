@@ -21,6 +21,13 @@
 //               tmr >= V_ARM = v_arm0 + v_arm1 * vdd   while por_n is high
 //               filt = 0 while por_n is low and tmr > V_LET = v_let0 + v_let1 * vdd
 //               tmr = 0 at the start: a power-up from 0 V finds it idle
+//   shifter     while vdd_lv >= V_LV_VALID:
+//                 por_n_lv = por_n       after ls_rel_n (rise), ls_ast_n (fall)
+//                 por_lv   = not por_n   after ls_rel_p (fall), ls_ast_p (rise)
+//                 reset (por_n_lv 0, por_lv 1) while vdd < ls_vdd, and after
+//                 it until a switch of por_n has passed or the front end is
+//                 released
+//               while vdd_lv < V_LV_VALID: both x, an unpowered core domain
 //
 // On a ramp both delays of the front end shift its trips by tau times the
 // slope, as the block runs measure them; on a step the release comes tau_rel
@@ -30,6 +37,15 @@
 // empty filt only in part on a short dip. tmr keeps its charge while vdd is
 // 0, so a short power cycle after a release counts as a brown-out.
 //
+// The shifter's delays are measured at the corner's vdd and vdd_lv, from
+// por_n at VDD/2 to each output at vdd_lv/2. Its input trips at 0.3-0.7 V,
+// far below VDD/2, so the release delays come out negative; the model takes
+// each delay at 0 or more, to stay causal. A change of por_n within a delay
+// cancels the pending one. The model's por_n keeps its level while vdd is
+// too low to move it, so after vdd has been below ls_vdd the outputs keep
+// the reset that the shifter gives there, until por_n's level is its own
+// again: a switch of por_n, once passed on, or a released front end.
+//
 // Every parameter comes from block runs of the netlist being signed off at
 // -40, 27 and 125 C (model/bench.py writes the file); between them the model
 // takes the parabola through the three. vdd is held between its changes, and
@@ -37,29 +53,36 @@
 // resolution of the thresholds and nothing else.
 //
 // The file is named by the parameter PARAMS or by +regard_params=FILE. An
-// unknown trim pin makes por_n unknown.
+// unknown trim pin makes por_n unknown, and the core outputs with it.
 `timescale 1ns/1fs
 
 module regard_model #(
-    parameter string PARAMS = "regard_params.txt"
+    parameter string PARAMS = "regard_params.txt",
+    // V, least vdd_lv with valid core outputs: the shifter's outputs are
+    // right from 0.55 V at ss_cold and -40 C, 0.29 V at tt, 0.03 V at ff_hot
+    parameter real   V_LV_VALID = 0.6
 ) (
     input  real        vdd,            // V, at the macro's vdd pin
+    input  real        vdd_lv,         // V, at the macro's vdd_lv pin
     input  logic [3:0] trim,           // trim3..trim0, two's complement code
     input  real        temperature,    // C
-    output logic       por_n           // low holds the chip in reset
+    output logic       por_n,          // low holds the chip in reset
+    output logic       por_n_lv,       // por_n in the vdd_lv domain
+    output logic       por_lv          // its complement, high for reset
 );
 
     //--------------------------------------------------------------------------
     // parameters, three temperatures each
     //--------------------------------------------------------------------------
-    localparam int COUNT = 28;
+    localparam int COUNT = 33;
     localparam int V_REL0 = 0, V_REL_STEP = 1, V_AST0 = 2, V_AST_STEP = 3,
                    TAU_REL = 4, TAU_AST = 5, G_UP = 6, V_UP0 = 7, K_DN = 8,
                    V_DN0 = 9, C_FILT = 10, V_SH0 = 11, V_SH1 = 12, V_SL0 = 13,
                    V_SL1 = 14, V_JUNCTION = 15, C_BO = 16, V_ARM0 = 17,
                    V_ARM1 = 18, G_BO = 19, V_BO0 = 20, V_LET0 = 21, V_LET1 = 22,
                    W_SHALLOW = 23, W_MID = 24, W_DEEP = 25, V_JUNCTION_SLOPE = 26,
-                   R_JUNCTION = 27;
+                   R_JUNCTION = 27, LS_REL_N = 28, LS_REL_P = 29, LS_AST_N = 30,
+                   LS_AST_P = 31, LS_VDD = 32;
     localparam real DEPTH_SHALLOW = 0.3;   // V below V_AST, of w_shallow
     localparam real DEPTH_MID     = 1.0;   // V, of w_mid
     localparam real DEPTH_DEEP    = 0.0;   // V, of w_deep
@@ -78,7 +101,8 @@ module regard_model #(
                   "v_sh0", "v_sh1", "v_sl0", "v_sl1", "v_junction", "c_bo",
                   "v_arm0", "v_arm1", "g_bo", "v_bo0", "v_let0", "v_let1",
                   "w_shallow", "w_mid", "w_deep", "v_junction_slope",
-                  "r_junction"};
+                  "r_junction", "ls_rel_n", "ls_rel_p", "ls_ast_n", "ls_ast_p",
+                  "ls_vdd"};
         for (int k = 0; k < COUNT; k++)
             if (names[k] == name) return k;
         return -1;
@@ -228,6 +252,17 @@ module regard_model #(
         return at(V_LET0, t) + at(V_LET1, t) * v;
     endfunction
 
+    // the shifter's delay to a level of por_n, at 0 or more; k_rise for a
+    // rise of por_n, k_fall for a fall
+    function automatic real ls_delay(input logic level, input int k_rise,
+                                     input int k_fall, input real t);   // s
+        real d;
+        if (level === 1'b1)      d = at(k_rise, t);
+        else if (level === 1'b0) d = at(k_fall, t);
+        else                     d = 0.0;
+        return d > 0.0 ? d : 0.0;
+    endfunction
+
 
     //--------------------------------------------------------------------------
     // state
@@ -362,6 +397,71 @@ module regard_model #(
         end
         return best;
     endfunction
+
+    //--------------------------------------------------------------------------
+    // shifter
+    //--------------------------------------------------------------------------
+    logic pass_n = 1'b0;       // por_n as passed on to por_n_lv
+    logic pass_p = 1'b0;       // por_n as passed on to por_lv
+    bit   low_vdd = 1;         // reset held since vdd was below ls_vdd
+    logic por_low;             // por_n while vdd was last below ls_vdd
+
+    always begin : to_por_n_lv
+        logic level;
+        wait (loaded);
+        level = por_n;
+        if (pass_n !== level) begin
+            fork
+                @(por_n);
+                #(ls_delay(level, LS_REL_N, LS_AST_N, temperature) * 1e9) pass_n = level;
+            join_any
+            disable fork;
+        end else begin
+            @(por_n);
+        end
+    end
+
+    always begin : to_por_lv
+        logic level;
+        wait (loaded);
+        level = por_n;
+        if (pass_p !== level) begin
+            fork
+                @(por_n);
+                #(ls_delay(level, LS_REL_P, LS_AST_P, temperature) * 1e9) pass_p = level;
+            join_any
+            disable fork;
+        end else begin
+            @(por_n);
+        end
+    end
+
+    always begin : below_ls_vdd
+        wait (loaded);
+        if (vdd < at(LS_VDD, temperature)) begin
+            low_vdd = 1;
+            por_low = por_n;
+        end else if (low_vdd && pass_n === por_n && pass_p === por_n
+                     && (por_n !== por_low || released)) begin
+            low_vdd = 0;
+        end
+        @(vdd or por_n or pass_n or pass_p or released or temperature);
+    end
+
+    always begin : core_outputs
+        wait (loaded);
+        if (vdd_lv < V_LV_VALID) begin
+            por_n_lv = 1'bx;
+            por_lv   = 1'bx;
+        end else if (low_vdd) begin
+            por_n_lv = 1'b0;
+            por_lv   = 1'b1;
+        end else begin
+            por_n_lv = pass_n;
+            por_lv   = ~pass_p;
+        end
+        @(vdd_lv or low_vdd or pass_n or pass_p);
+    end
 
     //--------------------------------------------------------------------------
     // event loop

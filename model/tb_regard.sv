@@ -3,11 +3,22 @@
 //------------------------------------------------------------------------------
 // Plusargs: regard_params=FILE code=N temp=C
 //
-// A power-up with the timer idle, a shallow dip that must not trip, a deep
-// dip that must, a recovery, a brown-out pulse, a collapse of vdd to 0 V, a
-// power-down and a fast rise, each judged against the model's own levels at
-// the code and temperature given:
+// vdd_lv first with vdd at 0 V, a power-up with the timer idle, vdd_lv lost
+// for 1 us while released, a shallow dip that must not trip, a deep dip that
+// must, a recovery, a brown-out pulse, a collapse of vdd to 0 V, a
+// power-down, a power-up with vdd first and vdd_lv after it, and a fast
+// rise, each judged against the model's own levels at the code and
+// temperature given:
 //   - por_n is never unknown;
+//   - por_n_lv and por_lv, sampled every 20 ns: unknown while vdd_lv is below
+//     V_LV_VALID, never unknown above it; there, reset (0 and 1) while vdd
+//     is below ls_vdd, and once por_n has held a level for the longest of
+//     the shifter's delays, that level (por_lv its complement), unless vdd
+//     was below ls_vdd since por_n's rise;
+//   - each output switches the shifter's delay (at 0 or more) after por_n
+//     on the power-ups, the deep dip and the power-down;
+//   - the outputs show no release from the collapse to 0 V until por_n's
+//     release after it;
 //   - a release comes no lower than V_REL and no later than the front end's lag
 //     and the slowest charge of the filter allow;
 //   - an assertion comes no higher than V_AST and no later than the lag and
@@ -23,17 +34,22 @@
 `timescale 1ns/1fs
 
 module tb_regard;
-    real vdd = 0.0, temperature = 27.0;
+    real vdd = 0.0, vdd_lv = 0.0, temperature = 27.0;
     logic [3:0] trim = 4'b0000;
-    wire por_n;
+    wire por_n, por_n_lv, por_lv;
 
-    regard_model dut (.vdd(vdd), .trim(trim), .temperature(temperature), .por_n(por_n));
+    regard_model dut (.vdd(vdd), .vdd_lv(vdd_lv), .trim(trim), .temperature(temperature),
+                      .por_n(por_n), .por_n_lv(por_n_lv), .por_lv(por_lv));
 
     localparam real VTOP  = 3.3;     // V
     localparam real RAMP  = 100e-6;  // s, power-up and power-down
     localparam real DIP   = 10e-6;   // s, each edge of a dip
     localparam real FAST  = 10e-9;   // s, the fast rise
     localparam int  STEPS = 2000;    // points a ramp
+    localparam real VLV   = 1.2;     // V, the core supply
+    localparam real LV_RAMP = 10e-6; // s, its rise with vdd at 0 V
+    localparam real LV_EDGE = 100e-9; // s, each edge of its loss
+    localparam real SAMPLE  = 20e-9;  // s, between checks of the core outputs
 
     int code, checks = 0, failures = 0;
     real v_now = 0.0;
@@ -48,6 +64,125 @@ module tb_regard;
 
     // never unknown, once the model has its parameters
     always @(por_n) check(!$isunknown(por_n), "por_n is unknown");
+
+    //--------------------------------------------------------------------------
+    // core outputs
+    //--------------------------------------------------------------------------
+    real t_vdd = 0.0, t_lv = 0.0, t_low = 0.0;   // s, last change; vdd last below ls_vdd
+    real t_por_rise = -1.0, t_por_fall = -1.0, t_por = -1.0;
+    real t_n_rise = -1.0, t_n_fall = -1.0, t_p_rise = -1.0, t_p_fall = -1.0;
+    bit  no_release = 0;   // outputs must show reset
+    string no_release_what;
+
+    function automatic real now_s();
+        return $realtime * 1e-9;
+    endfunction
+
+    function automatic real ls_vdd();
+        return dut.at(dut.LS_VDD, temperature);
+    endfunction
+
+    // the shifter's delay as the model must take it
+    function automatic real shift(input int k);
+        real d;
+        d = dut.at(k, temperature);
+        return d > 0.0 ? d : 0.0;
+    endfunction
+
+    function automatic real settle();
+        real longest;
+        longest = shift(dut.LS_REL_N);
+        if (shift(dut.LS_REL_P) > longest) longest = shift(dut.LS_REL_P);
+        if (shift(dut.LS_AST_N) > longest) longest = shift(dut.LS_AST_N);
+        if (shift(dut.LS_AST_P) > longest) longest = shift(dut.LS_AST_P);
+        return longest + 1e-12;
+    endfunction
+
+    always @(vdd) begin
+        t_vdd = now_s();
+        if (dut.loaded && vdd < ls_vdd()) t_low = now_s();
+    end
+    always @(vdd_lv) t_lv = now_s();
+    always @(por_n) begin
+        t_por = now_s();
+        if (por_n === 1'b1) no_release = 0;
+        if (por_n === 1'b1) t_por_rise = t_por;
+        if (por_n === 1'b0) t_por_fall = t_por;
+    end
+    always @(por_n_lv) begin
+        if (por_n_lv === 1'b1) t_n_rise = now_s();
+        if (por_n_lv === 1'b0) t_n_fall = now_s();
+    end
+    always @(por_lv) begin
+        if (por_lv === 1'b1) t_p_rise = now_s();
+        if (por_lv === 1'b0) t_p_fall = now_s();
+    end
+    always @(por_n_lv or por_lv)
+        if (no_release && (por_n_lv === 1'b1 || por_lv === 1'b0))
+            check(0, {no_release_what, ": core outputs released"});
+
+    // the rules, away from the instants that vdd or vdd_lv change
+    initial begin
+        real t;
+        wait (dut.loaded);
+        forever begin
+            #(SAMPLE * 1e9);
+            t = now_s();
+            if (t == t_vdd || t == t_lv) continue;
+            if (vdd_lv < dut.V_LV_VALID) begin
+                check(por_n_lv === 1'bx && por_lv === 1'bx,
+                      $sformatf("vdd_lv at %.3f V: core outputs %b %b, not x", vdd_lv,
+                                por_n_lv, por_lv));
+            end else if ($isunknown(por_n_lv) || $isunknown(por_lv)) begin
+                check(0, $sformatf("core outputs %b %b with vdd_lv at %.3f V",
+                                   por_n_lv, por_lv, vdd_lv));
+            end else if (vdd < ls_vdd()) begin
+                check(por_n_lv === 1'b0 && por_lv === 1'b1,
+                      $sformatf("vdd at %.3f V: core outputs not in reset", vdd));
+            end else if (t - t_por > settle() && t != t_por) begin
+                if (por_n === 1'b0)
+                    check(por_n_lv === 1'b0 && por_lv === 1'b1,
+                          "core outputs not in reset with por_n low");
+                else if (t_low < t_por_rise)
+                    check(por_n_lv === 1'b1 && por_lv === 1'b0,
+                          "core outputs not released with por_n high");
+            end
+        end
+    end
+
+    // each output's last edge the shifter's delay after por_n's last edge
+    task automatic judge_shift(input string what, input bit rising);
+        real t0, n, p, want_n, want_p;
+        t0 = rising ? t_por_rise : t_por_fall;
+        n  = (rising ? t_n_rise : t_n_fall) - t0;
+        p  = (rising ? t_p_fall : t_p_rise) - t0;
+        want_n = shift(rising ? dut.LS_REL_N : dut.LS_AST_N);
+        want_p = shift(rising ? dut.LS_REL_P : dut.LS_AST_P);
+        if ($test$plusargs("verbose"))
+            $display("tb_regard: %s: por_n_lv %.3f ns, por_lv %.3f ns after por_n",
+                     what, n * 1e9, p * 1e9);
+        check(t0 >= 0.0 && n > -1e-15 && n - want_n < 1e-12 && want_n - n < 1e-12,
+              $sformatf("%s: por_n_lv %.3f ns after por_n, not %.3f ns", what,
+                        n * 1e9, want_n * 1e9));
+        check(t0 >= 0.0 && p > -1e-15 && p - want_p < 1e-12 && want_p - p < 1e-12,
+              $sformatf("%s: por_lv %.3f ns after por_n, not %.3f ns", what,
+                        p * 1e9, want_p * 1e9));
+    endtask
+
+    // vdd_lv from its present value to target in duration, STEPS points
+    task automatic ramp_lv(input real target, input real duration);
+        real start;
+        start = vdd_lv;
+        for (int i = 1; i <= STEPS; i++) begin
+            #((duration / STEPS) * 1e9);
+            vdd_lv = start + (target - start) * i / STEPS;
+        end
+    endtask
+
+    task automatic expect_core(input logic n, input logic p, input string what);
+        check(por_n_lv === n && por_lv === p,
+              $sformatf("%s: core outputs %b %b, not %b %b", what, por_n_lv, por_lv, n, p));
+    endtask
 
     // linear ramp of vdd from its present value, in STEPS points
     task automatic ramp(input real target, input real duration);
@@ -149,6 +284,15 @@ module tb_regard;
         check(dut.tmr >= dut.v_arm(VTOP, temperature) - 1e-9,
               $sformatf("%s: timer not armed, tmr %.3f V", what, dut.tmr));
         t_start = $realtime * 1e-9;
+        if (v_bottom < ls_vdd()) begin
+            no_release_what = what;
+            fork
+                begin
+                    wait (vdd < ls_vdd());
+                    no_release = 1;
+                end
+            join_none
+        end
         ramp(v_bottom, EDGE_BO);
         hold(width);
         ramp(VTOP, EDGE_BO);
@@ -205,6 +349,12 @@ module tb_regard;
         if (v_rel >= VTOP - 0.1)
             $fatal(1, "tb_regard: V_REL %.3f V leaves no room below %.1f V", v_rel, VTOP);
 
+        // core supply first, vdd at 0 V: unknown, then reset
+        expect_core(1'bx, 1'bx, "vdd_lv at 0 V");
+        ramp_lv(VLV, LV_RAMP);
+        hold(10e-6);
+        expect_core(1'b0, 1'b1, "vdd at 0 V, vdd_lv up");
+
         // power-up, the timer idle
         check(dut.tmr == 0.0, "power-up: timer not idle at the start");
         watch(VTOP, RAMP, 1'b1, 0.0);
@@ -212,6 +362,16 @@ module tb_regard;
         ramp(VTOP, RAMP * (VTOP - vdd) / VTOP);
         hold(50e-6);
         check(por_n === 1'b1, "power-up: not released at the top");
+        judge_shift("power-up", 1);
+        expect_core(1'b1, 1'b0, "power-up");
+
+        // vdd_lv lost for 1 us while released: unknown, then released again
+        ramp_lv(0.0, LV_EDGE);
+        hold(1e-6);
+        expect_core(1'bx, 1'bx, "vdd_lv lost");
+        ramp_lv(VLV, LV_EDGE);
+        expect_core(1'b1, 1'b0, "vdd_lv back");
+        hold(20e-6);
 
         // shallow dip, 100 mV above V_AST: no trip
         shallow = v_ast + 0.1;
@@ -227,12 +387,14 @@ module tb_regard;
         ramp(deep, DIP * (vdd - deep) / (VTOP - deep));
         hold(20e-6);
         check(por_n === 1'b0, "deep dip: not in reset at its bottom");
+        judge_shift("deep dip", 0);
         watch(VTOP, DIP, 1'b1, 1e-3);
         check(edge_seen, "recovery: no release");
         check(!edge_seen || edge_vdd >= v_rel - 0.002,
               $sformatf("recovery: release at %.4f V, below V_REL %.4f V", edge_vdd, v_rel));
         ramp(VTOP, DIP * (VTOP - vdd) / (VTOP - deep));
         hold(50e-6);
+        judge_shift("recovery", 1);
 
         // brown-out pulse: a dip to 1.0 V three times as wide as the shortest
         // that trips, then a collapse to 0 V held 5 us
@@ -246,6 +408,25 @@ module tb_regard;
         ramp(0.0, RAMP * vdd / VTOP);
         hold(20e-6);
         check(por_n === 1'b0, "power-down: not in reset at 0 V");
+        judge_shift("power-down", 0);
+        expect_core(1'b0, 1'b1, "power-down, vdd_lv up");
+
+        // vdd first, then vdd_lv in 1 us while the macro holds reset at 1 V
+        ramp_lv(0.0, LV_EDGE);
+        ramp(1.0, RAMP / VTOP);
+        expect_core(1'bx, 1'bx, "vdd first");
+        ramp_lv(VLV, 1e-6);
+        hold(5e-6);
+        expect_core(1'b0, 1'b1, "vdd first, then vdd_lv");
+        watch(VTOP, RAMP * (VTOP - 1.0) / VTOP, 1'b1, 1e-3);
+        check(edge_seen, "vdd first: no release");
+        ramp(VTOP, RAMP * (VTOP - vdd) / VTOP);
+        hold(50e-6);
+        judge_shift("vdd first", 1);
+        watch(0.0, RAMP, 1'b0, 20e-6);
+        check(edge_seen, "vdd first: no assertion on the power-down");
+        ramp(0.0, RAMP * vdd / VTOP);
+        hold(20e-6);
 
         // fast rise: held for at least the fastest charge after the top
         watch(VTOP, FAST, 1'b1, 0.0);

@@ -753,7 +753,19 @@ def test_testbench_passes_the_model(tb_binary, code, temp):
     assert done.returncode == 0 and "tb_regard: PASS" in done.stdout, done.stdout[-500:]
 
 
-@pytest.mark.parametrize("patch", ["model_filter_skipped.patch", "model_unknown_low.patch"])
+def test_model_shifter_known_delays(tb_binary):
+    # the release to por_n_lv -2 ns, taken at 0; everything else as given
+    done = run(tb_binary, f"+regard_params={KNOWN}", "+code=0", "+temp=27", "+verbose")
+    assert done.returncode == 0, done.stdout[-500:]
+    lines = [line for line in done.stdout.splitlines() if "after por_n" in line]
+    assert "power-up: por_n_lv 0.000 ns, por_lv 3.000 ns after por_n" in lines[0]
+    assert "deep dip: por_n_lv 11.000 ns, por_lv 17.000 ns after por_n" in lines[1]
+    assert any("power-down: por_n_lv 11.000 ns, por_lv 17.000 ns" in line for line in lines)
+
+
+@pytest.mark.parametrize("patch", ["model_filter_skipped.patch", "model_unknown_low.patch",
+                                   "model_shifter_swapped.patch", "model_shifter_early.patch",
+                                   "model_shifter_unknown.patch"])
 def test_testbench_fails_a_planted_model_bug(tmp_path, patch):
     copy = tmp_path / "copy"
     (copy / "model").mkdir(parents=True)
