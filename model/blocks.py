@@ -42,10 +42,11 @@ TEMPERATURES = (-40.0, 27.0, 125.0)     # C, the model's temperature terms
 TRIP_CODES   = (-8, 0, 7)               # codes of the slow trip runs
 LAG_CODE     = 0
 VMAX         = 3.6                      # V, top of every trip ramp
+TRIP_POINTS  = 2000                     # steps a trip ramp, 1.8 mV of VDD each
 SLOW_RAMP    = 1e-3                     # s, trip levels (lag below 0.4 mV)
 LAG_RAMP     = 100e-6                   # s, lag of the front end, at the rows' ramp
 HOLD         = 50e-6                    # s, at VMAX between rise and fall
-FILTER_VDD   = (1.8, 3.6, 0.15)         # V, supply sweep of the filter run
+FILTER_VDD   = (1.8, 3.6, 0.3)          # V, supply sweep of the filter run
 FILTER_STEP  = 0.05                     # V, filt sweep of the filter run
 CAP_FREQ     = 1e6                      # Hz
 CAP_SHARE    = 0.25                     # filt at this share of VDD
@@ -239,7 +240,7 @@ def trip_deck(header, netlist, temperature, code, ramp):
               f"{stop:g} 0)\n"
             + "EHALF half 0 vdd 0 0.5\n"
             + macro("T", "vdd", code, detb="detb", filt="filt", por="por")
-            + f".tran {ramp / 4000:g} {stop:g} 0 {ramp / 4000:g} uic\n"
+            + f".tran {ramp / TRIP_POINTS:g} {stop:g} 0 {ramp / TRIP_POINTS:g} uic\n"
             + f".meas tran v_release find v(vdd) when v(detb)=v(half) "
               f"fall=last from={0.1 / VMAX * ramp:g} to={rise_end:g}\n"
             + f".meas tran v_assert find v(vdd) when v(detb)=v(half) "
