@@ -19,7 +19,11 @@ codes, inside the project's window of 20-60 us. The macro has no clock and no lo
                   ^ fb                     |                  (C0, cap_cmim)   ^ clamp            |
                   +------------------------+                                   |                  |
                     fb shorted to vss while detb is high              [regard_stretch] <----------+
-                                                                      (C_BO, cap_cmim)
+                                                                      (C_BO, cap_cmim)            |
+                                                                                                  |
+ vdd_lv ----------------------------------------------------------> [regard_shifter] <------------+
+                                                                          |  (sg13_hv input, sg13_lv outputs)
+                                                                          +--> por_n_lv, por_lv
 ```
 
 ## 1 Results
