@@ -13,8 +13,8 @@ CSUP    vddp  0     100p
 VMETER  vddp  vddm  0
 EHALF   half  0     vddp 0 0.5
 
-* core supply, the same 2 ohm and 100 pF
-VLV     srclv 0     pwl(0 {vdd_lv} 1 {vdd_lv})
+* core supply, the same 2 ohm and 100 pF, up in 1 us from the start
+VLV     srclv 0     pwl(0 0 1u {vdd_lv})
 RLV     srclv vlvp  2
 CLV     vlvp  0     100p
 VMETLV  vlvp  vlvm  0

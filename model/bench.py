@@ -453,7 +453,8 @@ def main():
         transistors = spice(folder, "transistors", deck, ("vth_high",))["vth_high"]
 
         # untrimmed over temperature
-        untrimmed = [release(model_ramp(binary, params, vdd, 0, t), f"untrimmed at {t:g} C")
+        untrimmed = [release(model_ramp(binary, params, vdd, 0, t, extra=["+rise_only"]),
+                             f"untrimmed at {t:g} C")
                      for t in UNTRIMMED_T]
         highest, lowest = worst(untrimmed)
 

@@ -2,7 +2,7 @@
 // tb_ramp.sv   One rise and fall of the REGARD model, its figures printed
 //------------------------------------------------------------------------------
 // Plusargs: regard_params=FILE vdd=V trise=S tfall=S code=N temp=C
-// [hold=S] [points=N] [floor=V]
+// [hold=S] [points=N] [floor=V] [rise_only]
 //
 // VDD rises from 0 to vdd in trise, holds, falls to 0 in tfall and holds, in
 // `points` steps a ramp. Printed, as "name = value" (V, s):
@@ -12,7 +12,8 @@
 //   t_filter      the release less the front end's release
 //   t_hold        the release less the time VDD reached 3.0 V (negative when
 //                 the release comes first)
-// A rise with no release prints released = 0 and no thresholds.
+// A rise with no release prints released = 0 and no thresholds. With rise_only
+// the run ends after the hold at the top and prints no vth_low.
 `timescale 1ns/1fs
 
 module tb_ramp;
@@ -25,7 +26,7 @@ module tb_ramp;
     real v_final, t_rise, t_fall, t_hold_level, floor, v_level;
     int code, points;
     real t_start_fall, t_release, t_assert, v_release, v_assert, t_level, t_rel_level;
-    bit seen_release = 0, seen_assert = 0;
+    bit seen_release = 0, seen_assert = 0, rise_only = 0;
 
     // ramp value at time t (s), the exact ramp, not its steps
     function automatic real ramp_at(input real t);
@@ -62,6 +63,7 @@ module tb_ramp;
         if (!$value$plusargs("hold=%f", t_hold_level)) t_hold_level = 20e-6;
         if (!$value$plusargs("points=%d", points)) points = 4000;
         if (!$value$plusargs("floor=%f", floor)) floor = 0.0;
+        rise_only = $test$plusargs("rise_only");
         if (code < -8 || code > 7) $fatal(1, "tb_ramp: code %0d outside -8..7", code);
         trim = code[3:0];
         // the hold after the rise must outlast the filter's slowest charge
@@ -72,11 +74,13 @@ module tb_ramp;
             vdd = v_final * i / points;
         end
         #((t_hold_level) * 1e9);
-        for (int i = 1; i <= points; i++) begin
-            #((t_fall / points) * 1e9);
-            vdd = v_final * (points - i) / points;
+        if (!rise_only) begin
+            for (int i = 1; i <= points; i++) begin
+                #((t_fall / points) * 1e9);
+                vdd = v_final * (points - i) / points;
+            end
+            #((t_hold_level) * 1e9);
         end
-        #((t_hold_level) * 1e9);
 
         if (seen_release) begin
             v_level = dut.v_rel(code, temperature);
@@ -88,7 +92,7 @@ module tb_ramp;
             $display("t_filter = %.6e", t_release - dut.t_trip);
             if (v_final >= 3.0) $display("t_hold = %.6e", t_release - time_at_level(3.0));
             if (seen_assert) $display("vth_low = %.6f", v_assert);
-            else $display("asserted = 0");
+            else if (!rise_only) $display("asserted = 0");
         end else begin
             $display("released = 0");
         end

@@ -722,6 +722,14 @@ def test_model_known_release(ramp_binary):
     assert figures["vth_low"] == pytest.approx(2.0, abs=0.0015)
 
 
+def test_model_rise_only_gives_the_same_release_and_no_fall(ramp_binary):
+    done = run(ramp_binary, f"+regard_params={KNOWN}", "+vdd=3.3", "+trise=1e-4",
+               "+tfall=1e-4", "+code=0", "+temp=27", "+rise_only")
+    figures = bench.read_model(done.stdout, done.returncode, done.stderr)
+    assert figures["vth_high"] == pytest.approx(2.533, abs=0.0015)
+    assert "vth_low" not in figures and "asserted" not in figures
+
+
 def test_model_follows_code_and_temperature(ramp_binary):
     assert ramp_figures(ramp_binary, code=3)["vth_high"] == pytest.approx(2.383, abs=0.0015)
     assert ramp_figures(ramp_binary, code=-8)["vth_high"] == pytest.approx(2.933, abs=0.0015)
