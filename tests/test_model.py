@@ -172,9 +172,9 @@ def test_dip_points_and_deck():
         blocks.dip_points(0, 3.3, 1.0, -1e-9)
     deck = blocks.dip_deck("h", "n", 125, 1.0, 20e-9)
     assert ".temp 125" in deck and "VTM tm 0 0" in deck and instance(deck)[13] == "tm"
-    assert "pwl(0 0 1e-05 3.3 2.5e-05 3.3 2.5005e-05 1 2.5025e-05 1 2.503e-05 3.3" in deck
+    assert "pwl(0 0 5e-06 3.3 1.5e-05 3.3 1.5005e-05 1 1.5025e-05 1 1.503e-05 3.3" in deck
     assert "(v(por) lt v(half)) * (v(vdd) gt 2)" in deck
-    assert "integ low from=2.5e-05 to=3.003e-05" in deck
+    assert "integ low from=1.5e-05 to=2.003e-05" in deck
 
 
 def test_shifter_deck_drives_the_core_side():
