@@ -94,17 +94,27 @@ meas tran wrong1c find wrong at=$&t_c
 meas tran wrong1d find wrong at=$&t_d
 meas tran wrong1e find wrong at=$&t_e
 meas tran wrong1f find wrong at=$&t_f
-* delays, por_n at VDD/2 to each output at vdd_lv/2
-meas tran t_rel     when v(por_n)=v(half) rise=1 from=$&t_up1
-meas tran t_rel_n   when v(por_n_lv)=v(halflv) rise=1 from=$&t_up1
-meas tran t_rel_p   when v(por_lv)=v(halflv) fall=1 from=$&t_up1
-meas tran t_ast     when v(por_n)=v(half) fall=1 from=$&t_fall1
-meas tran t_ast_n   when v(por_n_lv)=v(halflv) fall=1 from=$&t_fall1
-meas tran t_ast_p   when v(por_lv)=v(halflv) rise=1 from=$&t_fall1
-let t_rel_last      = (t_rel_n gt t_rel_p)*t_rel_n + (t_rel_n le t_rel_p)*t_rel_p
-let t_ast_last      = (t_ast_n gt t_ast_p)*t_ast_n + (t_ast_n le t_ast_p)*t_ast_p
-let ls_release_ns   = (t_rel_last - t_rel)*1e9
-let ls_assertion_ns = (t_ast_last - t_ast)*1e9
+* delays, por_n at VDD/2 to each output at vdd_lv/2, as the time that the
+* output disagrees with por_n within 1 us of por_n's edge: early or late
+* counts alike, and an output that never follows reads as 1000 ns
+* the release between VDD's 2.0 V and the fall, the assertion on the fall
+* before VDD is down to 1.9 V
+let t_2v = t_up1 + 2.0/vdd*t_ramp
+meas tran t_rel when v(por_n)=v(half) rise=1 from=$&t_2v to=$&t_fall1
+meas tran t_ast when v(por_n)=v(half) fall=1 from=$&t_fall1 to=$&t_e
+let por_high = v(por_n) gt v(half)
+let n_off    = abs((v(por_n_lv) gt v(halflv)) - por_high)
+let p_off    = abs((v(por_lv) lt v(halflv)) - por_high)
+let t_rel_a  = t_rel - 1u
+let t_rel_b  = t_rel + 1u
+let t_ast_a  = t_ast - 1u
+let t_ast_b  = t_ast + 1u
+meas tran rel_n integ n_off from=$&t_rel_a to=$&t_rel_b
+meas tran rel_p integ p_off from=$&t_rel_a to=$&t_rel_b
+meas tran ast_n integ n_off from=$&t_ast_a to=$&t_ast_b
+meas tran ast_p integ p_off from=$&t_ast_a to=$&t_ast_b
+let ls_release_ns   = ((rel_n gt rel_p)*rel_n + (rel_n le rel_p)*rel_p)*1e9
+let ls_assertion_ns = ((ast_n gt ast_p)*ast_n + (ast_n le ast_p)*ast_p)*1e9
 let ls_delay_ns     = (ls_release_ns gt ls_assertion_ns)*ls_release_ns
 +                   + (ls_release_ns le ls_assertion_ns)*ls_assertion_ns
 print ls_release_ns ls_assertion_ns ls_delay_ns

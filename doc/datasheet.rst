@@ -202,17 +202,23 @@ release above 3.0 V, so those nine points hold no release.
 --------------------
 
 por_n is valid from the lowest VDD at which it stays below VDD/2 until the release. The
-table gives it from the floor bench of make sweep on a 100 ms rise to each corner's supply
-(extracted, runs under build/sweep/CORNER/spec/floor). A floor of 0 V means that por_n
-never rose above VDD/2 before the release. The sweep counts a release only above the floor.
+table gives it from the floor bench on a 100 ms rise to each corner's supply, with vdd_lv
+brought up in 1 us at the start as every bench's harness does (extracted, signoff sim of
+model/sweep.toml, bench floor). A floor of 0 V would mean that por_n never rose above
+VDD/2 before the release. The sweep counts a release only above the floor.
 
 =========  =============  ====================
 Corner     Floor (V)      VDD at release (V)
 =========  =============  ====================
-tt         0.000          2.711
-ss_cold    0.000          2.650
+tt         0.210          2.711
+ss_cold    0.210          2.650
 ff_hot     0.351          2.683
 =========  =============  ====================
+
+With vdd_lv up and vdd at 0 V, the gate of the level shifter's input PMOS couples 20-30 mV
+onto the otherwise undriven por_n, which sits above VDD/2 until VDD reaches about 0.2 V.
+Before the level shifter was added, the floor was 0 V at tt and ss_cold. The core-domain
+outputs are not affected: they show reset from vdd_lv's first 0.6 V on (section 10).
 
 9 Brown-out pulse
 -----------------

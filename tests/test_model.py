@@ -137,7 +137,7 @@ def test_every_deck_once_at_each_temperature(tmp_path):
     for tag in ("-40C", "+27C", "+125C"):
         assert f"trip_code-8_{tag}" in stems and f"lag_code+0_{tag}" in stems
         assert f"filter_{tag}" in stems and f"cap_{tag}" in stems
-        assert f"schmitt3_{tag}" in stems
+        assert f"schmitt2_{tag}" in stems
         for kind in ("clamp", "arm", "rundown", "letgo", "timercap", "shifter"):
             assert f"{kind}_{tag}" in stems
 

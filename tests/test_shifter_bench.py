@@ -20,37 +20,47 @@ RUN2_UP   = 100e-6 * 2.5 / 3.3
 
 
 def stand_in(rise_ns=50, fall_ns=20, reset_na=20, released_na=50,
-             remembers=False, output_on_vdd=False, releases=True):
-    """The stand-in macro. por_n is VDD once VDD is above 2.5 V. The core
-    side's state is a step rise_ns after VDD's crossing on the release and
-    fall_ns after it on the assertion, placed by the deck's parameter run;
-    rst settles toward vdd_lv (reset) or vss (released) in 1 ns and the
+             remembers=False, output_on_vdd=False, releases=True, stuck=False):
+    """The stand-in macro. por_n is VDD from VDD's crossing of 2.5 V on the
+    rise to its crossing on the fall. The core side's state follows rise_ns
+    later on the release and fall_ns later on the assertion. Both are steps
+    placed by the deck's parameter run. rst settles toward vdd_lv (reset) or vss (released) in 1 ns and the
     outputs switch in a few ns. A shifter that remembers drives rst only
-    while VDD is above 1 V. vdd_lv draws reset_na or released_na."""
+    while VDD is above 1 V. vdd_lv draws reset_na or released_na. A stuck
+    shifter holds por_lv at vdd_lv."""
     hold = "(v(vdd,vss) > 1 ? 1 : 0)" if remembers else "1"
     top = "v(vdd,vss)" if output_on_vdd else "v(vdd_lv,vss)"
-    level = "2.5" if releases else "99"
-    on = (f"{{run == 1 ? {RUN1_UP + rise_ns * 1e-9:.9g} : "
-          f"(run == 2 ? {RUN2_UP + rise_ns * 1e-9:.9g} : 1)}}")
-    off = f"{{run == 1 ? {RUN1_DOWN + fall_ns * 1e-9:.9g} : 2}}"
-    if not releases:
-        on, off = "1", "2"
+    # the states' steps, 1 ns long, at run 1's or run 2's crossings; never in
+    # run 3. por_n's own state steps at the crossing, the core side's later.
+    def steps(rise, fall):
+        if not releases:
+            return "pwl(0 0 1 0 2 0)"
+        on = (f"run == 1 ? {RUN1_UP + rise:.9g} : "
+              f"(run == 2 ? {RUN2_UP + rise:.9g} : 1)")
+        off = f"run == 1 ? {RUN1_DOWN + fall:.9g} : 2"
+        return f"pwl(0 0 {{{on}}} 0 {{({on}) + 1n}} 1 {{{off}}} 1 {{({off}) + 1n}} 0)"
+
+    if stuck:
+        por_lv = "BPL por_lv vss v = v(vdd_lv,vss)\n"
+    else:
+        por_lv = (f"BPL por_lv vss v = {top}"
+                  "*(0.5 + 0.5*tanh((v(rst,vss) - 0.5*v(vdd_lv,vss))/100m))\n")
     return (
         "* stand-in for the macro\n"
         f".subckt regard {PORTS}\n"
         "RVDD vdd vss 1meg\n"
-        f"BPOR por_n vss v = v(vdd,vss) * (0.5 + 0.5*tanh((v(vdd,vss) - {level})/10m))\n"
+        f"VPOR up vss {steps(-0.5e-9, -0.5e-9)}\n"
+        "BPOR por_n vss v = v(vdd,vss) * v(up,vss)\n"
         "XLS vdd vss vdd_lv por_n por_n_lv por_lv shifter\n"
         ".ends\n"
         ".subckt shifter vdd vss vdd_lv por_n por_n_lv por_lv\n"
-        f"VREL rel vss pwl(0 0 {on} 0 {{{on[1:-1] if on.startswith('{') else on} + 1n}} 1"
-        f" {off} 1 {{{off[1:-1] if off.startswith('{') else off} + 1n}} 0)\n"
+        f"VREL rel vss {steps(rise_ns * 1e-9, fall_ns * 1e-9)}\n"
         "CRST rst vss 100f\n"
         f"BRST vss rst i = 1e-4*{hold}*(v(vdd_lv,vss)*(1 - v(rel,vss)) - v(rst,vss))\n"
         "BRSTB rstb vss v = v(vdd_lv,vss) - v(rst,vss)\n"
         "BPN por_n_lv vss v = v(vdd_lv,vss)*(0.5 - 0.5*tanh((v(rst,vss) - 0.5*v(vdd_lv,vss))/100m))\n"
-        f"BPL por_lv vss v = {top}*(0.5 + 0.5*tanh((v(rst,vss) - 0.5*v(vdd_lv,vss))/100m))\n"
-        f"BLV vdd_lv vss i = {reset_na}n + ({released_na}n - {reset_na}n)"
+        + por_lv
+        + f"BLV vdd_lv vss i = {reset_na}n + ({released_na}n - {reset_na}n)"
         "*(0.5 - 0.5*tanh((v(rst,vss) - 0.5*v(vdd_lv,vss))/100m))\n"
         ".ends\n")
 
@@ -65,8 +75,9 @@ def test_delays_currents_and_a_clean_sequence(tmp_path):
     assert figures["ls_current_na"] == pytest.approx(50, rel=0.02)
     assert figures["ls_sequence"] == 0
     # every net of the core side stays between vss and vdd_lv, but for the
-    # loads' outputs, which overshoot the rails by some tens of mV on the edges
-    assert figures["lv_stress_v"] == pytest.approx(1.2, abs=0.04)
+    # loads' outputs, which overshoot the rails by some tens of mV on the
+    # stand-in's sub-nanosecond edges
+    assert figures["lv_stress_v"] == pytest.approx(1.2, abs=0.06)
 
 
 def test_the_later_edge_and_the_larger_current_win_in_the_other_order(tmp_path):
@@ -76,6 +87,13 @@ def test_the_later_edge_and_the_larger_current_win_in_the_other_order(tmp_path):
     assert figures["ls_assertion_ns"] == pytest.approx(40, abs=3)
     assert figures["ls_delay_ns"] == pytest.approx(40, abs=3)
     assert figures["ls_current_na"] == pytest.approx(60, rel=0.02)
+
+
+def test_an_output_that_never_follows_reads_as_the_whole_window(tmp_path):
+    figures, output = run(tmp_path, "shifter.sp", stand_in(stuck=True))
+    assert figures["ls_release_ns"] == pytest.approx(1000, abs=3), output[-3000:]
+    assert figures["ls_assertion_ns"] == pytest.approx(1000, abs=3)
+    assert figures["ls_delay_ns"] == pytest.approx(1000, abs=3)
 
 
 def test_a_current_pushed_back_into_vdd_lv_counts_by_its_size(tmp_path):

@@ -176,7 +176,7 @@ def test_search_deck_stops_at_the_ramp_end():
     assert ".param code = -3\n" in deck
     assert f".include {search.HARNESS}\n" in deck
     assert "pwl(0 0 0.0001 2.78)\n" in deck
-    assert ".tran 5n 0.0001 0 2.5e-08 uic\n" in deck
+    assert ".tran 5n 0.0001 0 5e-08 uic\n" in deck
     assert "find v(por_n) at=0.0001\n" in deck
     assert deck.index(".include /h/header.spice") < deck.index(".param code")
 

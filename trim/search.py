@@ -40,6 +40,7 @@ SPICE   = ["ngspice", "-b"]
 # search conditions
 TARGET      = 2.78      # V, release target at the ramp's end
 RAMP        = 100e-6    # s, every rise
+STEPS       = 2000      # largest step a rise, 1.4-1.8 mV of VDD
 HOLD        = 20e-6     # s, after the rise to vdd, as in the thresholds bench
 VDD_START   = 0.1       # V, crossings count once VDD has passed this
 TEMPERATURE = 27        # C, production trim
@@ -193,7 +194,7 @@ def search_deck(header, netlist, code):
                       header, netlist, code)
             + deck_circuit(f"pwl(0 0 {RAMP:g} {TARGET})")
             + "\n* run to the ramp's end, no hold\n"
-            f".tran 5n {RAMP:g} 0 {RAMP / 4000:g} uic\n"
+            f".tran 5n {RAMP:g} 0 {RAMP / STEPS:g} uic\n"
             f".meas tran por_end  find v(por_n) at={RAMP:g}\n"
             f".meas tran half_end find v(half)  at={RAMP:g}\n"
             ".end\n")
@@ -206,7 +207,7 @@ def threshold_deck(header, netlist, code):
                       header, netlist, code)
             + deck_circuit(f"pwl(0 0 {RAMP:g} {{vdd}} {stop:g} {{vdd}})")
             + "\n* run and measure\n"
-            f".tran 5n {stop:g} 0 {RAMP / 4000:g} uic\n"
+            f".tran 5n {stop:g} 0 {RAMP / STEPS:g} uic\n"
             ".meas tran vth_high find v(vddp) when v(por_n)=v(half) rise=1 "
             f"from={{{VDD_START}/vdd*{RAMP:g}}}\n"
             ".end\n")
