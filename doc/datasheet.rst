@@ -20,6 +20,12 @@ and runs down through a small mirror of the bias once reset is asserted. While i
 about an NMOS threshold, a clamp holds the filter discharged. A power-up from 0 V finds tmr
 at 0 V, so the timer stays idle and the power-up is unchanged.
 
+A level shifter gives the reset in the 1.2 V core domain as por_n_lv and its complement
+por_lv, from sg13_lv inverters in an NWell of their own on vdd_lv (section 10). Its input
+stage is sg13_hv on vdd_lv and pulls down only while por_n and vdd are both high, so with
+vdd absent the core outputs show reset. vdd_lv draws only leakage, and no current flows
+between vdd and vdd_lv when either is absent.
+
 The macro contains no feedback amplifier and no self-biased block. The bias is fed from vdd
 through the rppd string and has one operating point, and the detector and the Schmitt
 trigger are regenerative by design. No stability or start-up figure therefore applies. The
@@ -28,13 +34,13 @@ fast_ramp_hold.
 
 Every figure below names the run that made it and the netlist behind it. "Extracted" is
 Magic's extraction of the drawn macro (capacitance only), "model" is the real-number model
-of section 11 with the parameters that its block runs on the extraction gave. Rows marked
+of section 12 with the parameters that its block runs on the extraction gave. Rows marked
 "own" are the project's design targets for the later work, beside the specification's.
 
 2 Block diagram
 ---------------
 
-The six blocks are connected as drawn below.
+The seven blocks are connected as drawn below.
 
 ::
 
@@ -46,7 +52,11 @@ The six blocks are connected as drawn below.
                    ^ fb                      |                 (C0, 1 pF)   ^                      |
                    +-------------------------+                              | clamp                |
                      fb shorted to vss while detb is high              regard_stretch <------------+
-                                                                        (C_BO, 1.2 pF)
+                                                                        (C_BO, 1.2 pF)             |
+                                                                                                   |
+    vdd_lv ------------------------------------------------------------> regard_shifter <----------+
+                                                                          (sg13_hv in, sg13_lv out)
+                                                                                 +--> por_n_lv, por_lv
 
 3 Pins
 ------
@@ -60,7 +70,13 @@ vdd            supply     3.0-3.6 V, ramps from 0 V
 vss            ground     ground and substrate
 trim3..trim0   input      static trim code t = -8 trim3 + 4 trim2 + 2 trim1 + trim0
 por_n          output     low while reset is asserted, vdd once released
+vdd_lv         supply     1.08-1.32 V core supply, in either order with vdd
+por_n_lv       output     por_n in the vdd_lv domain: low while reset is asserted
+por_lv         output     the complement of por_n_lv: high while reset is asserted
 =============  =========  ==================================================================
+
+por_n drives an sg13_hv inverter and 20 fF, and each core output an sg13_lv inverter and
+20 fF.
 
 4 Operation
 -----------
@@ -77,6 +93,10 @@ Once por_n has been released, every assertion starts the brown-out timer, and th
 comes at the later of the usual release and the end of the timer's run plus the filter's
 charge time. A dip that trips therefore gives a whole pulse and one that does not trip
 gives none (section 9).
+
+por_n_lv follows por_n within a few nanoseconds whenever vdd_lv is up, and shows reset
+while vdd is absent, so the core sees reset in every order of the two supplies (section
+10).
 
 5 Trim
 ------
@@ -186,7 +206,7 @@ On 1-100 ns rises the model holds the reset 4-7 % longer than the transistors at
 front end releases a fixed delay tau_rel after VDD passes V_REL, the delay that the block
 runs measure on a ramp, where a first-order lag had held it 19 % longer. The row
 fast_ramp_hold of the sign-off run holds the transistors to at least 500 ns over 1-100 ns
-rises at every corner (section 10).
+rises at every corner (section 11).
 
 The plot gives both thresholds against the ramp time at each corner's own code (left) and
 the reset width against the rise time (right), model lines and extracted points at tt
@@ -218,7 +238,8 @@ ff_hot     0.351          2.683
 With vdd_lv up and vdd at 0 V, the gate of the level shifter's input PMOS couples 20-30 mV
 onto the otherwise undriven por_n, which sits above VDD/2 until VDD reaches about 0.2 V.
 Before the level shifter was added, the floor was 0 V at tt and ss_cold. The core-domain
-outputs are not affected: they show reset from vdd_lv's first 0.6 V on (section 10).
+outputs are not affected: they show reset at 0.6 of vdd_lv's level on its rise and from
+then on (section 10).
 
 9 Brown-out pulse
 -----------------
@@ -311,7 +332,72 @@ for at least 1 ms at 125 C with no measurable loss of pulse. A straight extrapol
 the droop, which no run checks, puts a 10 % shorter pulse after about 30 ms at ff_hot and
 about 100 ms at tt and 27 C.
 
-10 Characteristics
+10 1.2 V output
+---------------
+
+regard_shifter gives por_n in the vdd_lv domain. Its input stage is sg13_hv on vdd_lv,
+because its gates see por_n and vdd at up to 3.6 V: a 1/0.5 um PMOS from vdd_lv, gated by
+por_n, pulls the inner node rst up (reset), and two 1/0.5 um NMOS in series, gated by
+por_n and by vdd, pull it down. rst drives the output inverter of por_n_lv, and an inner
+inverter drives the output inverter of por_lv. These three inverters are sg13_lv, in an
+NWell of their own on vdd_lv. The input trips at 0.53-0.62 V of por_n, so the release
+reaches the core before por_n reaches VDD/2. Because the pull-down needs vdd, a vdd that
+is absent or collapsing leaves rst pulled up, and the core sees reset whatever level
+por_n floats at. The only links between the domains are gates, so no current flows
+between vdd and vdd_lv when either is absent.
+
+The table gives the shifter bench's figures at each corner (extracted, sign-off run of
+regard.toml, 3.3 and 3.6 V, with vdd_lv at 1.2 V at tt, 1.08 V at ss_cold and 1.32 V at
+ff_hot). The delay is the time that an output disagrees with por_n within 1 us of por_n's
+edge, the later of por_n_lv and por_lv, on the release after a 100 us rise and on the
+assertion on a 100 us fall. The current is the static current into vdd_lv, the larger in
+size of reset and released. The stress is the widest spread between the nets that the
+sg13_lv devices and their loads touch, over the bench's three runs, which bounds the
+voltage across every sg13_lv device.
+
+=========  ===============  =================  ================  ============  ============
+Corner     Release (ns)     Assertion (ns)     vdd_lv (nA)       Stress (V)    Sequence
+=========  ===============  =================  ================  ============  ============
+tt         3.09 to 3.11     4.72 to 4.73       0.09 to 0.11      1.234         0 errors
+ss_cold    1.93 to 1.94     6.50 to 6.71       0.17 to 0.18      1.142         0 errors
+ff_hot     4.78 to 4.79     4.40 to 4.43       14.4              1.341         0 errors
+=========  ===============  =================  ================  ============  ============
+
+The project's own limits are 100 ns (ls_delay), 100 nA (ls_current) and 1.40 V
+(lv_stress). At tt and ss_cold the reset figure is 0.1-0.2 nA out of vdd_lv, taken while
+VDD rises at 33 mV/us, which is the ramp's displacement current through the input stage's
+gates. With vdd at 0 V vdd_lv draws 0.08 nA at tt and 13 nA at ff_hot. The function bench
+checks both core outputs at its six checkpoints at every corner and supply and finds no
+error (row ls_function).
+
+The outputs in each order of the supplies are listed below, from the shifter bench's three
+runs. Reset is due while VDD is below 2.0 V or por_n is below VDD/2, and the row
+ls_sequence counts the checkpoints, with vdd_lv above half its level, at which either
+output shows the wrong state. It found none at any corner or supply.
+
+==========================================  ===============================================
+Sequence                                    por_n_lv and por_lv
+==========================================  ===============================================
+vdd_lv rises in 100 us with vdd at 0 V      reset, checked at 0.6 of vdd_lv's rise and at
+                                            its level
+then vdd rises in 100 us                    reset until por_n releases, then released
+                                            within 2-5 ns
+vdd falls in 100 us with vdd_lv up          reset within 4-7 ns of por_n's assertion, and
+                                            reset with vdd at 0 V
+vdd up first, vdd_lv rises in 1 us          follow por_n from vdd_lv's arrival: reset
+                                            while por_n holds reset, released after
+vdd_lv lost for 1 us while released         fall with vdd_lv, and released again once it
+                                            is back
+vdd at 0 V, shifter started released        reset within nanoseconds, from initial
+(initial conditions), vdd_lv up             conditions that a latch would have kept
+vdd_lv at 0 V                               unpowered, near 0 V (not judged)
+==========================================  ===============================================
+
+The model (section 12) gives the core outputs with the delays of a block run at each
+corner, shows reset while vdd is below its valid level, and gives both outputs as unknown
+while vdd_lv is below 0.6 V.
+
+11 Characteristics
 ------------------
 
 The table gives the range over the tt, ss_cold and ff_hot corners at 3.3 and 3.6 V final
@@ -324,29 +410,34 @@ Parameter                                  Limit            Extracted        Uni
 =========================================  ===============  ===============  ======
 V_TH,HIGH, 100 us rise                     2.60 to 2.95     2.739 to 2.797   V
 V_TH,LOW, 100 us fall                      2.00 to 2.45     2.077 to 2.291   V
-Hysteresis                                 at least 0.25    0.448 to 0.686   V
-Hysteresis, 20 mismatch samples, tt        at least 0.25    0.535 to 0.556   V
+Hysteresis                                 at least 0.25    0.448 to 0.685   V
+Hysteresis, 20 mismatch samples, tt        at least 0.25    0.534 to 0.557   V
 V_TH,HIGH before trim, 27 C, 3.3 V         reported         2.703 to 2.806   V
-V_TH,HIGH, 10 us rise                      reported         3.255 to 3.487   V
+V_TH,HIGH, 10 us rise                      reported         3.256 to 3.488   V
 V_TH,LOW, 10 us fall                       reported         1.841 to 2.032   V
-Prolonged reset after 1-100 ns rises       at least 500     1336 to 2124     ns
+Prolonged reset after 1-100 ns rises       at least 500     1337 to 2125     ns
 Ripple margin, 300 mVpp at 100 MHz         at least 0       1.042 to 1.149   V
 Quiescent current, 3.3 V, 27 C             at most 20       5.72 to 7.30     uA
-Peak current, 100 us ramps                 at most 150      86.9 to 98.0     uA
+Peak current, 100 us ramps                 at most 150      89.6 to 98.5     uA
 Reset after the reference dip (own)        20 to 60         31.5 to 43.0     us
 Reset with a sag (own)                     at least 20      33.5 to 45.2     us
 Runts of the dip grid (own)                0                0
 Glitch area, clear dips (own)              aim 100          90.3 to 132.7    nV s
-Reset after 1 ns-10 us rises (own)         at most 5000     774 to 2124      ns
-Model on the reference dip (own)           at most 10       2.0 to 3.3        %
+Reset after 1 ns-10 us rises (own)         at most 5000     775 to 2125      ns
+Model on the reference dip (own)           at most 10       2.0 to 3.3       %
 Model trip disagreements (own)             0                0
-Area (regard_layout.toml)                  target 11,000    10,141           um^2
+Core outputs, function checkpoints (own)   0                0
+Core output delay (own)                    at most 100      1.9 to 6.7       ns
+Core output sequences (own)                0                0
+vdd_lv current (own)                       at most 100      0.09 to 14.4     nA
+Voltage across sg13_lv devices (own)       at most 1.40     1.142 to 1.341   V
+Area (regard_layout.toml)                  target 11,000    10,308           um^2
 =========================================  ===============  ===============  ======
 
 The prolonged reset after a 100 ns rise to 3.6 V at ff_hot is at least 1295 ns over 50
 mismatch samples (make mismatch, extracted).
 
-11 Model
+12 Model
 --------
 
 model/regard_model.sv is a timed real-number SystemVerilog model for chip simulation in
@@ -358,7 +449,10 @@ Port         Type            Function
 vdd          input real      supply, V
 trim         input [3:0]     trim3..trim0, an unknown bit makes por_n unknown
 temperature  input real      junction temperature, C
+vdd_lv       input real      core supply, V
 por_n        output logic    as the macro's pin
+por_n_lv     output logic    as the macro's pin, unknown while vdd_lv is below 0.6 V
+por_lv       output logic    as the macro's pin, unknown while vdd_lv is below 0.6 V
 ===========  ==============  ============================================================
 
 The front end releases once VDD has stayed above V_REL for tau_rel, and asserts once the
@@ -373,7 +467,11 @@ empties the filter only in part. The Schmitt trigger switches at levels linear i
 brown-out timer's node runs down at I_BO = g_bo (VDD - v_bo0) on c_bo, is lifted to V_ARM
 (linear in VDD) while por_n is high, and holds the filter discharged while por_n is low and
 it lies above V_LET (linear in VDD). It starts at 0 V, so a power-up finds it idle, and it
-keeps its level while VDD is 0 V. Each of the 28 parameters is fitted at -40, 27 and 125 C,
+keeps its level while VDD is 0 V. While vdd_lv is at least 0.6 V, por_n_lv follows por_n
+after ls_rel_n on a release and ls_ast_n on an assertion, and por_lv is its complement after
+ls_rel_p and ls_ast_p, each delay taken as 0 where the block run gives it negative. While
+VDD is below ls_vdd the core outputs show reset, and they hold it after VDD returns until
+por_n has passed a release. Each of the 33 parameters is fitted at -40, 27 and 125 C,
 and the model takes the parabola through the three. The file is named by the parameter
 PARAMS or by +regard_params=FILE, and a missing, garbled or repeated parameter stops the
 simulation.
@@ -381,10 +479,11 @@ simulation.
 The parameters come from block runs that the model bench makes on the extracted netlist at
 the corner under test: the front end's trips on 1 ms ramps at codes -8, 0 and +7, its delay
 each way on a 100 us ramp, the filter's charge and discharge currents from DC sweeps of the
-filter node, C0 from an AC run, the Schmitt trigger's levels at four supplies, the clamp
+filter node, C0 from an AC run, the Schmitt trigger's levels at three supplies, the clamp
 from a DC sweep of filt above VDD at 1.0 V, the timer from DC sweeps of tmr and an AC run,
-and the shortest tripping dips from a search of dips on the macro with its timer held idle
-(five halvings between 1 ns and 5 us). The bench never fits the whole circuit's V_TH,HIGH,
+the shortest tripping dips from a search of dips on the macro with its timer held idle
+(five halvings between 1 ns and 5 us), and the shifter's delays and ls_vdd from one run
+that switches por_n through filt with vdd_lv at the corner's level and then runs VDD down. The bench never fits the whole circuit's V_TH,HIGH,
 which it compares with. The first table gives its figures in the sign-off run that the
 README names: the model and the transistors on the same 100 us rise, at the corner's own
 code, as the size of their difference, and the model's untrimmed V_TH,HIGH over -40 to
@@ -393,13 +492,18 @@ code, as the size of their difference, and the model's untrimmed V_TH,HIGH over 
 =========  ======  ==========================  ===================  ===================
 Corner     Supply  Difference (mV)             Untrimmed max (V)    Untrimmed min (V)
 =========  ======  ==========================  ===================  ===================
-tt         3.3 V   10.8                        2.730                2.705
-tt         3.6 V   11.1                        2.730                2.705
-ss_cold    3.3 V   3.9                         2.791                2.762
-ss_cold    3.6 V   3.9                         2.791                2.762
-ff_hot     3.3 V   17.9                        2.705                2.661
-ff_hot     3.6 V   18.4                        2.705                2.661
+tt         3.3 V   10.7                        2.730                2.705
+tt         3.6 V   11.0                        2.736                2.710
+ss_cold    3.0 V   4.2                         2.791                2.762
+ss_cold    3.3 V   3.8                         2.799                2.770
+ss_cold    3.6 V   3.8                         2.806                2.777
+ff_hot     3.3 V   17.8                        2.700                2.655
+ff_hot     3.6 V   18.3                        2.705                2.661
 =========  ======  ==========================  ===================  ===================
+
+The untrimmed rows are judged at each corner's own supply (3.3, 3.0 and 3.6 V). The
+model's untrimmed release rises by 6-7 mV from a 3.3 V to a 3.6 V final supply, through
+the steeper ramp.
 
 The specification's limit on the model's agreement is 30 mV. Over the three locked corners
 the untrimmed V_TH,HIGH of the model spans 2.661-2.791 V, a spread of 0.130 V (goal
@@ -417,34 +521,59 @@ three depths one three times and one a third as wide as the shortest tripping wi
 Corner     Supply  Model (us)    Transistors (us)    Difference (%)    Disagreements
 =========  ======  ============  ==================  ================  ===============
 tt         3.3 V   36.00         36.76               2.07              0
-tt         3.6 V   37.25         38.02               2.01              0
+tt         3.6 V   37.26         38.02               2.01              0
 ss_cold    3.3 V   42.47         41.18               3.14              0
-ss_cold    3.6 V   44.35         42.95               3.26              0
-ff_hot     3.3 V   30.75         31.48               2.31              0
-ff_hot     3.6 V   31.52         32.24               2.22              0
+ss_cold    3.6 V   44.35         42.96               3.25              0
+ff_hot     3.3 V   30.75         31.48               2.32              0
+ff_hot     3.6 V   31.52         32.24               2.23              0
 =========  ======  ============  ==================  ================  ===============
 
 model/tb_regard.sv checks the model over a power-up with the timer idle, a shallow and a
 deep dip, a brown-out pulse from a 1.0 V dip armed by the release before it, a collapse of
-VDD to 0 V that the arm survives, a recovery, a power-down and a 10 ns rise, and fails on any
-unknown por_n or on a release or assertion outside the model's own levels. make model-test
+VDD to 0 V that the arm survives, a recovery, a power-down and a 10 ns rise, and the core
+outputs with vdd_lv first and with vdd first, vdd_lv lost for 1 us while released and vdd
+at 0 V with vdd_lv up. It fails on any unknown por_n, on any unknown core output while
+vdd_lv is valid, and on a release, assertion or core-output delay other than the model's
+own. make model-test
 runs it in CI with the parameter files of the three corners (made by make model-params on
 the extraction) at codes -8, 0 and +7 and -40, 27 and 125 C.
 
-12 Layout
+13 Layout
 ---------
 
-The macro measures 70.3 by 144.25 um (10,141 um^2, from the sign-off run of
+The macro measures 70.0 by 147.25 um (10,308 um^2, from the sign-off run of
 regard_layout.toml), against the target of 11,000 um^2 with the later blocks. From the top
 it holds the rppd bias array with C0, C_BO's four plates and the small capacitors over it
 and the rhigh ladder, then the PMOS row in one NWell, the NMOS mirror row, the other NMOS
-with the output stage's PMOS in an NWell of their own beside them, and the timer's NMOS
-with its one PMOS in an NWell beside them, each row in its own tie ring. vss runs on the left edge and vdd on the right, on Metal5. The trim pins enter on
-Metal4 at the left edge and por_n leaves at the right.
+with the output stage's and the timer's PMOS in an NWell of their own beside them, and the
+timer's NMOS, each row in its own tie ring. The level shifter fills the right end of the
+timer's row: its five NMOS in a tie ring of their own on vss, thin and thick devices 1 um
+apart, and its four PMOS in an NWell of its own on vdd_lv with a vdd_lv tie ring, more
+than 10 um from the nearest vdd well. vss runs on the left edge and vdd on the right, on
+Metal5. The trim pins enter on Metal4 at the left edge, and por_n, vdd_lv, por_lv and
+por_n_lv meet the right edge on Metal4. The lower left corner lies at 0, 0.
+
+make layout also writes the LEF abstract build/layout/regard.lef (Magic's lef write with
+-hide): a CLASS BLOCK macro of 70.000 by 147.250 um with its origin at 0, 0, each port's
+metal as a PIN and the rest as obstruction. signoff's lef check of regard_layout.toml
+passes it (size, pins on their nets' metal, every piece of metal under a PIN or OBS). The
+pins are listed below.
+
+=========  =========  ======  ======  =====================================
+Pin        Direction  Use     Layer   Place
+=========  =========  ======  ======  =====================================
+vss        inout      ground  Metal5  left edge, 2 um strap
+vdd        inout      power   Metal5  right edge, 2 um strap
+trim0..3   input      signal  Metal4  left edge, y 36.65-38.75 um
+por_n      output     signal  Metal4  right edge, y 15.9 um
+vdd_lv     inout      power   Metal4  right edge, y 4.9 um
+por_lv     output     signal  Metal4  right edge, y 1.9 um
+por_n_lv   output     signal  Metal4  right edge, y 1.3 um
+=========  =========  ======  ======  =====================================
 
 .. image:: layout.png
 
-13 Power-up
+14 Power-up
 -----------
 
 The plot shows the function bench at tt and 3.3 V (extracted): release near 2.79 V, no trip

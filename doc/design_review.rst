@@ -253,9 +253,14 @@ regard_crossings.toml, 3.3 and 3.6 V) unless the entry names another.
      - With vdd at 0 V, VDD/2 is 0 V, so a level shifter that shows released with vdd
        absent scores no error in ls_sequence.
      - serious
-     - Belongs to the 1.2 V output, which is not built yet.
-     - row ls_sequence (to come)
-     - no; listed in signoff/pending
+     - Reset is due while VDD is below 2.0 V or por_n is below VDD/2, and the outputs are
+       judged only while vdd_lv is above half its level. The shifter bench's third run
+       holds vdd at 0 V with vdd_lv up and starts the shifter's inner nodes and outputs in
+       the released state by initial conditions. The shifter's pull-down needs vdd, so it
+       shows reset there. A stand-in shifter that keeps its state while vdd is absent
+       scores 4 errors in the bench's own test (tests/test_shifter_bench.py).
+     - row ls_sequence (every corner, 3.3 and 3.6 V, extracted)
+     - yes; 0 errors at every corner and supply
    * - L6
      - The T_BO window leaves out the trim code, which sets the bias string's length (31
        to 44 units), so the run-down current spreads with the code as well.
@@ -271,8 +276,9 @@ regard_crossings.toml, 3.3 and 3.6 V) unless the entry names another.
      - A fourth device row with its own channel holds the timer's NMOS, its PMOS has an
        NWell of its own, and C_BO is four equal plates below C0, with two strips moved.
      - area from regard_layout.toml
-     - yes against the target of 11,000 um^2 (10,141 um^2); the aim of 10,000 um^2 is
-       missed by 141 um^2
+     - yes against the target of 11,000 um^2 (10,141 um^2 with the timer, 10,308 um^2
+       with the level shifter in the free end of the timer's row); the aim of 10,000 um^2
+       is missed by 308 um^2
    * - L8
      - A 1.8 ms dip grid at a 25 ns step takes about 50 s a run, and the new rows take CI
        past 60 core-minutes.

@@ -406,34 +406,30 @@ module regard_model #(
     bit   low_vdd = 1;         // reset held since vdd was below ls_vdd
     logic por_low;             // por_n while vdd was last below ls_vdd
 
-    always begin : to_por_n_lv
+    // pass por_n on to one core output after its delay; a change of por_n
+    // within the delay cancels the pending one
+    task automatic pass_on(inout logic pass, input int rel, input int ast);
         logic level;
-        wait (loaded);
         level = por_n;
-        if (pass_n !== level) begin
+        if (pass !== level) begin
             fork
                 @(por_n);
-                #(ls_delay(level, LS_REL_N, LS_AST_N, temperature) * 1e9) pass_n = level;
+                #(ls_delay(level, rel, ast, temperature) * 1e9) pass = level;
             join_any
             disable fork;
         end else begin
             @(por_n);
         end
+    endtask
+
+    always begin : to_por_n_lv
+        wait (loaded);
+        pass_on(pass_n, LS_REL_N, LS_AST_N);
     end
 
     always begin : to_por_lv
-        logic level;
         wait (loaded);
-        level = por_n;
-        if (pass_p !== level) begin
-            fork
-                @(por_n);
-                #(ls_delay(level, LS_REL_P, LS_AST_P, temperature) * 1e9) pass_p = level;
-            join_any
-            disable fork;
-        end else begin
-            @(por_n);
-        end
+        pass_on(pass_p, LS_REL_P, LS_AST_P);
     end
 
     always begin : below_ls_vdd

@@ -171,12 +171,7 @@ module tb_regard;
 
     // vdd_lv from its present value to target in duration, STEPS points
     task automatic ramp_lv(input real target, input real duration);
-        real start;
-        start = vdd_lv;
-        for (int i = 1; i <= STEPS; i++) begin
-            #((duration / STEPS) * 1e9);
-            vdd_lv = start + (target - start) * i / STEPS;
-        end
+        ramp_supply(1, target, duration);
     endtask
 
     task automatic expect_core(input logic n, input logic p, input string what);
@@ -184,14 +179,20 @@ module tb_regard;
               $sformatf("%s: core outputs %b %b, not %b %b", what, por_n_lv, por_lv, n, p));
     endtask
 
-    // linear ramp of vdd from its present value, in STEPS points
-    task automatic ramp(input real target, input real duration);
+    // linear ramp of vdd (or of vdd_lv, core) from its present value, in
+    // STEPS points
+    task automatic ramp_supply(input bit core, input real target, input real duration);
         real start;
-        start = vdd;
+        start = core ? vdd_lv : vdd;
         for (int i = 1; i <= STEPS; i++) begin
             #((duration / STEPS) * 1e9);
-            vdd = start + (target - start) * i / STEPS;
+            if (core) vdd_lv = start + (target - start) * i / STEPS;
+            else vdd = start + (target - start) * i / STEPS;
         end
+    endtask
+
+    task automatic ramp(input real target, input real duration);
+        ramp_supply(0, target, duration);
     endtask
 
     task automatic hold(input real duration);

@@ -8,7 +8,9 @@ the hysteretic detector and the Schmitt trigger charges slowly through a mirrore
 discharges fast through a saturated NMOS, so a fast power-up gives a prolonged reset while a
 slow fall still trips. A brown-out timer, armed by the release, makes every later reset last
 31.5-43.0 us at the locked corners and 24.3-56.4 us at the crossings with the extreme trim
-codes, inside the project's window of 20-60 us. The macro has no clock and no logic.
+codes, inside the project's window of 20-60 us. A level shifter gives the reset in the 1.2 V core
+domain as por_n_lv and its complement por_lv, showing reset in every order of the two
+supplies. The macro has no clock and no logic.
 
 ```
           trim3..0
@@ -37,35 +39,40 @@ bcs passives, 125 C), and every row runs at 3.3 and 3.6 V final supply where it 
 The rows model_agreement, untrimmed_high, untrimmed_low, bo_model_agreement and
 trip_agreement come from the model bench, which fits the real-number model to block runs on
 the same extraction and then compares it with the transistors. Rows marked (own) are the
-project's own design targets for the brown-out pulse, beside the locked rows of the
-specification; they are not locked.
+project's own design targets for the brown-out pulse and the 1.2 V output, beside the
+locked rows of the specification. They are not locked.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | vth_high | V_TH,HIGH after trim, 100 us rise | 2.60-2.95 V | 2.791-2.797 V | 2.739-2.746 V | 2.757-2.763 V |
 | vth_low | V_TH,LOW after trim, 100 us fall | 2.00-2.45 V | 2.246-2.248 V | 2.288-2.291 V | 2.077-2.080 V |
-| hysteresis | V_TH,HIGH - V_TH,LOW after trim | >= 0.25 V | 0.542-0.551 V | 0.448-0.458 V | 0.677-0.686 V |
-| hysteresis_mismatch | hysteresis, 20 fixed-seed samples, 3.3 and 3.6 V | >= 0.25 V | 0.535-0.556 V | - | - |
-| fast_ramp_hold | reset held after VDD reaches 3.0 V, 1-100 ns rises | >= 500 ns | 1692-1823 ns | 1988-2124 ns | 1336-1433 ns |
+| hysteresis | V_TH,HIGH - V_TH,LOW after trim | >= 0.25 V | 0.542-0.551 V | 0.448-0.458 V | 0.677-0.685 V |
+| hysteresis_mismatch | hysteresis, 20 fixed-seed samples, 3.3 and 3.6 V | >= 0.25 V | 0.534-0.557 V | - | - |
+| fast_ramp_hold | reset held after VDD reaches 3.0 V, 1-100 ns rises | >= 500 ns | 1694-1824 ns | 1989-2125 ns | 1337-1434 ns |
 | ripple_immunity | least por_n - VDD/2, 300 mVpp at 100 MHz, 150 mV above V_TH,LOW | >= 0 V | 1.126-1.127 V | 1.147-1.149 V | 1.042-1.043 V |
 | quiescent_current | current into vdd, released, 3.3 V, 27 C | <= 20 uA | 6.31 uA | 5.72 uA | 7.30 uA |
 | function_typical | checkpoints where por_n is wrong | 0 | 0 | - | - |
 | function | checkpoints where por_n is wrong | 0 | 0 | 0 | 0 |
 | trim_record | code found less code recorded | 0 | 0 | 0 | 0 |
-| model_agreement | difference between model and transistors on V_TH,HIGH, 100 us rise, own code (model and extracted) | <= 30 mV | 10.8-11.1 mV | 3.9 mV | 17.9-18.4 mV |
+| model_agreement | difference between model and transistors on V_TH,HIGH, 100 us rise, own code (model and extracted) | <= 30 mV | 10.7-11.0 mV | 3.8 mV | 17.8-18.3 mV |
 | bo_pulse (own) | reset after the reference dip: to 1.8 V in 10 ns, 5 us held, back in 10 ns | 20-60 us | 36.8-38.0 us | 41.2-43.0 us | 31.5-32.2 us |
 | bo_sag (own) | the same with a sag to V_TH,LOW + 0.1 V for 5 us from 0.7 of the pulse | >= 20 us | 38.6-40.2 us | 43.0-45.2 us | 33.5-34.6 us |
 | bo_runts (own) | grid dips that assert reset and release it within 20 us of the dip's start | 0 | 0 | 0 | 0 |
-| powerup_hold_max (own) | reset held after VDD reaches 3.0 V, 1 ns-10 us rises | <= 5000 ns | 1130-1823 ns | 1240-2124 ns | 774-1433 ns |
+| powerup_hold_max (own) | reset held after VDD reaches 3.0 V, 1 ns-10 us rises | <= 5000 ns | 1130-1824 ns | 1240-2125 ns | 775-1434 ns |
+| ls_function (own) | function bench's checkpoints where por_n_lv or por_lv is wrong | 0 | 0 | 0 | 0 |
+| ls_delay (own) | por_n at VDD/2 to the later core output at vdd_lv/2, release and assertion | <= 100 ns | 4.7 ns | 6.5-6.7 ns | 4.8 ns |
+| ls_sequence (own) | checkpoints with a wrong core output over four supply sequences | 0 | 0 | 0 | 0 |
+| ls_current (own) | static current into vdd_lv, reset and released, the larger in size | <= 100 nA | 0.09-0.11 nA | 0.17-0.18 nA | 14.4 nA |
+| lv_stress (own) | largest voltage across an sg13_lv device, shifter bench | <= 1.40 V | 1.234 V | 1.142 V | 1.341 V |
 | bo_model_agreement (own) | difference between model and transistors on the reference dip's reset, over the transistors' (model and extracted) | <= 10 % | 2.0-2.1 % | 3.1-3.3 % | 2.2-2.3 % |
 | trip_agreement (own) | dips where model and transistors disagree on trip, 6 dips (model and extracted) | 0 | 0 | 0 | 0 |
-| peak_current (stretch) | peak current, 100 us ramps | <= 150 uA | 97.3-98.0 uA | 86.9-87.5 uA | 96.6-97.2 uA |
+| peak_current (stretch) | peak current, 100 us ramps | <= 150 uA | 97.7-98.5 uA | 89.6-90.5 uA | 97.0-97.5 uA |
 | glitch_area (own, stretch) | largest area below V_TH,LOW of a grid dip that leaves por_n high | aim 100 nV s | 90.3-128.2 nV s | 90.3-132.7 nV s | 109.9-110.5 nV s |
 | trim_code (stretch) | code found at 27 C | -6..5 | -1 | +1 | -1 |
 | trim_before (reported) | V_TH,HIGH at code 0, 27 C, 3.3 V | - | 2.737 V | 2.806 V | 2.703 V |
 | trim_after (stretch) | V_TH,HIGH at the code found, 27 C, 3.3 V | 2.60-2.95 V | 2.791 V | 2.754 V | 2.757 V |
-| vth_high_10us (reported) | V_TH,HIGH after trim, 10 us rise | - | 3.300-3.437 V | 3.300-3.487 V | 3.255-3.304 V |
-| vth_low_10us (reported) | V_TH,LOW after trim, 10 us fall | - | 2.008-2.032 V | 2.004-2.032 V | 1.841-1.863 V |
+| vth_high_10us (reported) | V_TH,HIGH after trim, 10 us rise | - | 3.300-3.437 V | 3.300-3.488 V | 3.256-3.304 V |
+| vth_low_10us (reported) | V_TH,LOW after trim, 10 us fall | - | 2.008-2.032 V | 2.003-2.032 V | 1.841-1.863 V |
 | untrimmed_high (stretch) | highest untrimmed V_TH,HIGH, -40 to 125 C (model) | <= 2.95 V | 2.730 V | 2.791 V | 2.705 V |
 | untrimmed_low (stretch) | lowest untrimmed V_TH,HIGH, -40 to 125 C (model) | >= 2.60 V | 2.705 V | 2.762 V | 2.661 V |
 | untrimmed_spread_v (goal) | untrimmed_high less untrimmed_low over the locked corners (model) | - | 0.130 V | | |
@@ -75,7 +82,7 @@ corners only. Over the nine pairings of transistor corner and resistor corner th
 transistors' untrimmed release spans 663 mV (trim/crossings.md), above the stretch row's
 350 mV; the trim code takes it up at every pairing (section 1.1).
 
-Three planted circuit faults are caught. In wakeup_cap_left_out the Schmitt trigger's
+Four planted circuit faults are caught. In wakeup_cap_left_out the Schmitt trigger's
 wake-up capacitor is left out of the schematic and the layout script, and fast_ramp_hold
 falls to -66.5 to 0.0 ns at all 24 of its points. In filter_mirror_ratio the output device
 of the filter's charge mirror is drawn at 0.5 um in place of 4 um, in the schematic and the
@@ -84,15 +91,20 @@ moves the model: on the faulty extraction the model bench at tt fits a charge cu
 14.0 uA at 3.3 V in place of 1.20 uA, and the model's filter delay falls from 1.624 us to
 0.137 us (recorded in the fault's patch). In bo_cap_quarter every plate of the timer's C_BO
 is drawn at half its side, in the schematic and the layout script alike, and bo_pulse falls
-to 10.4-14.1 us at all six points. regard.toml ends in SIGNOFF PASS.
+to 10.4-14.1 us at all six points. In shifter_output_on_vdd the PMOS of the por_lv output
+inverter takes its source from vdd in place of vdd_lv, in the schematic and the layout
+script alike, and lv_stress rises to 2.22-2.32 V at all six points. regard.toml ends in
+SIGNOFF PASS.
 
 signoff/regard_layout.toml (kind analog) ends in SIGNOFF PASS: zero DRC errors in the kit's
-deck, LVS matched, quiescent current 6.31 uA at tt on the extraction, and its planted
-fault (the PMOS row's NWell tie ring left out) caught by LVS. The macro measures
-70.3 by 144.25 um, 10,141 um^2 as signoff reports it, against the target of 11,000 um^2 that
-the later blocks carry (aim 10,000 um^2; 9,369 um^2 before the timer). `make rules` finds no
-LU.b or wide-metal spacing violation in the built GDS. The layout is drawn in
-doc/layout.png.
+deck, LVS matched, the LEF abstract that make layout writes passed by signoff's lef check
+(size, ten pins, all metal under a PIN or OBS), quiescent current 6.31 uA at tt on the
+extraction, and its planted fault (the PMOS row's NWell tie ring left out) caught by LVS.
+The macro measures 70.0 by 147.25 um with its lower left corner at 0, 0, 10,308 um^2 as
+signoff reports it, against the target of 11,000 um^2 that the later blocks carry (aim
+10,000 um^2; 9,369 um^2 before the timer and 10,141 um^2 before the level shifter). `make
+rules` finds no LU.b or wide-metal spacing violation in the built GDS. The layout is drawn
+in doc/layout.png.
 
 The macro has no feedback amplifier and no self-biased block. The bias is fed from vdd
 through the rppd string and has one operating point, and the detector and the Schmitt
@@ -125,8 +137,8 @@ samples at ff_hot a fast-ramp hold of at least 1295 ns. The 15 steps cover the p
 ### 1.2 Model
 
 model/regard_model.sv is a timed real-number model of the macro for chip simulation in
-Icarus Verilog, with ports vdd (real), trim[3:0], temperature (real) and por_n. Its 28
-parameters are fitted at -40, 27 and 125 C from block runs that the model bench makes on
+Icarus Verilog, with ports vdd (real), trim[3:0], temperature (real), vdd_lv (real),
+por_n, por_n_lv and por_lv. Its 33 parameters are fitted at -40, 27 and 125 C from block runs that the model bench makes on
 the extraction at the corner under test, never from the whole circuit's thresholds: the
 front end's trips against code and its delay each way, the filter's charge and discharge
 currents and capacitor, the Schmitt trigger's levels, filt's clamp above vdd (an
@@ -138,9 +150,14 @@ at V_AST - 0.3 V, 1.0 V and 0 V (five halvings from 1 ns to 5 us). The front end
 once vdd has stayed above V_REL for its delay, and asserts once the dose of 1 / W(vdd)
 reaches 1 below V_AST, with W set so that each of those dips, edges included, gives a dose
 of 1. The timer is armed only by a release and keeps its charge while vdd is 0 V, so a
-power-up from 0 V finds it idle and a short power cycle counts as a brown-out.
-model/tb_regard.sv checks the model over a power-up with the timer idle, dips, a brown-out
-pulse from a 1.0 V dip, a collapse to 0 V, a power-down and a 10 ns rise, and `make
+power-up from 0 V finds it idle and a short power cycle counts as a brown-out. The core
+outputs follow por_n with the shifter's release and assertion delays from one block run
+(por_n switched through filt with vdd_lv at the corner's level, then vdd run down), show
+reset while vdd is below the level found in that run, and are unknown while vdd_lv is
+below 0.6 V. model/tb_regard.sv checks the model over a power-up with the timer idle, dips,
+a brown-out pulse from a 1.0 V dip, a collapse to 0 V, a power-down, a 10 ns rise, and the
+core outputs with either supply first, vdd_lv lost for 1 us and vdd at 0 V with vdd_lv up,
+failing on any unknown core output while vdd_lv is valid, and `make
 model-test` runs it in CI with the parameter files of the three corners (made on the
 extraction by `make model-params`) at codes -8, 0 and +7 and -40, 27 and 125 C (27 runs,
 all passing in the CI run of section 4).
@@ -178,6 +195,29 @@ on the transistors and the model (model/glitch.md, doc/glitch.png): 0.78-0.93 us
 1.8 V, 0.21-0.32 us to 1.0 V and 6-8 ns to 0 V. The datasheet's section 9 gives the pulse
 against dip depth and length, the glitch curve, the sag case and the retention.
 
+### 1.4 1.2 V output
+
+regard_shifter (ip/regard_shifter.spice) gives por_n in the vdd_lv domain. Its sg13_hv
+input stage on vdd_lv pulls its inner node down only while por_n and vdd are both high, so
+with vdd absent the core outputs show reset whatever por_n floats at. Three sg13_lv
+inverters in an NWell of their own on vdd_lv drive por_n_lv and por_lv. The shifter bench
+(benches/shifter.sp) runs three transients: vdd_lv then vdd on 100 us rises with a 100 us
+fall, vdd then vdd_lv in 1 us with vdd_lv lost for 1 us while released, and vdd at 0 V with
+the shifter started released by initial conditions. It prints the delays, the vdd_lv
+current, the checkpoints where a core output is wrong and the largest voltage across an
+sg13_lv device, and the function bench checks both core outputs at its six checkpoints. Its
+measures are tested on stand-in macros with known delays, currents and faults
+(tests/test_shifter_bench.py). The datasheet's section 10 gives the figures and the
+outputs in each supply sequence, and section 13 the LEF's pins.
+
+With vdd_lv up and vdd at 0 V, the input PMOS's gate couples 20-30 mV onto the undriven
+por_n, which then sits above VDD/2 until VDD reaches about 0.2 V. The valid-output floor is
+therefore 0.210 V at tt and ss_cold (0 V before the shifter) and 0.351 V at ff_hot, from the
+floor bench with the harness's vdd_lv up from the start. The thresholds bench takes
+V_TH,LOW from the rise's end on, as the crossing back after the release. The two design
+failures met on the way are in doc/failure_shifter_overshoot.rst and
+doc/failure_shifter_layout.rst.
+
 Two design budgets of the architecture, which no row judges, are still missed: V_TH,LOW
 moves -1.3 mV/K at tt from 27 to 125 C against +-1.0 mV/K, and H after trim spans
 0.438-0.686 V over the nine pairings against about 0.40-0.65 V (crossings record, extracted
@@ -200,7 +240,8 @@ bash .ci/run          # installs the packages, runs the tests and every sign-off
 `make powerup` then runs the main job, the power-up, dips and power-down at tt (function
 bench). `make test` runs the tests of the project's own measurement code (`pytest tests`),
 the model's testbench (`make model-test`), builds the layout (`make layout`, Magic and the
-kit's device generators into build/layout/regard.gds), checks it with layout/rules.py
+kit's device generators into build/layout/regard.gds, with the LEF abstract
+build/layout/regard.lef), checks it with layout/rules.py
 (`make rules`), then runs `signoff run` on each configuration in signoff/ and prints
 signoff/pending. `make trim` reruns the trim search once for each trimset that a corner of a
 configuration in signoff/ names, and rewrites trim/codes.spice and trim/record.md, keeping
@@ -233,8 +274,8 @@ The project needs these tools, which the machine provides:
 |---|---|
 | signoff | the project's sign-off command; its last line is the verdict, and only SIGNOFF PASS is signed off |
 | ngspice 45 | every simulation, with the kit's PSP and r3_cmc OSDI models |
-| IHP SG13G2 kit under $PDK_ROOT | sg13_hv MOS, rppd, rhigh and cap_cmim models, Magic set-up and device generators, KLayout layer map |
-| Magic 8.3 | the layout script and, inside signoff, extraction and LVS with Netgen |
+| IHP SG13G2 kit under $PDK_ROOT | sg13_hv and sg13_lv MOS, rppd, rhigh and cap_cmim models, Magic set-up and device generators, KLayout layer map |
+| Magic 8.3 | the layout script and its LEF abstract, and, inside signoff, extraction and LVS with Netgen |
 | KLayout's Python module (klayout.db) | layout/rules.py, the resistor layers of the built GDS, the layout plot |
 | Icarus Verilog 13 (iverilog, vvp) | the real-number model, its testbench and the model bench |
 | Python 3 (/usr/bin/python3) with pytest, and matplotlib outside CI | trim search, model fits, their tests, the plots |
@@ -260,10 +301,10 @@ copy with the shared lock beside it gave LOCK PASS.
 | Folder | Content |
 |---|---|
 | ip/ | one hand-written SPICE file a block, and the top cell regard.spice |
-| benches/ | plain ngspice decks, one a figure group, the trim pin ties, and the retention bench's configuration for use outside CI |
+| benches/ | plain ngspice decks, one a figure group, the harness with both supplies and the loads, the trim pin ties, and the retention bench's configuration for use outside CI |
 | trim/ | the trim search, the generated codes.spice and record of codes, the crossing and mismatch scripts with their configurations |
 | signoff/ | configurations, the locked limits copy, pending |
 | layout/ | the Magic Tcl script of the macro, the resistor-layer step and the rule script for LU.b and wide-metal spacing |
 | model/ | the real-number model and its testbenches, the block runs and fits of the model bench, the parameter files of model-test, the ramp sweep and the glitch search with their records |
-| tests/ | tests of the trim search, the crossing, mismatch and floor scripts, the model's fits, sweep and glitch search, the measures of the brownout and runts benches, and the rule script; cases/ holds their inputs, faults/ the planted faults |
+| tests/ | tests of the trim search, the crossing, mismatch and floor scripts, the model's fits, sweep and glitch search, the measures of the brownout, runts and shifter benches, and the rule script; cases/ holds their inputs, faults/ the planted faults |
 | doc/ | design review, datasheet, failure notes, plots and their scripts |
