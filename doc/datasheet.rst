@@ -147,7 +147,7 @@ ff, wcs    -7    2.442        2.770         46.9         8
 =========  ====  ===========  ============  ===========  =========
 
 With 200 fixed-seed mismatch samples at tt, code 0 (make mismatch, extracted), the untrimmed
-V_TH,HIGH has a sigma of 4.9 mV, and codes -8..+7 cover the 663 mV spread of the pairings
+V_TH,HIGH has a sigma of 4.6 mV, and codes -8..+7 cover the 663 mV spread of the pairings
 together with 4 sigma at every pairing.
 
 6 Thresholds before and after trim
@@ -177,8 +177,8 @@ ff_hot      -1   10 us   3.255        1.863       1.392
 =========  ====  ======  ===========  ==========  =======
 
 Over all nine pairings, -40 to 125 C and 3.0 to 3.6 V, each at its own code (make
-crossings, extracted), V_TH,HIGH lies in 2.683-2.797 V, V_TH,LOW in 2.039-2.299 V and the
-hysteresis in 0.438-0.686 V.
+crossings, extracted), V_TH,HIGH lies in 2.683-2.797 V, V_TH,LOW in 2.040-2.299 V and the
+hysteresis in 0.438-0.685 V.
 
 7 Prolonged reset against rise time
 -----------------------------------
@@ -300,7 +300,7 @@ make glitch finds, at each corner and 3.3 V, the shortest dip with 5 ns edges th
 (por_n below VDD/2 for at least 50 ns while VDD is above 2.0 V), at seven depths from
 V_TH,LOW - 0.1 V to 0 V, by bisection on the transistors (extracted) and on the model, and
 the pulse that follows (model/glitch.md, which holds every trial). A dip to about 1.8 V
-needs 0.78-0.93 us, one to 1.0 V 0.21-0.32 us, one to 0 V 6-8 ns. The pulses after the
+needs 0.78-0.93 us, one to 1.0 V 0.21-0.34 us, one to 0 V 6-8 ns. The pulses after the
 shortest tripping dips are 29.2-39.0 us on the transistors and 28.8-40.3 us in the model.
 The plot gives the widths against depth (left) and the pulses (right).
 
@@ -340,8 +340,9 @@ because its gates see por_n and vdd at up to 3.6 V: a 1/0.5 um PMOS from vdd_lv,
 por_n, pulls the inner node rst up (reset), and two 1/0.5 um NMOS in series, gated by
 por_n and by vdd, pull it down. rst drives the output inverter of por_n_lv, and an inner
 inverter drives the output inverter of por_lv. These three inverters are sg13_lv, in an
-NWell of their own on vdd_lv. The input trips at 0.53-0.62 V of por_n, so the release
-reaches the core before por_n reaches VDD/2. Because the pull-down needs vdd, a vdd that
+NWell of their own on vdd_lv. The input trips at 0.53-0.62 V of por_n (DC sweeps of the
+block's schematic at the three corners, outside CI), so the release reaches the core a few
+nanoseconds before por_n reaches VDD/2. Because the pull-down needs vdd, a vdd that
 is absent or collapsing leaves rst pulled up, and the core sees reset whatever level
 por_n floats at. The only links between the domains are gates, so no current flows
 between vdd and vdd_lv when either is absent.
@@ -349,8 +350,8 @@ between vdd and vdd_lv when either is absent.
 The table gives the shifter bench's figures at each corner (extracted, sign-off run of
 regard.toml, 3.3 and 3.6 V, with vdd_lv at 1.2 V at tt, 1.08 V at ss_cold and 1.32 V at
 ff_hot). The delay is the time that an output disagrees with por_n within 1 us of por_n's
-edge, the later of por_n_lv and por_lv, on the release after a 100 us rise and on the
-assertion on a 100 us fall. The current is the static current into vdd_lv, the larger in
+edge, early or late, the larger of por_n_lv and por_lv, on the release after a 100 us
+rise and on the assertion on a 100 us fall. On the release the core outputs lead por_n. The current is the static current into vdd_lv, the larger in
 size of reset and released. The stress is the widest spread between the nets that the
 sg13_lv devices and their loads touch, over the bench's three runs, which bounds the
 voltage across every sg13_lv device.
@@ -381,7 +382,7 @@ Sequence                                    por_n_lv and por_lv
 vdd_lv rises in 100 us with vdd at 0 V      reset, checked at 0.6 of vdd_lv's rise and at
                                             its level
 then vdd rises in 100 us                    reset until por_n releases, then released
-                                            within 2-5 ns
+                                            2-5 ns before por_n reaches VDD/2
 vdd falls in 100 us with vdd_lv up          reset within 4-7 ns of por_n's assertion, and
                                             reset with vdd at 0 V
 vdd up first, vdd_lv rises in 1 us          follow por_n from vdd_lv's arrival: reset
@@ -434,7 +435,7 @@ Voltage across sg13_lv devices (own)       at most 1.40     1.142 to 1.341   V
 Area (regard_layout.toml)                  target 11,000    10,308           um^2
 =========================================  ===============  ===============  ======
 
-The prolonged reset after a 100 ns rise to 3.6 V at ff_hot is at least 1295 ns over 50
+The prolonged reset after a 100 ns rise to 3.6 V at ff_hot is at least 1297 ns over 50
 mismatch samples (make mismatch, extracted).
 
 12 Model

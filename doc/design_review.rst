@@ -154,7 +154,7 @@ named below were made afterwards on the extracted layout.
      - moderate
      - The clause is dropped. What V_TH,LOW needs is H within about 0.40-0.65 V after trim.
      - trim/crossings.md
-     - partly; every point meets the specification's windows (V_TH,LOW at least 2.039 V)
+     - partly; every point meets the specification's windows (V_TH,LOW at least 2.040 V)
        but H reaches 0.686 V at 125 C, listed in signoff/pending
    * - D4
      - Once drawn, the schematic loses its wire loads, and a configuration without the layout

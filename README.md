@@ -60,7 +60,7 @@ locked rows of the specification. They are not locked.
 | bo_runts (own) | grid dips that assert reset and release it within 20 us of the dip's start | 0 | 0 | 0 | 0 |
 | powerup_hold_max (own) | reset held after VDD reaches 3.0 V, 1 ns-10 us rises | <= 5000 ns | 1130-1824 ns | 1240-2125 ns | 775-1434 ns |
 | ls_function (own) | function bench's checkpoints where por_n_lv or por_lv is wrong | 0 | 0 | 0 | 0 |
-| ls_delay (own) | por_n at VDD/2 to the later core output at vdd_lv/2, release and assertion | <= 100 ns | 4.7 ns | 6.5-6.7 ns | 4.8 ns |
+| ls_delay (own) | por_n at VDD/2 to por_n_lv and por_lv at vdd_lv/2, early or late, the larger, release and assertion | <= 100 ns | 4.7 ns | 6.5-6.7 ns | 4.8 ns |
 | ls_sequence (own) | checkpoints with a wrong core output over four supply sequences | 0 | 0 | 0 | 0 |
 | ls_current (own) | static current into vdd_lv, reset and released, the larger in size | <= 100 nA | 0.09-0.11 nA | 0.17-0.18 nA | 14.4 nA |
 | lv_stress (own) | largest voltage across an sg13_lv device, shifter bench | <= 1.40 V | 1.234 V | 1.142 V | 1.341 V |
@@ -118,10 +118,10 @@ trim/crossings.md (make crossings, extracted layout) trims each of the nine pair
 transistor corner (tt, ss, ff) and resistor corner (typ, wcs, bcs) at 27 C and runs the
 thresholds at -40, 27 and 125 C and 3.0 and 3.6 V at that code. Every pairing brackets
 2.78 V, with codes from -7 (ff, wcs) to +6 (ss, bcs) and steps of 46.9-60.2 mV, and every
-point meets its window: V_TH,HIGH 2.683-2.797 V, V_TH,LOW 2.039-2.299 V, H 0.438-0.686 V.
+point meets its window: V_TH,HIGH 2.683-2.797 V, V_TH,LOW 2.040-2.299 V, H 0.438-0.685 V.
 The two pairings that the first circuit could not trim are corners of
 signoff/regard_crossings.toml, which ends in SIGNOFF PASS: V_TH,HIGH at least 2.687 V,
-V_TH,LOW at least 2.039 V, H at least 0.439 V over its four corners at 3.0 and 3.6 V, codes
+V_TH,LOW at least 2.040 V, H at least 0.439 V over its four corners at 3.0 and 3.6 V, codes
 that match the search, and por_n held 1.5-1.8 V above VDD/2 at full supply with detb at most
 40 mV (rows released_hold and load_limit_detb). Its row bo_pulse_crossings gives the reset
 after the reference dip at the two pairings with the extreme codes: 24.3-25.1 us at
@@ -130,8 +130,8 @@ us. The specification's other crossings were run once each outside CI, as
 doc/design_review.rst records.
 
 trim/mismatch.md (make mismatch, extracted layout) gives, over 200 fixed-seed samples at tt
-and code 0, a sigma of 4.9 mV on V_TH,HIGH, 4.0 mV on V_TH,LOW and 2.8 mV on H, and over 50
-samples at ff_hot a fast-ramp hold of at least 1295 ns. The 15 steps cover the pairings'
+and code 0, a sigma of 4.6 mV on V_TH,HIGH, 4.0 mV on V_TH,LOW and 3.2 mV on H, and over 50
+samples at ff_hot a fast-ramp hold of at least 1297 ns. The 15 steps cover the pairings'
 663 mV spread and 4 sigma at every pairing.
 
 ### 1.2 Model
@@ -192,7 +192,7 @@ pulse on, which only lengthens it; the runts bench puts 21 dips of 10 ns to 10 u
 V_TH,LOW - 0.3 V, 1.0 V and 0 V into one run and finds each either clear or followed by a
 whole pulse. `make glitch` records the shortest tripping dip against depth at each corner,
 on the transistors and the model (model/glitch.md, doc/glitch.png): 0.78-0.93 us to about
-1.8 V, 0.21-0.32 us to 1.0 V and 6-8 ns to 0 V. The datasheet's section 9 gives the pulse
+1.8 V, 0.21-0.34 us to 1.0 V and 6-8 ns to 0 V. The datasheet's section 9 gives the pulse
 against dip depth and length, the glitch curve, the sag case and the retention.
 
 ### 1.4 1.2 V output
@@ -214,13 +214,13 @@ With vdd_lv up and vdd at 0 V, the input PMOS's gate couples 20-30 mV onto the u
 por_n, which then sits above VDD/2 until VDD reaches about 0.2 V. The valid-output floor is
 therefore 0.210 V at tt and ss_cold (0 V before the shifter) and 0.351 V at ff_hot, from the
 floor bench with the harness's vdd_lv up from the start. The thresholds bench takes
-V_TH,LOW from the rise's end on, as the crossing back after the release. The two design
-failures met on the way are in doc/failure_shifter_overshoot.rst and
-doc/failure_shifter_layout.rst.
+V_TH,LOW from the rise's end on, as the crossing back after the release. The design
+failures met on the way are in doc/failure_shifter_overshoot.rst,
+doc/failure_shifter_layout.rst and doc/failure_core_supply_floor.rst.
 
 Two design budgets of the architecture, which no row judges, are still missed: V_TH,LOW
 moves -1.3 mV/K at tt from 27 to 125 C against +-1.0 mV/K, and H after trim spans
-0.438-0.686 V over the nine pairings against about 0.40-0.65 V (crossings record, extracted
+0.438-0.685 V over the nine pairings against about 0.40-0.65 V (crossings record, extracted
 layout). doc/failure_hysteresis_temperature.rst records three designs within the
 specification's blocks that miss them, and a fourth that meets both on the schematic with a
 ladder of mixed rhigh and rppd, which the specification's block list does not provide for.
