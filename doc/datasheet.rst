@@ -116,9 +116,9 @@ Code  tt (V)    ss_cold   ff_hot
 -5    3.002     3.046     2.986
 -4    2.949     2.994     2.928
 -3    2.896     2.943     2.871
--2    2.843     2.892     2.814
+-2    2.843     2.892     2.813
 -1    2.791 *   2.841     2.757 *
- 0    2.737     2.789     2.699
+ 0    2.737     2.789     2.698
 +1    2.685     2.739 *   2.642
 +2    2.632     2.688     2.586
 +3    2.580     2.637     2.530
@@ -142,8 +142,8 @@ tt, wcs    -3    2.625        2.776         49.7         3
 tt, bcs    +3    2.905        2.735         56.2         4
 ss, typ    +3    2.926        2.759         55.3         5
 ss, bcs    +6    3.105        2.743         60.2         6
-ff, typ    -4    2.546        2.744         50.1         7
-ff, wcs    -7    2.442        2.770         46.9         8
+ff, typ    -4    2.546        2.744         50.2         7
+ff, wcs    -7    2.442        2.770         46.8         8
 =========  ====  ===========  ============  ===========  =========
 
 With 200 fixed-seed mismatch samples at tt, code 0 (make mismatch, extracted), the untrimmed
@@ -162,18 +162,18 @@ release.
 =========  ====  ======  ===========  ==========  =======
 Corner     Code  Ramp    V_TH,HIGH    V_TH,LOW    H (V)
 =========  ====  ======  ===========  ==========  =======
-tt           0   100 us  2.737        2.207       0.530
+tt           0   100 us  2.737        2.208       0.529
 tt           0   10 us   3.300        1.988       1.311
 tt          -1   100 us  2.791        2.248       0.542
 tt          -1   10 us   3.300        2.032       1.268
 ss_cold      0   100 us  2.789        2.332       0.458
-ss_cold      0   10 us   3.300        2.078       1.221
+ss_cold      0   10 us   3.300        2.078       1.222
 ss_cold     +1   100 us  2.739        2.291       0.448
 ss_cold     +1   10 us   3.300        2.032       1.267
-ff_hot       0   100 us  2.699        2.038       0.660
-ff_hot       0   10 us   3.192        1.818       1.373
+ff_hot       0   100 us  2.698        2.038       0.660
+ff_hot       0   10 us   3.192        1.818       1.374
 ff_hot      -1   100 us  2.757        2.080       0.677
-ff_hot      -1   10 us   3.255        1.863       1.392
+ff_hot      -1   10 us   3.256        1.863       1.392
 =========  ====  ======  ===========  ==========  =======
 
 Over all nine pairings, -40 to 125 C and 3.0 to 3.6 V, each at its own code (make
@@ -193,12 +193,12 @@ transistors, and a negative width means that por_n rose before VDD reached 3.0 V
 ==========  ==============  ==================  ==================  ==================
 Rise time   tt, model (us)  tt, extracted (us)  ss_cold, model      ff_hot, model
 ==========  ==============  ==================  ==================  ==================
-1 ns        1.896           1.824               2.348               1.582
+1 ns        1.897           1.825               2.348               1.582
 10 ns       1.896           -                   2.347               1.581
-100 ns      1.888           1.765               2.336               1.573
+100 ns      1.888           1.767               2.336               1.573
 1 us        1.809           -                   2.232               1.494
-10 us       1.147           1.131               1.224               0.847
-100 us      -6.672          -6.337              -9.104              -7.106
+10 us       1.147           1.132               1.224               0.846
+100 us      -6.672          -6.336              -9.103              -7.106
 1 ms        -85.1           -84.1               -113.5              -86.4
 ==========  ==============  ==================  ==================  ==================
 

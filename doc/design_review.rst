@@ -144,7 +144,7 @@ named below were made afterwards on the extracted layout.
        could not bring 2.439 V (ff, wcs) or 3.105 V (ss, bcs) to 2.78 V.
      - serious
      - The bias string is drawn in one 65 um unit bar, 28 above sense, 2 fixed and 15 in the
-       segment. The step is 46.9 mV at (ff, wcs), 52-53 mV at the locked corners and
+       segment. The step is 46.8 mV at (ff, wcs), 52-53 mV at the locked corners and
        60.2 mV at (ss, bcs), and the codes found run from -7 to +6.
      - trim/crossings.md (every pairing brackets); trim/mismatch.md (reach against the
        spread and 4 sigma)

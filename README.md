@@ -117,7 +117,7 @@ logic, so no logic fault exists.
 trim/crossings.md (make crossings, extracted layout) trims each of the nine pairings of
 transistor corner (tt, ss, ff) and resistor corner (typ, wcs, bcs) at 27 C and runs the
 thresholds at -40, 27 and 125 C and 3.0 and 3.6 V at that code. Every pairing brackets
-2.78 V, with codes from -7 (ff, wcs) to +6 (ss, bcs) and steps of 46.9-60.2 mV, and every
+2.78 V, with codes from -7 (ff, wcs) to +6 (ss, bcs) and steps of 46.8-60.2 mV, and every
 point meets its window: V_TH,HIGH 2.683-2.797 V, V_TH,LOW 2.040-2.299 V, H 0.438-0.685 V.
 The two pairings that the first circuit could not trim are corners of
 signoff/regard_crossings.toml, which ends in SIGNOFF PASS: V_TH,HIGH at least 2.687 V,
@@ -170,11 +170,11 @@ on trip or no trip at all six dips at every corner and supply (row trip_agreemen
 
 model/sweep.md (make sweep) runs the model from 1 ns to 100 ms rises and falls at every
 corner and at codes -8, 0, +7 and the corner's own, beside transistor runs at tt, and
-records the valid-output floor from transistor runs on 100 ms rises (0 V at tt and ss_cold,
-0.351 V at ff_hot). On 100 us and 1 ms rises at tt the model's V_TH,HIGH and V_TH,LOW lie
-within 11 mV of the transistors, and on 1-100 ns rises the model holds the reset 4-7 %
-longer than the transistors (1.89-1.90 us against 1.77-1.82 us), where its former
-first-order front end held it 19 % longer. The datasheet gives the tables and
+records the valid-output floor from transistor runs on 100 ms rises with vdd_lv up (0.210 V
+at tt and ss_cold, 0.351 V at ff_hot). On 100 us and 1 ms rises at tt the model's V_TH,HIGH
+and V_TH,LOW lie within 11 mV of the transistors, and on 1-100 ns rises the model holds the
+reset 4-7 % longer than the transistors (1.89-1.90 us against 1.77-1.83 us), where its
+former first-order front end held it 19 % longer. The datasheet gives the tables and
 doc/thresholds_vs_ramp.png the plot.
 
 ### 1.3 Brown-out pulse
