@@ -579,6 +579,8 @@ por_n_lv   output     signal  Metal4  right edge, y 1.3 um
 
 The plot shows the function bench at tt and 3.3 V (extracted): release near 2.79 V, no trip
 in the 2.55 V dip, a trip in the 1.90 V dip, release again on the slow recovery and
-assertion near 2.25 V on the final fall.
+assertion near 2.25 V on the final fall. por_n_lv follows por_n at every edge. During the
+first 20 us por_n sits up to about 0.2 V, below the valid-output floor of section 8, while
+the core output stays low.
 
 .. image:: powerup_tt.png

@@ -3,8 +3,8 @@
 #------------------------------------------------------------------------------
 """Writes doc/powerup_tt.png from the function bench at tt, on the netlist that signoff simulates (the extracted layout).
 
-The deck is the one that signoff sim writes for the bench, rerun with the supply and
-por_n saved to a text file.
+The deck is the one that signoff sim writes for the bench, rerun with the supply, por_n
+and por_n_lv saved to a text file.
 """
 import os
 import subprocess
@@ -26,26 +26,28 @@ def main():
     run = OUT / "spec" / "function" / "tt_vdd_3.3"
     deck = (run / "run.sp").read_text()
     waves = run / "waves.txt"
-    deck = deck.replace("\n.end", "\n.control\nrun\nwrdata waves.txt v(vddp) v(por_n)\nquit\n.endc\n.end")
+    deck = deck.replace("\n.end", "\n.control\nrun\nwrdata waves.txt v(vddp) v(por_n) v(por_n_lv)\nquit\n.endc\n.end")
     (run / "plot.sp").write_text(deck)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(OUT / "spice"), PDK="ihp-sg13g2")
     subprocess.run(["ngspice", "-b", "plot.sp"], cwd=run, env=environment, check=True,
                    stdout=subprocess.DEVNULL)
 
     # wrdata writes time and value pairs for each vector
-    time, supply, output = [], [], []
+    time, supply, output, core = [], [], [], []
     for line in waves.read_text().split("\n"):
         words = line.split()
-        if len(words) == 4:
+        if len(words) == 6:
             time.append(float(words[0]) * 1e6)
             supply.append(float(words[1]))
             output.append(float(words[3]))
+            core.append(float(words[5]))
     if len(time) < 100:
         sys.exit("plot_powerup: the rerun wrote no waveform")
 
     figure, axes = plot.subplots(figsize=(7, 3.2), dpi=100)
     axes.plot(time, supply, label="VDD at the pin")
     axes.plot(time, output, label="por_n")
+    axes.plot(time, core, label="por_n_lv (vdd_lv 1.2 V)")
     axes.set_xlabel("time (us)")
     axes.set_ylabel("V")
     axes.set_title("REGARD function bench, tt, 3.3 V, extracted layout (doc/plot_powerup.py)", fontsize=9)
