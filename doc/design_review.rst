@@ -286,4 +286,6 @@ regard_crossings.toml, 3.3 and 3.6 V) unless the entry names another.
      - The grid runs at a 200 ns step between dips with its edges as breakpoints (18 s a
        run on the extraction), and the model bench's dip search stops after five halvings.
      - CI time in the README
-     - yes; one .ci/run held to two cores took 31 minutes and 60 core-minutes, at the budget
+     - yes; with the level shifter's rows and fault, and the model bench's and the
+       threshold runs' steps halved, one .ci/run held to two cores took 29.7 minutes and
+       56 core-minutes

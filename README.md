@@ -261,7 +261,7 @@ model-test. `make sweep` runs model/sweep.toml and the model over every ramp, an
 model/sweep.md and doc/thresholds_vs_ramp.png. `make glitch` finds the shortest dip of VDD
 that trips the transistors and the model at each corner and depth, two simulations at a
 time, and writes model/glitch.md and doc/glitch.png (`GLITCH_NETLIST=schematic` for the
-schematic). On this machine they took about 2.5, 5, 6.5, 5.5 and 5 minutes. `signoff sim
+schematic). On this machine they took about 1.5, 3, 6, 5 and 6 minutes. `signoff sim
 benches/retention.toml retention --corner tt` (and `--at temp=125`, or `--corner ff_hot`)
 gives the brown-out pulse after collapses of vdd to 0 V of 10 us, 100 us and 1 ms and tmr's
 droop meanwhile, about 3 minutes a corner.
@@ -287,12 +287,40 @@ section 4.
 
 .ci/run installs make and pytest from Debian's packages, checks that ngspice, signoff,
 Magic, Icarus Verilog, KLayout's Python module and the kit are present, and runs
-`make test`. A run of commit f318a16 on 2026-12-25, in a clean clone with an empty HOME and
+`make test`. A run of commit 2c4acb6 on 2026-12-25, in a clean clone with an empty HOME and
 nothing beside it, held to two cores by the CPU affinity of its own processes (`taskset -c
-0,1`), exited 0 in 1860 s (31 minutes). It used 3590 s of processor time (60 core-minutes),
-of which the three signoff runs took about 59; the spec check of regard.toml alone took
-1611 s, most of it in the model bench's nine runs. Its figures are those of section 1, and
-every signoff value matched a run on eight cores of the same netlists. With no lock beside
+0,1`), exited 0 in 1780 s (29.7 minutes), while the records of section 1.1 were being
+remade on the other six cores. It used 3381 s of processor time (56 core-minutes). The
+pytest run took 51 s and the model's testbench about a minute. In regard.toml the spec
+check took 1451 s and the faults 109 s, in regard_crossings.toml the spec check 76 s, and
+regard_layout.toml took 30 s in all. The table gives each bench's runs in that run and
+their summed time from each run's first file to its last (the model bench runs two
+ngspice processes at a time).
+
+| Configuration | Bench | Runs | Summed time (s) |
+|---|---|---|---|
+| regard.toml | model | 9 | 1841 |
+| regard.toml | ripple | 6 | 320 |
+| regard.toml | thresholds | 52 | 276 |
+| regard.toml | runts | 6 | 127 |
+| regard.toml | function | 6 | 89 |
+| regard.toml | fastramp | 36 | 62 |
+| regard.toml | shifter | 6 | 59 |
+| regard.toml | trim | 3 | 54 |
+| regard.toml | brownout | 6 | 51 |
+| regard.toml | quiescent | 3 | 16 |
+| regard_crossings.toml | trim | 4 | 60 |
+| regard_crossings.toml | brownout | 4 | 38 |
+| regard_crossings.toml | thresholds | 8 | 31 |
+| regard_crossings.toml | supplyhold | 4 | 19 |
+
+To stay within the budget with the shifter's rows, the model bench's trip ramps, threshold
+ramps and trim rises take 2000 steps in place of 4000 (which moved no fitted or measured
+threshold by more than 0.3 mV), its filter run takes half the supply points, the Schmitt
+trigger's levels are fitted at three supplies in place of four, its dips start 15 us into
+the run in place of 25 us (the same widths at tt and ss_cold), and its untrimmed model
+ramps stop at the top. The same commit on eight cores exited 0 in 574 s with 3358 s of
+processor time, with every signoff value equal to the two-core run's. With no lock beside
 the clone, signoff reports its lock check as not applicable, and `signoff lock` in a working
 copy with the shared lock beside it gave LOCK PASS.
 
