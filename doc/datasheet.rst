@@ -350,11 +350,12 @@ between vdd and vdd_lv when either is absent.
 The table gives the shifter bench's figures at each corner (extracted, sign-off run of
 regard.toml, 3.3 and 3.6 V, with vdd_lv at 1.2 V at tt, 1.08 V at ss_cold and 1.32 V at
 ff_hot). The delay is the time that an output disagrees with por_n within 1 us of por_n's
-edge, early or late, the larger of por_n_lv and por_lv, on the release after a 100 us
-rise and on the assertion on a 100 us fall. On the release the core outputs lead por_n. The current is the static current into vdd_lv, the larger in
-size of reset and released. The stress is the widest spread between the nets that the
-sg13_lv devices and their loads touch, over the bench's three runs, which bounds the
-voltage across every sg13_lv device.
+edge, early or late, the larger of por_n_lv and por_lv, on the release after a 100 us rise
+and on the assertion on a 100 us fall. On the release the core outputs lead por_n (the
+model bench's block runs at the corners' own temperatures give -1.0 to -6.1 ns). The
+current is the static current into vdd_lv, the larger in size of reset and released. The
+stress is the widest spread between the nets that the sg13_lv devices and their loads
+touch, over the bench's three runs, which bounds the voltage across every sg13_lv device.
 
 =========  ===============  =================  ================  ============  ============
 Corner     Release (ns)     Assertion (ns)     vdd_lv (nA)       Stress (V)    Sequence
@@ -389,8 +390,8 @@ vdd up first, vdd_lv rises in 1 us          follow por_n from vdd_lv's arrival: 
                                             while por_n holds reset, released after
 vdd_lv lost for 1 us while released         fall with vdd_lv, and released again once it
                                             is back
-vdd at 0 V, shifter started released        reset within nanoseconds, from initial
-(initial conditions), vdd_lv up             conditions that a latch would have kept
+vdd at 0 V, shifter started released        reset at the checkpoints 1 us in and at the
+(initial conditions), vdd_lv up             end, where a latch would have stayed released
 vdd_lv at 0 V                               unpowered, near 0 V (not judged)
 ==========================================  ===============================================
 
