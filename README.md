@@ -320,11 +320,10 @@ threshold by more than 0.3 mV), its filter run takes half the supply points, the
 trigger's levels are fitted at three supplies in place of four, its dips start 15 us into
 the run in place of 25 us (the same widths at tt and ss_cold), and its untrimmed model
 ramps stop at the top. The same commit on eight cores exited 0 in 574 s with 3358 s of
-processor time, with every signoff value equal to the two-core run's. A run of f7724aa,
-which changes the model's source without changing its behaviour and the records and
-documents, exited 0 in 649 s on eight cores with 3722 s of processor time and the same
-values. With no lock beside
-the clone, signoff reports its lock check as not applicable, and `signoff lock` in a working
+processor time, with every signoff value equal to the two-core run's. A run of f7724aa, in
+which the model's source is restructured with no change of behaviour and the records and
+documents are remade, exited 0 in 649 s on eight cores with 3722 s of processor time and
+the same values. With no lock beside the clone, signoff reports its lock check as not applicable, and `signoff lock` in a working
 copy with the shared lock beside it gave LOCK PASS.
 
 ## 5 Files
