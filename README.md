@@ -323,8 +323,9 @@ ramps stop at the top. The same commit on eight cores exited 0 in 574 s with 335
 processor time, with every signoff value equal to the two-core run's. A run of f7724aa, in
 which the model's source is restructured with no change of behaviour and the records and
 documents are remade, exited 0 in 649 s on eight cores with 3722 s of processor time and
-the same values. With no lock beside the clone, signoff reports its lock check as not applicable, and `signoff lock` in a working
-copy with the shared lock beside it gave LOCK PASS.
+the same values. With no lock beside the clone, signoff reports its lock check as not
+applicable, and `signoff lock` in a working copy with the shared lock beside it gave LOCK
+PASS.
 
 ## 5 Files
 
