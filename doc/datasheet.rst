@@ -395,6 +395,11 @@ vdd at 0 V, shifter started released        reset at the checkpoints 1 us in and
 vdd_lv at 0 V                               unpowered, near 0 V (not judged)
 ==========================================  ===============================================
 
+Through the runts bench's grid of 21 dips (section 9.2) at ff_hot and 3.3 V, each core
+output disagreed with por_n for 81-100 ns in all while VDD was above 2.0 V, a few
+nanoseconds at each edge (signoff sim of the runts bench with the two outputs integrated,
+extracted, run once outside CI).
+
 The model (section 12) gives the core outputs with the delays of a block run at each
 corner, shows reset while vdd is below its valid level, and gives both outputs as unknown
 while vdd_lv is below 0.6 V.
