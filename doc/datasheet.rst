@@ -23,8 +23,8 @@ at 0 V, so the timer stays idle and the power-up is unchanged.
 A level shifter gives the reset in the 1.2 V core domain as por_n_lv and its complement
 por_lv, from sg13_lv inverters in an NWell of their own on vdd_lv (section 10). Its input
 stage is sg13_hv on vdd_lv and pulls down only while por_n and vdd are both high, so with
-vdd absent the core outputs show reset. vdd_lv draws only leakage, and no current flows
-between vdd and vdd_lv when either is absent.
+vdd absent the core outputs show reset. vdd_lv draws only leakage, and the two domains
+meet only at gates, so no current flows between vdd and vdd_lv when either is absent.
 
 The macro contains no feedback amplifier and no self-biased block. The bias is fed from vdd
 through the rppd string and has one operating point, and the detector and the Schmitt

@@ -22,7 +22,7 @@ XMAN    rstb  rst   vss    vss    sg13_lv_nmos w=0.3u  l=0.13u ng=1
 * output inverters
 * Shortest PMOS, so that a high output is held against its gate's edge: at
 * 0.5 um, rstb's rise lifted por_lv 43 mV above vdd_lv at ff_hot on the
-* extraction. Each state then draws 5-15 nA from vdd_lv at ff and 125 C.
+* extraction. Each state then draws 13-15 nA from vdd_lv at ff_hot.
 XMBP    por_lv   rstb vdd_lv vdd_lv sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMBN    por_lv   rstb vss    vss    sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMCP    por_n_lv rst  vdd_lv vdd_lv sg13_lv_pmos w=0.6u l=0.13u ng=1
