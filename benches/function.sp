@@ -94,4 +94,24 @@ VSRC    src   0     pwl(0 0 {t_up} {vdd} {t_hold1} {vdd}
 .meas tran lv_check6 param='lv_margin6_v < 0 && lv_comp6_v < 0 ? 0 : 1'
 .meas tran ls_errors param='lv_check1 + lv_check2 + lv_check3 + lv_check4 + lv_check5 + lv_check6'
 
+*------------------------------------------------------------------------------
+* falls of por_n after the power-up's first release
+*------------------------------------------------------------------------------
+* Falls of por_n through VDD/2 from the first release to the first dip, VDD at
+* or near its level: a power-up must not start the brown-out timer. The block
+* ends in quit, or batch mode would run the .tran a second time.
+.csparam t_dip1 = {t_dip1}
+.control
+run
+meas tran t_first when v(por_n)=v(half) rise=1
+let n     = length(time)
+let hi    = v(por_n) gt v(half)
+let fall  = hi[0,n-2] - hi[1,n-1]
+let tt    = time[1,n-1]
+let falls = (fall gt 0.5) * (tt gt t_first) * (tt lt t_dip1)
+let powerup_single_release = mean(falls)*length(falls)
+print powerup_single_release
+quit
+.endc
+
 .end

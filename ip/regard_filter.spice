@@ -1,7 +1,7 @@
 *------------------------------------------------------------------------------
 * regard_filter.spice   Asymmetric RC filter on cap_cmim
 *------------------------------------------------------------------------------
-.subckt regard_filter vdd vss detb nbias filt
+.subckt regard_filter vdd vss detb nbias filt pd
 
 * charge reference, 0.6 of the bias current
 XMR     pd    nbias vss   vss  sg13_hv_nmos w=1.2u  l=4u   ng=1
