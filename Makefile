@@ -67,9 +67,12 @@ trim: layout
 crossings: layout
 	$(PYTHON) trim/crossings.py --signoff $(SIGNOFF) --jobs 6
 
-# outside CI: untrimmed mismatch at tt, fast-ramp hold at ff_hot, trim reach
+# outside CI: untrimmed mismatch at tt, fast-ramp hold at ff_hot, trim reach, and
+# the brown-out pulse at ss_hot_bcs and ff_cold_wcs; MISMATCH_FLAGS="--schematic
+# --samples 5" makes a trial on the schematic, reported in build/mismatch.md
+MISMATCH_FLAGS ?=
 mismatch: layout
-	$(PYTHON) trim/mismatch.py --signoff $(SIGNOFF) --jobs 6
+	$(PYTHON) trim/mismatch.py --signoff $(SIGNOFF) --jobs 6 $(MISMATCH_FLAGS)
 
 # outside CI: the model's ramp sweep from 1 ns to 100 ms at every corner, beside
 # transistor runs (floor, codes, and ramps at tt); writes model/sweep.md and

@@ -71,7 +71,9 @@ def test_counts_of_the_configuration():
     assert mismatch.sample_counts() == {"untrimmed_vth_high": 200,
                                         "untrimmed_vth_low": 200,
                                         "untrimmed_hysteresis": 200,
-                                        "fast_ramp_hold_mismatch": 50}
+                                        "fast_ramp_hold_mismatch": 50,
+                                        "bo_pulse_ss_hot_bcs": 50,
+                                        "bo_pulse_ff_cold_wcs": 50}
 
 
 def test_missing_samples_fail(tmp_path):
@@ -156,3 +158,153 @@ def test_report_names_its_generator(tmp_path):
     assert "short: span, code -8" in text
     unmade = mismatch.report_text(samples, "now", reach_error="no pairings")
     assert "The calculation was not made: no pairings." in unmade
+
+
+#------------------------------------------------------------------------------
+# brown-out pulse
+#------------------------------------------------------------------------------
+PULSE_COUNTS = {"bo_pulse_ss_hot_bcs": 3, "bo_pulse_ff_cold_wcs": 3}
+WINDOW = (20, 60)
+
+
+def place(corner, vdd, code):
+    return (corner, {"vdd": vdd, "code": code, "runs": 1.0})
+
+
+PLACES = {"bo_pulse_ss_hot_bcs":
+          {"window": WINDOW, "places": [place("ss_hot_bcs", 3.3, 6.0),
+                                        place("ss_hot_bcs", 3.3, 5.0)]},
+          "bo_pulse_ff_cold_wcs":
+          {"window": WINDOW, "places": [place("ff_cold_wcs", 3.6, -7.0),
+                                        place("ff_cold_wcs", 3.6, -8.0)]}}
+
+
+def pulses_of(tmp_path, entries=None):
+    entries = entries or values.read_values(CASES / "mismatch_pulses.csv")
+    for entry in entries:
+        (tmp_path / "spec" / "brownout" /
+         entry["where"].replace(" ", "_").replace("=", "_")).mkdir(
+            parents=True, exist_ok=True)
+    return mismatch.gather_pulses(entries, PULSE_COUNTS, PLACES, tmp_path)
+
+
+def test_pulse_places_of_the_configuration():
+    places = mismatch.pulse_places()
+    assert list(places) == mismatch.PULSES
+    short = places["bo_pulse_ss_hot_bcs"]
+    assert short["window"] == (20, 60)
+    assert short["places"] == [place("ss_hot_bcs", 3.3, 6.0),
+                               place("ss_hot_bcs", 3.3, 5.0),
+                               place("ss_hot_bcs", 3.6, 6.0),
+                               place("ss_hot_bcs", 3.6, 5.0)]
+    assert {conditions["code"] for _, conditions in
+            places["bo_pulse_ff_cold_wcs"]["places"]} == {-7.0, -8.0}
+
+
+def test_codes_of_a_trim_record():
+    codes = mismatch.record_codes(record=CASES / "trim_codes_three.spice")
+    assert codes == {"tt": -1, "ff_hot": -2, "ss_hot_bcs": None,
+                     "ff_cold_wcs": None}
+
+
+def test_pulse_verdict_known_answer():
+    # deviations -2, 0, +2 us: 8 us^2 over n - 1 = 2
+    figures = mismatch.pulse_verdict([40.0, 42.0, 44.0], WINDOW)
+    assert figures["mean"] == pytest.approx(42.0)
+    assert figures["sigma"] == pytest.approx(2.0)
+    assert figures["low_end"] == pytest.approx(36.0)
+    assert figures["high_end"] == pytest.approx(48.0)
+    assert figures["failures"] == []
+
+
+@pytest.mark.parametrize("samples, ends", [([54.0, 56.0, 58.0], "50.00-62.00"),
+                                           ([26.0, 24.0, 22.0], "18.00-30.00")])
+def test_pulse_spread_leaves_the_window(samples, ends):
+    # every sample inside, the mean with 3 sigma either side not
+    figures = mismatch.pulse_verdict(samples, WINDOW)
+    assert figures["failures"] == [f"the mean with 3 sigma either side, {ends} us, "
+                                   "leaves 20.00-60.00 us"]
+
+
+@pytest.mark.parametrize("samples, outside", [([58.0, 60.5, 59.0], "60.50"),
+                                              ([19.5, 21.0, 20.5], "19.50")])
+def test_pulse_sample_leaves_the_window(samples, outside):
+    figures = mismatch.pulse_verdict(samples, WINDOW)
+    assert figures["failures"][0] == \
+        f"1 of 3 samples outside 20.00-60.00 us ({outside})"
+    assert len(figures["failures"]) == 2
+
+
+def test_pulse_on_the_window_edge_is_inside():
+    assert mismatch.pulse_verdict([20.0, 20.0, 20.0], WINDOW)["failures"] == []
+
+
+@pytest.mark.parametrize("samples", [[55.0, math.nan, 56.0], [55.0]])
+def test_pulse_nan_or_single_sample_fails(samples):
+    with pytest.raises(values.ValuesError):
+        mismatch.pulse_verdict(samples, WINDOW)
+
+
+def test_pulse_sets_in_the_configuration_order(tmp_path):
+    pulses = pulses_of(tmp_path)
+    long = pulses["bo_pulse_ff_cold_wcs"]
+    assert [sample["where"] for sample in long] == \
+        ["ff_cold_wcs code=-7 runs=1 vdd=3.6", "ff_cold_wcs code=-8 runs=1 vdd=3.6"]
+    # the greatest comes first in the file at code -8, last at code -7
+    assert long[1]["least_run"].endswith("code_-8_runs_1_vdd_3.6_sample_2")
+    assert long[1]["greatest_run"].endswith("code_-8_runs_1_vdd_3.6_sample_1")
+    assert long[0]["least_run"].endswith("code_-7_runs_1_vdd_3.6_sample_1")
+    assert long[0]["greatest_run"].endswith("code_-7_runs_1_vdd_3.6_sample_2")
+
+
+def test_pulse_missing_sample_fails(tmp_path):
+    entries = values.read_values(CASES / "mismatch_pulses.csv")
+    with pytest.raises(values.ValuesError, match="2 samples, the configuration asks 3"):
+        pulses_of(tmp_path, entries[:-1])
+
+
+def test_pulse_missing_set_fails(tmp_path):
+    entries = values.read_values(CASES / "mismatch_pulses.csv")
+    with pytest.raises(values.ValuesError,
+                       match="no samples at ss_hot_bcs code=5 runs=1 vdd=3.3"):
+        pulses_of(tmp_path, entries[:3] + entries[6:])
+
+
+def test_pulse_set_not_asked_fails(tmp_path):
+    entries = values.read_values(CASES / "mismatch_pulses.csv")
+    entries[0] = dict(entries[0], where="ss_hot_bcs code=7 runs=1 vdd=3.3 sample 1")
+    with pytest.raises(values.ValuesError, match="does not ask"):
+        pulses_of(tmp_path, entries)
+
+
+def test_pulse_garbled_value_fails(tmp_path):
+    table = tmp_path / "values.csv"
+    table.write_text((CASES / "mismatch_pulses.csv").read_text()
+                     .replace(",57.5,", ",57.5us,"))
+    with pytest.raises(values.ValuesError, match="garbled"):
+        values.read_values(table)
+
+
+def test_pulse_table_and_report(tmp_path):
+    pulses = pulses_of(tmp_path)
+    lines, failures = mismatch.pulse_table(
+        pulses, PLACES, {"ss_hot_bcs": 6, "ff_cold_wcs": -7})
+    # only code -8 at ff_cold_wcs: mean 57.5 us, sigma 1 us, so 60.5 us at 3 sigma
+    assert failures == ["bo_pulse at ff_cold_wcs, 3.6 V, code -8: the mean with "
+                        "3 sigma either side, 54.50-60.50 us, leaves 20.00-60.00 us"]
+    text = mismatch.report_text(samples_of(tmp_path), "now", reach_error="none",
+                                pulse_lines=lines)
+    assert "## 3 Brown-out pulse" in text
+    assert "| ss_hot_bcs | 3.3 | +6 (trim record) | 3 | 24.20 | 0.20 | 24.00 " \
+           "| 24.40 | 23.60 | 24.80 | met |" in text
+    assert "| ff_cold_wcs | 3.6 | -8 | 3 | 57.50 | 1.00 | 56.50 | 58.50 | 54.50 " \
+           "| 60.50 | the mean with 3 sigma either side" in text
+    assert "within 20.00-60.00 us." in text
+
+
+def test_pulse_without_the_recorded_code_fails(tmp_path):
+    _, failures = mismatch.pulse_table(
+        pulses_of(tmp_path), PLACES, {"ss_hot_bcs": 6, "ff_cold_wcs": -6})
+    assert "bo_pulse_ff_cold_wcs: no samples at ff_cold_wcs's code in the trim " \
+           "record (-6)" in failures
+    assert not any("ss_hot_bcs" in failure for failure in failures)

@@ -253,9 +253,13 @@ Six longer jobs run outside CI, each with up to six ngspice processes. `make cro
 trims each of the nine pairings of transistor corner and resistor corner in
 trim/pairings.toml at 27 C, runs the thresholds at -40, 27 and 125 C and 3.0 and 3.6 V with
 each pairing's code, and writes trim/crossings.md; it exits non-zero when any point leaves
-its window. `make mismatch` runs 200 fixed-seed samples of the untrimmed thresholds at tt
-and 50 of the fast-ramp hold at ff_hot (trim/mismatch.toml), and writes trim/mismatch.md
-with the trim reach that the samples and trim/crossings.md call for. `make model-params`
+its window. `make mismatch` runs 200 fixed-seed samples of the untrimmed thresholds at tt,
+50 of the fast-ramp hold at ff_hot and 50 of the brown-out pulse at each of eight sets
+(ss_hot_bcs and ff_cold_wcs, 3.3 and 3.6 V, the pairing's code and the next lower one) from
+trim/mismatch.toml, and writes trim/mismatch.md with the trim reach that the samples and
+trim/crossings.md call for. It exits non-zero when a pulse sample, or a set's mean with
+3 sigma either side, leaves 20-60 us. `MISMATCH_FLAGS="--schematic --samples 5"` makes a
+trial on the schematic, reported in build/mismatch.md. `make model-params`
 runs the model bench at each corner and 3.3 V and writes the parameter files of
 model-test. `make sweep` runs model/sweep.toml and the model over every ramp, and writes
 model/sweep.md and doc/thresholds_vs_ramp.png. `make glitch` finds the shortest dip of VDD
