@@ -4,8 +4,9 @@
 # Bands from the top: channel Z, resistor arrays with the capacitors over the
 # bias array, channel A, PMOS row, channel B, NMOS mirror row, channel C,
 # NMOS row with the output and timer PMOS in their own NWell at its end,
-# channel D, the brown-out timer's row with the level shifter at its end,
-# channel E. The lower left corner is moved to 0, 0 at the end.
+# channel D, the brown-out timer's row, channel E, the timer's run-down
+# mirror under two of its capacitors with the level shifter beside it,
+# channel F. The lower left corner is moved to 0, 0 at the end.
 # Device pins rise or fall on Metal3 to horizontal Metal4 tracks in the
 # channel beside their row, and Metal5 trunks join a net's tracks.
 
@@ -141,8 +142,7 @@ foreach {net count} $bias_string { if {$count ne ""} { incr units $count } }
 set bias_box [place rppd RB $x_left $y_res_bottom {*}$bias_unit nx [expr {$units + 2}]]
 set x_ladder [expr {[lindex $bias_box 2] + 2.0}]
 set ladder_box [place rhigh RL $x_ladder $y_res_bottom {*}$ladder_unit nx [expr {[llength $ladder] + 2}]]
-set gate_tie_box [place rppd RG 0 0 w 0.5 l 5 bar 0 guard 0]
-move to [expr {$x_left + 30.0}]um [expr {[lindex $bias_box 3] + 1.0}]um
+place rppd RG 0 0 w 0.5 l 5 bar 0 guard 0
 
 # bar ends: R1 at the top, R2 at the bottom
 proc bar_end {array index end} { return "$array/[expr {$end eq "top" ? "R1" : "R2"}]_$index" }
@@ -200,12 +200,13 @@ foreach index [list 0 [expr {[llength $ladder] + 1}]] {
     pin vss [bar_end RL $index bottom] down A 0
 }
 
-# gate tie of the hysteresis loads, above the bias array; its lower end
-# steps aside before rising past the upper end
+# gate tie of the hysteresis loads, lying in channel Z above the bias array,
+# clear of its pins
+select cell RG
+rotate 90
+move to [expr {$x_left + 36.0}]um [expr {[lindex $bias_box 3] + 1.0}]um
 pin vss RG/R1 up Z 0
-lassign [at RG/R2] x y
-rect m2 [expr {$x-0.18}] [expr {$y-0.15}] [expr {$x+0.8}] [expr {$y+0.15}]
-pin_at lg [expr {$x+0.8}] $y up Z
+pin lg RG/R2 up Z 0
 
 set y_res_top [expr {max([lindex $ladder_box 3], [lindex $bias_box 3])}]
 
@@ -265,15 +266,33 @@ set nmos_row {
     MCN   sg13_hv_nmos  0.3 10   1  {mid por_n vss}
 }
 
-# brown-out timer; MQN is its inverter's XMIN, MQP is in the output row
+# brown-out timer, NMOS and then PMOS in an NWell of their own; MQN is its
+# reset inverter's XMIN (MQP is in the output row), BMR its restart follower
+# XMR, and its rst is named restart, apart from the shifter's rst
 set stretch_row {
     MC1   sg13_hv_nmos  4   0.5  1  {filt tmr clx}
     MC2   sg13_hv_nmos  4   0.5  1  {clx porb vss}
     MA    sg13_hv_nmos  0.3 2    1  {vdd por_n tmr}
-    MK1   sg13_hv_nmos  0.5 15   1  {tmr nbias tk}
-    MK2   sg13_hv_nmos  0.5 15   1  {tk nbias vss}
+    BMR   sg13_hv_nmos  1   0.5  1  {vdd restart tmr}
     MQN   sg13_hv_nmos  0.5 1    1  {porb por_n vss}
+    MO    sg13_hv_nmos  0.3 2    1  {vdd por_n armd}
+    RN1   sg13_hv_nmos  1   0.5  1  {rsb armd rsx}
+    RN2   sg13_hv_nmos  1   0.5  1  {rsx trp vss}
+    RIN   sg13_hv_nmos  0.5 0.5  1  {restart rsb vss}
+    TN    sg13_hv_nmos  0.5 1    1  {trp sen vss}
+    SN    sg13_hv_nmos  1   4    1  {sen detb vss}
 }
+set stretch_pmos {
+    SU    sg13_hv_pmos  1   0.5  1  {sen detb ss}
+    TP    sg13_hv_pmos  1   0.5  1  {trp sen vdd}
+    RP2   sg13_hv_pmos  0.5 0.5  1  {rsb trp vdd}
+    RP1   sg13_hv_pmos  0.3 4    1  {rsb armd vdd}
+    RIP   sg13_hv_pmos  1   0.5  1  {restart rsb vdd}
+    SS    sg13_hv_pmos  1   4    1  {ss pd vdd}
+}
+
+# run-down mirror, four units in series drawn in a block of their own
+set mirror_unit {w 1 l 15 nf 1 botc 0}
 
 # level shifter, named L and the schematic's name; thin and thick devices in
 # groups 1 um apart for the thick oxide's spacing
@@ -296,7 +315,7 @@ set shifter_pmos_lv {
 }
 
 # C_BO, plates in a square grid
-set cbo_plate {w 13.79 l 13.79}
+set cbo_plate 13.4
 set cbo_side 2
 
 # At 0.3 um width the generator puts a thin device's gate contact closer to
@@ -345,13 +364,14 @@ proc row {devices y above below gap {x0 ""}} {
 #------------------------------------------------------------------------------
 # vertical stack
 #------------------------------------------------------------------------------
-set y [expr {$y_res_top + 0.5}]
-set y_top [channel Z [expr {$y + 4.2}] {} {nbias vss {h1 h3 h5} {l1 l3} lg}]
-set y_top [expr {$y + 4.2}]
+# channel Z, as high as its tracks
+set z_nets {vss {lg h1 h3 h5} {nbias l1 l3}}
+set y_top [expr {$y_res_top + 0.8 + $pitch*[llength $z_nets]}]
+channel Z $y_top {} $z_nets
 
 set y [channel A [expr {$y_res_bottom - 0.5}] \
-    {vdd vss sense tseg t4 t2 t1 det fb {h2 l2 h6} h4} \
-    {trim3 sense lg pd detb filt}]
+    {vdd vss {sense tseg t4 t2 t1 fb} {det l2} {h2 h4 h6}} \
+    {{trim3 sense pd} lg detb filt}]
 
 # PMOS in one NWell with a vdd tie ring
 set y_row [expr {$y - 3.2}]
@@ -363,7 +383,7 @@ ring nsd nsc {*}$ring_box
 ring_pin vdd [expr {[lindex $ring_box 0]+0.3}] [expr {[lindex $ring_box 1]+0.3}] B
 set y [expr {[lindex $ring_box 1] - 1.6}]
 
-set y [channel B $y {vdd trim3b det detb lm pd ps filt mid} {nbias vss}]
+set y [channel B $y {vdd {trim3b det ps} {detb pd} {lm mid} filt} {nbias vss}]
 
 # mirror row in a vss tie ring
 set y_row [expr {$y - 2.9}]
@@ -373,8 +393,8 @@ ring psd psc {*}$ring_box
 ring_pin vss [expr {[lindex $ring_box 0]+0.3}] [expr {[lindex $ring_box 1]+0.3}] C
 set y [expr {[lindex $ring_box 1] - 0.6}]
 
-set y [channel C $y {vss tail hm nbias pd} \
-    {trim3b trim2 trim1 trim0 trim3 det detb filt mid por_n}]
+set y [channel C $y {vss {tail pd} hm nbias} \
+    {trim3b {trim2 det} {trim1 detb} {trim0 por_n} trim3 {filt mid}}]
 
 # other NMOS in a vss tie ring
 set y_row [expr {$y - 4.4}]
@@ -395,10 +415,10 @@ ring_pin vdd [expr {[lindex $well_box 0]+0.3}] [expr {[lindex $well_box 1]+0.3}]
 set y [expr {min($y, [lindex $well_box 1] - 0.6)}]
 
 set y [channel D $y \
-    {vss tseg t4 t2 t1 nbias trim3b detb tail fb hm {filt porb} mid por_n vdd} \
-    {por_n {porb rstb} {tmr nbias vdd} rst}]
+    {{vss vdd} tseg {filt porb} t4 {trim3b tail hm mid} t2 t1 nbias por_n detb fb} \
+    {{tmr armd} {por_n trp pd} {restart rsb} {porb sen} detb}]
 
-# timer NMOS in a vss tie ring
+# timer NMOS in a vss tie ring, its PMOS in an NWell with a vdd tie ring
 set y_row [expr {$y - 2.9}]
 lassign [row $stretch_row $y_row D E 0.6] x1 y1 x2 y2
 set ring_box [list [expr {$x1-1.2}] [expr {$y1-1.3}] [expr {$x2+0.7}] [expr {$y2+1.3}]]
@@ -406,35 +426,91 @@ ring psd psc {*}$ring_box
 ring_pin vss [expr {[lindex $ring_box 0]+0.3}] [expr {[lindex $ring_box 1]+0.3}] E
 set y [expr {[lindex $ring_box 1] - 0.6}]
 
-# level shifter: NMOS in a vss tie ring beside the timer's, PMOS in an
-# NWell of their own with a vdd_lv tie ring
-set x0 [expr {[lindex $ring_box 2] + 1.0 + 1.2}]
-lassign [row $shifter_nmos_lv $y_row D E 0.4 $x0] x1 y1 x2 y2
-lassign [row $shifter_nmos_hv $y_row D E 0.6 [expr {$x2 + 0.6}]] - y3 x2 y4
+set x0 [expr {[lindex $ring_box 2] + 1.5 + 0.4 + 1.2}]
+lassign [row $stretch_pmos $y_row D E 0.5 $x0] x1 y1 x2 y2
+set well_box [list [expr {$x1-1.2}] [expr {$y1-1.3}] [expr {$x2+0.7}] [expr {$y2+1.3}]]
+rect nwell [expr {[lindex $well_box 0]-0.4}] [expr {[lindex $well_box 1]-0.4}] \
+    [expr {[lindex $well_box 2]+0.4}] [expr {[lindex $well_box 3]+0.4}]
+ring nsd nsc {*}$well_box
+ring_pin vdd [expr {[lindex $well_box 0]+0.3}] [expr {[lindex $well_box 1]+0.3}] E
+set y [expr {min($y, [lindex $well_box 1] - 0.6)}]
+
+set y [channel E $y \
+    {{filt clx tmr armd rsx trp} {vss ss} restart {porb sen} rsb vdd} \
+    {{tmr por_n} {nbias vdd} rst rstb}]
+
+# run-down mirror, two units a line in a vss tie ring; the lower line is
+# mirrored, so the chain turns at the right end
+set y_row [expr {$y - 2.9}]
+lassign [place sg13_hv_nmos MK1 0 0 {*}$mirror_unit] - - unit_w unit_h
+set y_upper [expr {$y_row + 0.3}]
+set y_lower [expr {$y_row - 0.3 - $unit_h}]
+move to ${x_left}um ${y_upper}um
+foreach {name column y_unit} [list MK2 1 $y_upper MK3 1 $y_lower MK4 0 $y_lower] {
+    place sg13_hv_nmos $name 0 0 {*}$mirror_unit
+    if {$y_unit == $y_lower} { sideways }
+    move to [expr {$x_left + $column*($unit_w + 0.6)}]um ${y_unit}um
+}
+
+# tk1 and tk3 on Metal2 across the gap; tk2 on Metal3 down the right end,
+# where Metal2 would pass too close to the end of the gate strip
+foreach {a b} {MK1/S MK2/D MK4/D MK3/S} {
+    lassign [at $a] xa ya
+    lassign [at $b] xb yb
+    rect m2 [expr {min($xa,$xb)-0.1}] [expr {$ya-0.15}] [expr {max($xa,$xb)+0.1}] [expr {$ya+0.15}]
+}
+lassign [at MK2/S] x ya
+lassign [at MK3/D] - yb
+via via2 $x $ya
+via via2 $x $yb
+rect m3 [expr {$x-0.15}] $yb [expr {$x+0.15}] $ya
+
+# gates joined down each column, tmr straight off MK1's drain, vss into the
+# ring
+foreach {top bottom} {MK1 MK4 MK2 MK3} {
+    lassign [at $top/G] x ya
+    lassign [at $bottom/G] - yb
+    rect m2 [expr {$x-0.15}] $yb [expr {$x+0.15}] $ya
+    pin nbias $top/G up E 0.7
+}
+lassign [at MK1/D] x y
+pin_at tmr $x $y up E
+set ring_box [list [expr {$x_left-1.2}] [expr {$y_lower-1.3}] \
+    [expr {$x_left+2*$unit_w+0.6+1.3}] [expr {$y_upper+$unit_h+1.3}]]
+lassign [at MK4/S] x y
+rect m1 [lindex $ring_box 0] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]
+ring psd psc {*}$ring_box
+ring_pin vss [expr {[lindex $ring_box 0]+0.3}] [expr {[lindex $ring_box 1]+0.3}] F
+set y [expr {[lindex $ring_box 1] - 0.6}]
+
+# level shifter at the row's end: NMOS in a vss tie ring, PMOS in an NWell
+# of their own with a vdd_lv tie ring
+set x0 47.0
+lassign [row $shifter_nmos_lv $y_row E F 0.4 $x0] x1 y1 x2 y2
+lassign [row $shifter_nmos_hv $y_row E F 0.6 [expr {$x2 + 0.6}]] - y3 x2 y4
 set ring_box [list [expr {$x1-1.2}] [expr {min($y1,$y3)-1.3}] [expr {$x2+0.7}] [expr {max($y2,$y4)+1.3}]]
 ring psd psc {*}$ring_box
-ring_pin vss [expr {[lindex $ring_box 0]+0.3}] [expr {[lindex $ring_box 1]+0.3}] E
+ring_pin vss [expr {[lindex $ring_box 0]+0.3}] [expr {[lindex $ring_box 1]+0.3}] F
 set x_rst [expr {[lindex $ring_box 2] + 0.75}]
 
 set x0 [expr {[lindex $ring_box 2] + 1.5 + 0.4 + 1.2}]
-lassign [row $shifter_pmos_hv $y_row D E 0.2 $x0] x1 y1 x2 y2
-lassign [row $shifter_pmos_lv $y_row D E 0.2 $x2] - y3 x2 y4
+lassign [row $shifter_pmos_hv $y_row E F 0.2 $x0] x1 y1 x2 y2
+lassign [row $shifter_pmos_lv $y_row E F 0.2 $x2] - y3 x2 y4
 set well_box [list [expr {$x1-1.2}] [expr {min($y1,$y3)-1.3}] [expr {$x2+0.7}] [expr {max($y2,$y4)+1.3}]]
 rect nwell [expr {[lindex $well_box 0]-0.4}] [expr {[lindex $well_box 1]-0.4}] \
     [expr {[lindex $well_box 2]+0.4}] [expr {[lindex $well_box 3]+0.4}]
 ring nsd nsc {*}$well_box
-ring_pin vdd_lv [expr {[lindex $well_box 0]+0.3}] [expr {[lindex $well_box 1]+0.3}] E
+ring_pin vdd_lv [expr {[lindex $well_box 0]+0.3}] [expr {[lindex $well_box 1]+0.3}] F
 set x_rstb [expr {$x_rst + 1.7}]
 set y [expr {min($y, [lindex $ring_box 1] - 0.6, [lindex $well_box 1] - 0.6)}]
 
-set y [channel E $y \
-    {{vss vdd_lv} vdd {filt clx tmr tk porb rn} rst rstb por_lv por_n_lv} {}]
-set y_bottom [expr {$y - 1.0}]
+set y [channel F $y {{vss vdd_lv} rn rst rstb por_lv por_n_lv} {}]
+set y_bottom [expr {$y - 0.4}]
 
 #------------------------------------------------------------------------------
 # capacitors
 #------------------------------------------------------------------------------
-# The capacitors lie over the bias array, which their vss and quiet plates
+# Most capacitors lie over the bias array, which their vss and quiet plates
 # shield. C0 sits on the vss strap, the det capacitor beside it, the wake-up
 # capacitor next, C_BO below C0. The filt, det and tmr plates come down on
 # TopMetal1 strips to landings at the array's foot: filt at C0's left edge,
@@ -469,7 +545,7 @@ set y_cbo [expr {$y_caps_top - $c0_size - 0.1}]
 set k 0
 for {set j 0} {$j < $cbo_side} {incr j} {
     for {set i 0} {$i < $cbo_side} {incr i} {
-        set box [place cap_cmim CBO[incr k] 0 0 {*}$cbo_plate]
+        set box [place cap_cmim CBO[incr k] 0 0 w $cbo_plate l $cbo_plate]
         set cbo_size [expr {[lindex $box 2] - [lindex $box 0]}]
         move to [expr {$x_cbo + $i*($cbo_size + 0.6)}]um \
             [expr {$y_cbo - ($j + 1)*$cbo_size - $j*0.6}]um
@@ -480,6 +556,25 @@ rect m5 0 [expr {$y_cbo - $cbo_span}] [expr {$x_cbo + $cbo_span}] [expr {$y_cbo 
 rect m6 [expr {$x_cbo + 0.8}] [expr {$y_cbo - $cbo_span + 0.8}] \
     [expr {$x_cbo + $cbo_span - 0.8}] [expr {$y_cbo - 0.8}]
 set x_tmr [expr {$x_cbo + $cbo_size/2.0}]
+
+# The flag's and the sentinel's capacitors lie at the foot over the run-down
+# mirror, which their vss plates face, right of the por_n trunk that comes
+# down to channel E. The vss plates sit on channel F's vss track; the top
+# plates come up on TopMetal1 to landings on the armd and sen trunks just
+# above them.
+set co_box [place cap_cmim CO 0 0 w 8 l 8]
+set co_size [expr {[lindex $co_box 2] - [lindex $co_box 0]}]
+set co_x 16.1
+move to ${co_x}um ${y_bottom}um
+set cs_box [place cap_cmim CS 0 0 w 13 l 13]
+set cs_size [expr {[lindex $cs_box 2] - [lindex $cs_box 0]}]
+set cs_x [expr {$co_x + $co_size + 0.6}]
+move to ${cs_x}um ${y_bottom}um
+foreach x [list [expr {$co_x + $co_size/2.0}] [expr {$cs_x + $cs_size/2.0}]] {
+    via via4 $x $track(F,down,vss)
+}
+set y_armd [expr {$y_bottom + $co_size + 1.1}]
+set y_sen  [expr {$y_bottom + $cs_size + 1.1}]
 
 #------------------------------------------------------------------------------
 # stubs and tracks
@@ -494,30 +589,46 @@ foreach pin $pins {
 }
 
 # trunks: one Metal5 column a net, joining its tracks; the supplies run as
-# wide straps at the edges, the capacitor nets over their capacitors
+# wide straps at the edges, the capacitor nets over their capacitors, and
+# most others beside a pin, so that short tracks can share a height
 set trunk_x [dict create \
-    vss   [expr {$strap/2.0}] \
-    vdd   [expr {$width - $strap/2.0}] \
-    filt  $x_filt \
-    det   $x_det \
-    tmr   $x_tmr \
-    mid   [expr {$cw_x + 1.0}] \
-    porb  45.0 \
-    nbias 52.0 \
-    lg    53.0 \
-    rst   $x_rst \
-    rstb  $x_rstb \
+    vss     [expr {$strap/2.0}] \
+    vdd     [expr {$width - $strap/2.0}] \
+    filt    $x_filt \
+    trim3   4.21 \
+    trim3b  5.0 \
+    tmr     $x_tmr \
+    por_n   15.3 \
+    tail    16.55 \
+    hm      19.71 \
+    porb    22.0 \
+    sense   30.69 \
+    detb    30.8 \
+    tseg    32.65 \
+    pd      [lindex [at SS/G] 0] \
+    mid     [expr {$cw_x + 1.0}] \
+    t4      40.35 \
+    det     $x_det \
+    t2      44.41 \
+    t1      46.37 \
+    fb      51.1 \
+    nbias   52.0 \
+    lg      49.9 \
+    rst     $x_rst \
+    rstb    $x_rstb \
+    armd    [lindex [at MO/S] 0] \
+    restart 20.0 \
+    rsb     24.0 \
+    trp     25.0 \
+    sen     [expr {$cs_x + 1.1}] \
 ]
-set x_next 54.0
-foreach key [lsort [array names track]] {
+foreach key [array names track] {
     lassign [split $key ,] channel part net
     lappend tracks($net) $key
 }
-foreach net [lsort [array names tracks]] {
-    if {[llength $tracks($net)] < 2 && ![dict exists $trunk_x $net]} continue
-    if {![dict exists $trunk_x $net]} {
-        dict set trunk_x $net $x_next
-        set x_next [expr {$x_next + 0.9}]
+foreach net [array names tracks] {
+    if {[llength $tracks($net)] > 1 && ![dict exists $trunk_x $net]} {
+        error "$net runs in [join $tracks($net)] and has no trunk"
     }
 }
 
@@ -525,7 +636,7 @@ foreach net [lsort [array names tracks]] {
 # right
 foreach net {trim0 trim1 trim2 trim3} { lappend span(C,up,$net) 0.15 }
 lappend span(D,down,por_n) [expr {$width - 0.15}]
-foreach net {vdd_lv por_lv por_n_lv} { lappend span(E,down,$net) [expr {$width - 0.15}] }
+foreach net {vdd_lv por_lv por_n_lv} { lappend span(F,down,$net) [expr {$width - 0.15}] }
 
 foreach key [array names span] {
     lassign [split $key ,] channel part net
@@ -535,9 +646,20 @@ foreach key [array names span] {
     set x1 [expr {[tcl::mathfunc::min {*}$xs]-0.15}]
     set x2 [expr {max([tcl::mathfunc::max {*}$xs]+0.15, $x1+0.6)}]
     rect m4 $x1 [expr {$yt-0.15}] $x2 [expr {$yt+0.15}]
+    lappend on_track($channel,$yt) [list $net $x1 $x2]
     if {[dict exists $trunk_x $net]} {
         via via4 [dict get $trunk_x $net] $yt
         lappend trunk_y($net) $yt
+    }
+}
+
+# nets that share a track must keep Metal4 apart
+foreach key [array names on_track] {
+    set pieces [lsort -real -index 1 $on_track($key)]
+    foreach a [lrange $pieces 0 end-1] b [lrange $pieces 1 end] {
+        if {[lindex $b 1] - [lindex $a 2] < 0.25} {
+            error "channel $key: [lindex $a 0] and [lindex $b 0] overlap"
+        }
     }
 }
 
@@ -550,6 +672,8 @@ foreach net [dict keys $trunk_x] {
         lappend ys $y_top $y_bottom
     }
     if {$net in {filt det tmr}} { lappend ys $y_landing }
+    if {$net eq "armd"} { lappend ys $y_armd }
+    if {$net eq "sen"} { lappend ys $y_sen }
     if {$net eq "mid"} { lappend ys [expr {$y_caps_top - $cw_size + 0.5}] }
     rect m5 [expr {$x-$half}] [tcl::mathfunc::min {*}$ys] [expr {$x+$half}] [tcl::mathfunc::max {*}$ys]
 }
@@ -567,6 +691,8 @@ rect m6 [expr {$cd_x + $cd_size - 2.44}] [expr {$y_det - 0.82}] [expr {$x_det + 
 rect m6 [expr {$cd_x + $cd_size - 2.44}] [expr {$y_det - 0.82}] [expr {$cd_x + $cd_size - 0.8}] \
     [expr {$y_caps_top - $cd_size/2.0}]
 top_plate $x_tmr $y_landing [expr {$y_cbo - $cbo_span/2.0}]
+top_plate [dict get $trunk_x armd] $y_armd [expr {$y_bottom + $co_size/2.0}]
+top_plate [dict get $trunk_x sen] $y_sen [expr {$y_bottom + $cs_size/2.0}]
 
 # wake-up capacitor: top plate to the vdd strap
 set y_cw [expr {$y_caps_top - $cw_size/2.0}]
@@ -591,9 +717,9 @@ foreach net {trim0 trim1 trim2 trim3} {
 }
 foreach {net class use key} {
     por_n    output signal D,down,por_n
-    vdd_lv   inout  power  E,down,vdd_lv
-    por_lv   output signal E,down,por_lv
-    por_n_lv output signal E,down,por_n_lv
+    vdd_lv   inout  power  F,down,vdd_lv
+    por_lv   output signal F,down,por_lv
+    por_n_lv output signal F,down,por_n_lv
 } {
     set yt $track($key)
     port_label $net $class $use m4 [expr {$width-0.3}] [expr {$yt-0.15}] $width [expr {$yt+0.15}]
