@@ -438,7 +438,7 @@ Core output delay (own)                    at most 100      1.9 to 6.7       ns
 Core output sequences (own)                0                0
 vdd_lv current (own)                       at most 100      0.09 to 14.4     nA
 Voltage across sg13_lv devices (own)       at most 1.40     1.142 to 1.341   V
-Area (regard_layout.toml)                  target 11,000    10,308           um^2
+Area (regard_layout.toml)                  target 11,000    9,979            um^2
 =========================================  ===============  ===============  ======
 
 The prolonged reset after a 100 ns rise to 3.6 V at ff_hot is at least 1297 ns over 50
@@ -548,20 +548,25 @@ the extraction) at codes -8, 0 and +7 and -40, 27 and 125 C.
 13 Layout
 ---------
 
-The macro measures 70.0 by 147.25 um (10,308 um^2, from the sign-off run of
-regard_layout.toml), against the target of 11,000 um^2 with the later blocks. From the top
-it holds the rppd bias array with C0, C_BO's four plates and the small capacitors over it
-and the rhigh ladder, then the PMOS row in one NWell, the NMOS mirror row, the other NMOS
-with the output stage's and the timer's PMOS in an NWell of their own beside them, and the
-timer's NMOS, each row in its own tie ring. The level shifter fills the right end of the
-timer's row: its five NMOS in a tie ring of their own on vss, thin and thick devices 1 um
-apart, and its four PMOS in an NWell of its own on vdd_lv with a vdd_lv tie ring, more
-than 10 um from the nearest vdd well. vss runs on the left edge and vdd on the right, on
-Metal5. The trim pins enter on Metal4 at the left edge, and por_n, vdd_lv, por_lv and
-por_n_lv meet the right edge on Metal4. The lower left corner lies at 0, 0.
+The macro measures 70.0 by 142.555 um (9,979 um^2, from the sign-off run of
+regard_layout.toml), against the target of 11,000 um^2 with the later blocks and the aim
+of 10,000 um^2. From the top it holds the rppd bias array with C0, C_BO's four plates and
+the small capacitors over it and the rhigh ladder, then the PMOS row in one NWell, the NMOS
+mirror row, the other NMOS with the output stage's and the timer's reset-inverter PMOS in
+an NWell of their own beside them, and the timer's row: its NMOS in a tie ring, then its
+sentinel, tripped-inverter and restart-enable PMOS in an NWell of their own. The bottom row
+holds the timer's run-down mirror, its four 1/15 um units two to a line in a tie ring of
+their own, under the sentinel's and the flag's capacitors, whose vss plates face it. The
+level shifter fills the right end of that row: its five NMOS in a tie ring of their own on
+vss, thin and thick devices 1 um apart, and its four PMOS in an NWell of its own on vdd_lv
+with a vdd_lv tie ring, 7.7 um from the nearest vdd well. In the extracted netlist tmr and
+armd reach only NMOS terminals, gates and capacitor plates. vss runs on the left edge and
+vdd on the right, on Metal5. The trim pins enter on Metal4 at the left edge, and por_n,
+vdd_lv, por_lv and por_n_lv meet the right edge on Metal4. The lower left corner lies at
+0, 0.
 
 make layout also writes the LEF abstract build/layout/regard.lef (Magic's lef write with
--hide): a CLASS BLOCK macro of 70.000 by 147.250 um with its origin at 0, 0, each port's
+-hide): a CLASS BLOCK macro of 70.000 by 142.555 um with its origin at 0, 0, each port's
 metal as a PIN and the rest as obstruction. signoff's lef check of regard_layout.toml
 passes it (size, pins on their nets' metal, every piece of metal under a PIN or OBS). The
 pins are listed below.
@@ -571,11 +576,11 @@ Pin        Direction  Use     Layer   Place
 =========  =========  ======  ======  =====================================
 vss        inout      ground  Metal5  left edge, 2 um strap
 vdd        inout      power   Metal5  right edge, 2 um strap
-trim0..3   input      signal  Metal4  left edge, y 36.65-38.75 um
-por_n      output     signal  Metal4  right edge, y 15.9 um
-vdd_lv     inout      power   Metal4  right edge, y 4.9 um
-por_lv     output     signal  Metal4  right edge, y 1.9 um
-por_n_lv   output     signal  Metal4  right edge, y 1.3 um
+trim0..3   input      signal  Metal4  left edge, y 44.2-46.3 um
+por_n      output     signal  Metal4  right edge, y 29.0 um
+vdd_lv     inout      power   Metal4  right edge, y 3.85 um
+por_lv     output     signal  Metal4  right edge, y 1.45 um
+por_n_lv   output     signal  Metal4  right edge, y 0.85 um
 =========  =========  ======  ======  =====================================
 
 .. image:: layout.png

@@ -277,8 +277,8 @@ regard_crossings.toml, 3.3 and 3.6 V) unless the entry names another.
        NWell of its own, and C_BO is four equal plates below C0, with two strips moved.
      - area from regard_layout.toml
      - yes against the target of 11,000 um^2 (10,141 um^2 with the timer, 10,308 um^2
-       with the level shifter in the free end of the timer's row); the aim of 10,000 um^2
-       is missed by 308 um^2
+       with the level shifter in the free end of the timer's row, 9,979 um^2 with the
+       restarting timer, which also meets the aim of 10,000 um^2)
    * - L8
      - A 1.8 ms dip grid at a 25 ns step takes about 50 s a run, and the new rows take CI
        past 60 core-minutes.

@@ -100,11 +100,12 @@ signoff/regard_layout.toml (kind analog) ends in SIGNOFF PASS: zero DRC errors i
 deck, LVS matched, the LEF abstract that make layout writes passed by signoff's lef check
 (size, ten pins, all metal under a PIN or OBS), quiescent current 6.31 uA at tt on the
 extraction, and its planted fault (the PMOS row's NWell tie ring left out) caught by LVS.
-The macro measures 70.0 by 147.25 um with its lower left corner at 0, 0, 10,308 um^2 as
-signoff reports it, against the target of 11,000 um^2 that the later blocks carry (aim
-10,000 um^2; 9,369 um^2 before the timer and 10,141 um^2 before the level shifter). `make
-rules` finds no LU.b or wide-metal spacing violation in the built GDS. The layout is drawn
-in doc/layout.png.
+The macro measures 70.0 by 142.555 um with its lower left corner at 0, 0, 9,979 um^2 as
+signoff reports it with the restarting timer drawn, against the target of 11,000 um^2 that
+the later blocks carry and the aim of 10,000 um^2 (9,369 um^2 before the timer, 10,141 um^2
+before the level shifter and 10,308 um^2 before the restart). `make rules` finds no LU.b
+or wide-metal spacing violation in the built GDS. The layout is drawn in doc/layout.png,
+and doc/failure_timer_layout.rst records the first cut of the restarting timer's layout.
 
 The macro has no feedback amplifier and no self-biased block. The bias is fed from vdd
 through the rppd string and has one operating point, and the detector and the Schmitt
