@@ -170,13 +170,14 @@ let ups  = (rise gt 0.5) * (tt ge $t1) * (tt le $t4)
 let bo_retrip_releases = mean(ups)*length(ups)
 print bo_retrip_us bo_retrip_releases
 
-* run 4, the reference dip again 1 us after the release of the first pulse
+* run 4, the reference dip again 1 us after the release of the first pulse;
+* 70 us past its return, so a reset that never ends reads above 60 us
 let t2   = $rel_s + 1u
-let t_end = t2 + 2*t_edge + t_low + 100u
+let t_end = t2 + 2*t_edge + t_low + 70u
 alterparam t_long = $&t_end
 reset
 let t2   = $rel_s + 1u
-let t_end = t2 + 2*t_edge + t_low + 100u
+let t_end = t2 + 2*t_edge + t_low + 70u
 let d_ref = v_ref - vdd
 compose pwl4 values 0 0  0 0  0 0  0 0  0 0  0 0  0 0  0 0  0 0  0 0
 let pwl4[2]  = t_dip

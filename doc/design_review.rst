@@ -289,3 +289,104 @@ regard_crossings.toml, 3.3 and 3.6 V) unless the entry names another.
      - yes; with the level shifter's rows and fault, and the model bench's and the
        threshold runs' steps halved, one .ci/run held to two cores took 29.7 minutes and
        56 core-minutes
+
+
+5 The timer repair
+------------------
+
+The drawn timer was run with held-out stimuli on the extraction of a CI run, and a second
+brown-out inside a pulse left as little as 2.0 us of reset. The repair was then read by one
+reviewer with no part in it, against the specification and the as-built files, by reading
+and hand arithmetic. The runs named below were made afterwards on the extracted layout of
+the repaired timer at 3.3 and 3.6 V (signoff sim of the brownout, runts, fast-ramp and
+function benches at tt, ss_cold and ff_hot, and of the brownout bench at ss_hot_bcs and
+ff_cold_wcs) unless the entry names another.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 17 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the circuit or flow
+     - Covered by
+     - Passes today
+   * - T0
+     - A second trip does not restart the timer. A reference dip 34 us after a first one
+       at tt left 2.0 us of reset after its return, because the arm was gated by por_n,
+       which is already low during the pulse.
+     - serious
+     - A sentinel, a copy of the filter that the clamp never holds, trips on every dip that
+       trips the filter. While it is tripped and the macro has been released once since
+       the power-up, a follower refills C_BO, so the count restarts from the supply's
+       return (note Brown-out timer that counts from the first trip only).
+     - rows bo_retrip and bo_retrip_releases (every locked corner, ss_hot_bcs and
+       ff_cold_wcs); fault restart_gated_by_por_n
+     - BO_RETRIP_PASS
+   * - T0b
+     - The arm, a 0.3/2 um follower, needs microseconds after a release, and the review
+       measured runts for a dip 1 us after a release. The brown-out bench's fourth run did
+       not reproduce that on the first timer's extraction (35.9 us at tt and 30.6 us at
+       ff_hot, 3.3 V), so the row alone does not tell the two timers apart.
+     - serious
+     - The released-once flag is set within a few nanoseconds of a release, and a trip
+       then restarts the count through the sentinel whatever tmr's level.
+     - row bo_rearm
+     - BO_REARM_PASS
+   * - T1
+     - A 30 ns collapse to 0 V trips the filter through C0's junction discharge while detb
+       hardly moves, so a restart taken from detb misses it.
+     - serious
+     - The sentinel's switch is a PMOS like the filter's, so its drain junction empties
+       the sentinel's quarter-size capacitor into the NWell when vdd collapses, faster
+       than C0. A 30 ns dip to 0 V left the sentinel at 0.7 V (schematic, tt).
+     - the chain's third dip in bo_retrip
+     - yes, as T0
+   * - T2
+     - One dip shape at 0.9 of the pulse cannot tell a working restart from broken ones.
+     - serious
+     - The brown-out bench's third run chains four dips: the reference dip, again P - 2 us
+       after the first (while filt recharges), a 30 ns dip to 0 V and a 1 us dip to 1.0 V
+       at 0.7 P spacing, and goes on 100 us past the last. Releases inside the chain are
+       counted. Stand-in macros test the measures (tests/test_brownout_benches.py).
+     - rows bo_retrip and bo_retrip_releases
+     - yes, as T0
+   * - T3
+     - The model's restart is undefined and unchecked.
+     - serious
+     - MODEL_T3_FIX
+     - row retrip_model_agreement
+     - MODEL_T3_PASS
+   * - T4
+     - A power-up can arm a count that is already running, and a whole pulse can latch
+       after the first release.
+     - serious
+     - The restart needs the released-once flag, which a power-up from 0 V finds at 0 V,
+       and the sentinel recovers in about half the filter's time, so it has recovered
+       before the first release. The model's block runs hold the flag at 0 V.
+     - rows powerup_single_release (fast-ramp bench, 1 ns to 10 us rises) and
+       powerup_single_release_function, and powerup_hold_max
+     - POWERUP_PASS
+   * - T5
+     - CI is at its budget before the new rows.
+     - serious
+     - MODEL_T5_FIX
+     - the CI time in the README
+     - CI_PASS
+   * - T6
+     - Stopping the count during the dip adds a few microseconds, and the run-down mirror's
+       mismatch is a few percent a sigma, so the long end of the window is tight.
+     - minor
+     - The count did lengthen, by about 6 us at tt. C_BO was cut to 13.4 um plates, and
+       the run-down mirror was redrawn as four 1/15 um units for four times the gate area
+       at the same ratio. make mismatch records 50 samples at both pairings, both
+       supplies, the pairing's code and the next toward the longer pulse.
+     - make mismatch record; row bo_pulse_mismatch
+     - MISMATCH_PASS
+   * - T7
+     - A factor of 1.5 is out of reach for a dose that is linear in depth.
+     - minor
+     - MODEL_T7_FIX
+     - make glitch record; row trip_agreement at five depths
+     - MODEL_T7_PASS

@@ -89,13 +89,13 @@ def test_brownout_without_a_release_fails(tmp_path):
 # 38 us + P (5.02 us, to 1.8 V), the third 0.7 P later (30 ns to 0 V) and the
 # last 0.7 P after that (1 us to 1.0 V), and ends 101.01 us after the last dip's
 # start. Run 4's second dip starts 1 us after run 1's release and its run ends
-# 105.02 us later.
+# 75.02 us later.
 def test_brownout_chain_with_two_releases(tmp_path):
     # P = 6 + 6 + 33 us of the lows before run 1's fall at 140 us, released
     # first at 46 us: dips at 40, 83, 114.5 and 146 us in run 3. Its releases
     # are at 46 and 90 us, and the low from 107 us covers the last two dips and
     # ends 20 us after the last began. Run 4's dip is at 47 us and its run
-    # ends at 152.02 us: 6 us from 84 us and 45.02 us from 107 us are low.
+    # ends at 122.02 us: 6 us from 84 us and 15.02 us from 107 us are low.
     # Run 1's fall finds V_TH,LOW at the stand-in's trip.
     lows = [(40 * US, 46 * US), (84 * US, 90 * US), (107 * US, 166 * US)]
     figures, output = run(tmp_path, "brownout.sp", released(lows), trip=1.5)
@@ -103,7 +103,7 @@ def test_brownout_chain_with_two_releases(tmp_path):
     assert figures["vth_low_v"] == pytest.approx(1.5, abs=0.005)
     assert figures["bo_retrip_releases"] == 2
     assert figures["bo_retrip_us"] == pytest.approx(20.0, abs=0.05)
-    assert figures["bo_rearm_us"] == pytest.approx(51.02, abs=0.05)
+    assert figures["bo_rearm_us"] == pytest.approx(21.02, abs=0.05)
     assert not re.search(r"^Error", output, re.M)
 
 
@@ -118,7 +118,7 @@ def test_brownout_chain_release_inside_a_dip(tmp_path):
     assert figures["bo_pulse_us"] == pytest.approx(99.0, abs=0.05), output[-2000:]
     assert figures["bo_retrip_releases"] == 0
     assert figures["bo_retrip_us"] == pytest.approx(30.0, abs=0.05)
-    assert figures["bo_rearm_us"] == pytest.approx(105.02, abs=0.05)
+    assert figures["bo_rearm_us"] == pytest.approx(75.02, abs=0.05)
 
 
 #------------------------------------------------------------------------------
