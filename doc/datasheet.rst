@@ -13,12 +13,15 @@ starved filter on a 1 pF cap_cmim (slow charge, fast discharge) and a non-invert
 trigger gives por_n. A fast rise therefore gives a prolonged reset, and a slow fall trips
 within a few millivolts of the detector.
 
-A brown-out timer makes every reset that follows a release last 31-43 us at the locked
-corners and 24-56 us over the crossings with the extreme trim codes (section 9).
-Its node tmr sits on a 1.2 pF cap_cmim, is lifted by an NMOS follower while por_n is high
-and runs down through a small mirror of the bias once reset is asserted. While it is above
-about an NMOS threshold, a clamp holds the filter discharged. A power-up from 0 V finds tmr
-at 0 V, so the timer stays idle and the power-up is unchanged.
+A brown-out timer makes every reset that follows a release last 34-42 us at the locked
+corners and 27-54 us over the crossings with the extreme trim codes, counted from the last
+trip (section 9). Its node tmr sits on a 1.15 pF cap_cmim, is lifted by an NMOS follower
+while por_n is high and runs down through a small mirror of the bias once reset is
+asserted. While it is above about an NMOS threshold, a clamp holds the filter discharged.
+A sentinel, a copy of the filter that the clamp never holds, trips on every dip that trips
+the filter, and while it is tripped a second follower refills tmr, so every trip restarts
+the count, inside a pulse too. The restart is enabled by a flag that the first release
+after a power-up sets, so a power-up from 0 V leaves the timer idle and is unchanged.
 
 A level shifter gives the reset in the 1.2 V core domain as por_n_lv and its complement
 por_lv, from sg13_lv inverters in an NWell of their own on vdd_lv (section 10). Its input
@@ -52,7 +55,7 @@ The seven blocks are connected as drawn below.
                    ^ fb                      |                 (C0, 1 pF)   ^                      |
                    +-------------------------+                              | clamp                |
                      fb shorted to vss while detb is high              regard_stretch <------------+
-                                                                        (C_BO, 1.2 pF)             |
+                                                                        (C_BO, 1.15 pF)            |
                                                                                                    |
     vdd_lv ------------------------------------------------------------> regard_shifter <----------+
                                                                           (sg13_hv in, sg13_lv out)
@@ -89,10 +92,10 @@ follows the supply closely. A rise faster than the filter delay reaches full sup
 before the release, and por_n then stays low for the filter delay after VDD passes 3.0 V
 (section 7). Below the valid-output floor of section 8 por_n is not defined.
 
-Once por_n has been released, every assertion starts the brown-out timer, and the release
-comes at the later of the usual release and the end of the timer's run plus the filter's
-charge time. A dip that trips therefore gives a whole pulse and one that does not trip
-gives none (section 9).
+Once por_n has been released, every trip starts the brown-out timer, and a trip while it
+runs starts it again. The release comes at the later of the usual release and the end of
+the timer's run from the last trip, plus the filter's charge time. A dip that trips
+therefore gives a whole pulse and one that does not trip gives none (section 9).
 
 por_n_lv follows por_n within a few nanoseconds whenever vdd_lv is up, and shows reset
 while vdd is absent, so the core sees reset in every order of the two supplies (section
@@ -247,31 +250,79 @@ then on (section 10).
 9.1 Reset after a dip
 ^^^^^^^^^^^^^^^^^^^^^
 
-The timer counts from the assertion of por_n. tmr then runs down from V_ARM, about a
-body-affected NMOS threshold below VDD, to V_LET, about an NMOS threshold, at a mirror of
-the bias current (48-79 nA, model parameters from block runs on the extraction, 3.3-3.6 V,
--40 to 125 C), which is also the timer's idle current. A fall of VDD lowers that current and
-so can only lengthen the run. The table gives the reset after the reference dip (VDD from
-its level to 1.8 V in 10 ns, held 5 us, back in 10 ns) and the same dip followed by a sag to
-V_TH,LOW + 0.1 V for 5 us, starting after 0.7 of the first pulse, from the brownout bench
-(extracted, sign-off run of regard.toml), as por_n's time below VDD/2 from the dip on.
+A trip empties the sentinel, and while it is below about 0.55 VDD and the flag is set, the
+restart follower holds tmr at V_ARM, about a body-affected NMOS threshold below VDD. The
+count starts once the sentinel has recovered after the supply's return, 0.45-0.8 us later
+(schematic, tt). tmr then runs down to V_LET, about an NMOS threshold, at a mirror of the
+bias current (RUNDOWN_NA), which is also the timer's idle current (69-92 nA at 3.6 V at
+tt, ff_hot and ss_hot_bcs, 125 C where hot, from a scratch transient of the schematic with
+the timer's supply metered on its own). A fall of VDD lowers that current and so can only
+lengthen the run. The table gives the reset after the reference dip (VDD from its level to
+1.8 V in 10 ns, held 5 us, back in 10 ns) and the same dip followed by a sag to V_TH,LOW +
+0.1 V for 5 us, starting after 0.7 of the first pulse, from the brownout bench (extracted,
+sign-off run of regard.toml), as por_n's time below VDD/2 from the dip on.
 
 =========  ======  ================  ================
 Corner     Supply  Reference (us)    With sag (us)
 =========  ======  ================  ================
-tt         3.3 V   36.76             38.60
-tt         3.6 V   38.02             40.20
-ss_cold    3.3 V   41.18             43.04
-ss_cold    3.6 V   42.96             45.17
-ff_hot     3.3 V   31.48             33.51
-ff_hot     3.6 V   32.24             34.57
+tt         3.3 V   38.23             40.04
+tt         3.6 V   39.09             41.23
+ss_cold    3.3 V   40.73             42.55
+ss_cold    3.6 V   42.05             44.21
+ff_hot     3.3 V   34.40             36.42
+ff_hot     3.6 V   34.83             37.15
 =========  ======  ================  ================
 
 The run-down current follows the bias current, which the trim code and the resistor corner
-move. At the pairings with the extreme codes the reference dip gives 24.3-25.1 us at ss_hot_bcs (code +6) and 54.8-56.4 us at ff_cold_wcs (code -7), at 3.3 and 3.6 V
-(regard_crossings.toml, extracted). The limit of the project's own row is 20-60 us.
+move. At the pairings with the extreme codes the reference dip gives 27.2-27.7 us at
+ss_hot_bcs (code +6) and 53.0-54.1 us at ff_cold_wcs (code -7), at 3.3 and 3.6 V
+(regard_crossings.toml, extracted). The limit of the project's own row is 20-60 us. Five
+fixed-seed mismatch samples at ff_cold_wcs give 52.3-55.2 us in CI (row bo_pulse_mismatch),
+and trim/mismatch.md holds 50 samples at both pairings, both supplies, the pairing's code
+and the next code toward the longer pulse (section 9.6).
 
-9.2 Pulse against dip depth and length
+9.2 Restart
+^^^^^^^^^^^
+
+Every trip restarts the count: inside a pulse while the clamp holds filt, while filt
+recharges after the clamp has let go, and just after a release. Both kinds of trip count.
+A dip that the detector sees empties the sentinel through its discharge device, and a
+collapse of VDD to 0 V for a few tens of nanoseconds, which trips the filter through C0's
+junction discharge while detb hardly moves, empties it through its switch's drain
+junction. The restart adds charge from VDD once VDD is back, so a dip to 0 V, which leaves
+no supply to charge from, restarts the count at the supply's return.
+
+The brownout bench's third run chains four dips, each of which trips a released macro:
+the reference dip, the same dip again P - 2 us after the first (P from the first run, so it
+falls while filt recharges), a 30 ns dip to 0 V and then a 1 us dip to 1.0 V, each 0.7 P
+after the one before, with 5 ns edges for the last two. Its fourth run repeats the
+reference dip 1 us after the release of the first pulse. The table gives por_n's time below
+VDD/2 from the last dip's start and from the second dip's start (extracted, sign-off runs
+of regard.toml and regard_crossings.toml). No release occurred inside the chain at any
+corner or supply (rows bo_retrip_releases and bo_retrip_releases_crossings).
+
+=============  ======  =================  =================
+Corner         Supply  After chain (us)   After re-arm (us)
+=============  ======  =================  =================
+tt             3.3 V   34.44              38.23
+tt             3.6 V   35.43              39.09
+ss_cold        3.3 V   37.06              40.73
+ss_cold        3.6 V   38.51              42.04
+ff_hot         3.3 V   30.68              34.40
+ff_hot         3.6 V   31.25              34.83
+ss_hot_bcs     3.3 V   23.59              -
+ss_hot_bcs     3.6 V   24.27              -
+ff_cold_wcs    3.3 V   49.21              -
+ff_cold_wcs    3.6 V   50.46              -
+=============  ======  =================  =================
+
+A power-up is not a brown-out. The restart's flag is set only by a release of por_n, so a
+start from 0 V finds it at 0 V and no count starts, and the sentinel recovers in about half
+the filter's time, so it has recovered before the first release. por_n did not fall after
+the first release of any power-up of the fast-ramp (1 ns to 10 us rises, to 30 us) and
+function benches (rows powerup_single_release and powerup_single_release_function).
+
+9.3 Pulse against dip depth and length
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 The runts bench puts 21 dips with 5 ns edges into one run, 80 us apart, and counts por_n
@@ -293,7 +344,7 @@ The largest area below V_TH,LOW among the dips that left por_n high is 90.3-132.
 the corners and supplies, set by a 300 ns dip to V_TH,LOW - 0.3 V or a 100 ns dip to 1.0 V
 (stretch row glitch_area, aim 100 nV s; note Glitch area of the dip grid).
 
-9.3 Shortest tripping dip
+9.4 Shortest tripping dip
 ^^^^^^^^^^^^^^^^^^^^^^^^^
 
 make glitch finds, at each corner and 3.3 V, the shortest dip with 5 ns edges that trips
