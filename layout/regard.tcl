@@ -280,10 +280,10 @@ set stretch_row {
     RN2   sg13_hv_nmos  1   0.5  1  {rsx trp vss}
     RIN   sg13_hv_nmos  0.5 0.5  1  {restart rsb vss}
     TN    sg13_hv_nmos  0.5 1    1  {trp sen vss}
-    SN    sg13_hv_nmos  1   4    1  {sen detb vss}
+    SN    sg13_hv_nmos  0.5 2    1  {sen detb vss}
 }
 set stretch_pmos {
-    SU    sg13_hv_pmos  1   0.5  1  {sen detb ss}
+    SU    sg13_hv_pmos  0.5 0.5  1  {sen detb ss}
     TP    sg13_hv_pmos  1   0.5  1  {trp sen vdd}
     RP2   sg13_hv_pmos  0.5 0.5  1  {rsb trp vdd}
     RP1   sg13_hv_pmos  0.3 4    1  {rsb armd vdd}
