@@ -357,31 +357,57 @@ The plot gives the widths against depth (left) and the pulses (right).
 
 .. image:: glitch.png
 
-9.4 Arm retention
-^^^^^^^^^^^^^^^^^
+9.5 Retention and power cycles
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-tmr keeps its charge while VDD is at 0 V, so a power cycle shorter than the arm's retention
-counts as a brown-out and gives a whole pulse. The table gives the pulse after a collapse of
-VDD to 0 V (5 ns edges) of each length, and tmr's level before and at the end of the
-collapse, from the retention bench (signoff sim of benches/retention.toml, extracted, run
-outside CI). tmr loses 11-13 mV at the falling edge and then droops slowly.
+The restart's flag armd and tmr touch only NMOS terminals, gates and capacitor plates, so
+they keep their charge while VDD is at 0 V. A power cycle shorter than the flag's retention
+therefore counts as a brown-out: the sentinel is emptied by the collapse, and once VDD is
+back the restart refills tmr, so the cycle gives a whole pulse from the supply's return.
+The table gives that pulse after a collapse of VDD to 0 V (5 ns edges) of each length, and
+armd's level before and at the end of the collapse, from the retention bench (signoff sim
+of benches/retention.toml, extracted, run outside CI). armd loses 40-52 mV at the falling
+edge and then droops slowly.
 
 =========  ======  =====  ========  ============  ============  ========
-Corner     Temp    VDD    Collapse  Pulse (us)    tmr before    tmr end
+Corner     Temp    VDD    Collapse  Pulse (us)    armd before   armd end
 =========  ======  =====  ========  ============  ============  ========
-tt         27 C    3.3 V  10 us     35.03         2.182 V       2.171 V
-tt         27 C    3.3 V  1 ms      35.03         2.182 V       2.170 V
-tt         125 C   3.3 V  10 us     35.12         2.234 V       2.223 V
-tt         125 C   3.3 V  1 ms      35.09         2.234 V       2.219 V
-ff_hot     125 C   3.6 V  10 us     30.36         2.524 V       2.511 V
-ff_hot     125 C   3.6 V  1 ms      30.31         2.524 V       2.505 V
+tt         27 C    3.3 V  2 us      34.49         2.118 V       2.066 V
+tt         27 C    3.3 V  1 ms      34.50         2.118 V       2.061 V
+tt         125 C   3.3 V  2 us      35.88         2.212 V       2.169 V
+tt         125 C   3.3 V  1 ms      36.01         2.212 V       2.154 V
+ff_hot     125 C   3.6 V  2 us      30.92         2.455 V       2.410 V
+ff_hot     125 C   3.6 V  1 ms      31.03         2.455 V       2.374 V
 =========  ======  =====  ========  ============  ============  ========
 
-From 10 us to 1 ms tmr droops by 1.6 mV at 27 C and by 3.5-6.7 mV at 125 C, and a volt of
-tmr is worth 14-21 us of pulse (C_BO over the run-down current). The arm therefore holds
-for at least 1 ms at 125 C with no measurable loss of pulse. A straight extrapolation of
-the droop, which no run checks, puts a 10 % shorter pulse after about 30 ms at ff_hot and
-about 100 ms at tt and 27 C.
+From 2 us to 1 ms armd droops by 4 mV at 27 C and by 15-36 mV at 125 C, against the 1 V or
+more that the restart's enable needs, so the flag holds for at least 1 ms at 125 C with no
+loss of pulse. No run checks longer collapses. A cycle shorter than the pulse stays in
+reset throughout: with two cycles of the sequence 2 us at 0 V, a 16 us rise and a 16 us
+fall after a release, por_n stayed low while VDD was above 2.0 V from the first collapse
+until 24 us after the second rise (scratch run of the schematic at tt, 3.3 V, outside CI).
+
+9.6 Mismatch of the timer
+^^^^^^^^^^^^^^^^^^^^^^^^^
+
+make mismatch samples the reset after the reference dip with 50 fixed seeds at the pairings
+with the shortest and the longest run-down, at 3.3 and 3.6 V, at the pairing's code and at
+the next code toward the longer pulse (trim/mismatch.md, extracted). The table gives the
+extreme sets. Every sample, and the mean with 3 sigma either side, lies inside 20-60 us in
+all eight sets.
+
+=============  =====  ====  ==========  ==========  ===============  ================
+Corner         VDD    Code  Mean (us)   Sigma (us)  Range (us)       Mean +-3 sigma
+=============  =====  ====  ==========  ==========  ===============  ================
+ss_hot_bcs     3.3 V  +6    27.21       0.35        26.39-28.14      26.17-28.26
+ff_cold_wcs    3.6 V  -7    54.25       1.19        51.26-57.66      50.67-57.82
+ff_cold_wcs    3.6 V  -8    55.39       1.23        52.30-58.91      51.71-59.07
+=============  =====  ====  ==========  ==========  ===============  ================
+
+The long end keeps 0.9 us to the window at the next code. The run-down mirror is four
+1/15 um devices in series, placed in a block of its own about 50 um from the bias diode
+that it copies; the samples hold random mismatch only, and no run checks a gradient across
+that distance.
 
 10 1.2 V output
 ---------------
