@@ -298,11 +298,15 @@ the corners and supplies, set by a 300 ns dip to V_TH,LOW - 0.3 V or a 100 ns di
 
 make glitch finds, at each corner and 3.3 V, the shortest dip with 5 ns edges that trips
 (por_n below VDD/2 for at least 50 ns while VDD is above 2.0 V), at seven depths from
-V_TH,LOW - 0.1 V to 0 V, by bisection on the transistors (extracted) and on the model, and
-the pulse that follows (model/glitch.md, which holds every trial). A dip to about 1.8 V
-needs 0.78-0.93 us, one to 1.0 V 0.21-0.34 us, one to 0 V 6-8 ns. The pulses after the
-shortest tripping dips are 29.2-39.0 us on the transistors and 28.8-40.3 us in the model.
-The plot gives the widths against depth (left) and the pulses (right).
+V_TH,LOW - 0.1 V to 0 V, by bisection on the transistors and on the model, and the pulse
+that follows (model/glitch.md, which holds every trial). Its last record is of the
+schematic with the timer that restarts, and of the model with parameter files made on the
+schematic. A dip to about 1.8 V needs 0.55-0.61 us and one to about 1.0-1.1 V 15-42 ns,
+where the curve falls steeply as the detector gives way to the collapse of section 12; a
+triangle of 5 ns to 0 V trips. The model's shortest tripping width lies within 0.70-1.06
+times the transistors' at every depth and corner. The pulses after the shortest tripping
+dips are 27.8-36.0 us on the transistors and 28.5-37.1 us in the model. The plot gives the
+widths against depth (left) and the pulses (right).
 
 .. image:: glitch.png
 
@@ -463,22 +467,37 @@ por_lv       output logic    as the macro's pin, unknown while vdd_lv is below 0
 ===========  ==============  ============================================================
 
 The front end releases once VDD has stayed above V_REL for tau_rel, and asserts once the
-dose of 1 / W(VDD) below V_AST reaches 1. W runs linearly through tau_ast at V_AST and
-through values at V_AST - 0.3 V, 1.0 V and 0 V chosen so that the shortest tripping dip
-found there by the block runs, its 5 ns edges included, gives a dose of exactly 1. V_REL and
+dose of 1 / W(VDD) below V_AST reaches 1. W runs linearly from tau_ast at V_AST to a value
+at V_AST - 0.3 V chosen so that the shortest tripping dip found there by the block runs,
+its 5 ns edges included, gives a dose of exactly 1, and stays at that value below. V_REL and
 V_AST are linear in the code. The filter node charges at I_UP = g_up (VDD - v_up0) and
 discharges at I_DN = k_dn (VDD - v_dn0)^2 on c_filt. Above VDD its junctions draw
 c_filt x 1 V/us at v_junction, a factor e more every v_junction_slope, and beyond the knee
 where the slopes meet the series resistance r_junction sets the current, so a short dip
-empties the filter only in part. The Schmitt trigger switches at levels linear in VDD. The
-brown-out timer's node runs down at I_BO = g_bo (VDD - v_bo0) on c_bo, is lifted to V_ARM
-(linear in VDD) while por_n is high, and holds the filter discharged while por_n is low and
-it lies above V_LET (linear in VDD). It starts at 0 V, so a power-up finds it idle, and it
-keeps its level while VDD is 0 V. While vdd_lv is at least 0.6 V, por_n_lv follows por_n
+empties the filter only in part. The Schmitt trigger switches at levels linear in VDD.
+
+Below about 1.2 V the detector has no supply to trip on, and a dip trips by the collapse,
+which the model takes as a term of its own. While VDD is low the filter empties into its
+junctions as above, and a fast return of VDD lifts the Schmitt trigger's middle node
+through its wake-up capacitor, which the armed timer's clamp makes regenerative. The model
+follows VDD's rises with a kick that decays with tau_kick, and the Schmitt trigger's falling
+level rises with the kick over VDD, linearly through three knots, from V_SL up to a level
+near the filter's own after a collapse to 0 V. A released macro always has its timer armed,
+so the knots are taken with the clamp's help.
+
+The brown-out timer's node runs down at I_BO = g_bo (VDD - v_bo0) on c_bo, is lifted to
+V_ARM (linear in VDD) while por_n is high, and holds the filter discharged while por_n is
+low and it lies above V_LET (linear in VDD). It starts at 0 V, so a power-up finds it idle,
+and it keeps its level while VDD is 0 V. A flag set by the first release, and kept while
+VDD is 0 V, lets every later trip restart the count: the front end's reset, or a copy of
+the filter node that the clamp never holds falling through the Schmitt trigger's level.
+The node is then held at V_RST (linear in VDD) until a sentinel, charged at I_UP from the
+front end's release, has reached c_sen VDD / I_UP, after which the count runs down again. While vdd_lv is at least 0.6 V, por_n_lv follows por_n
 after ls_rel_n on a release and ls_ast_n on an assertion, and por_lv is its complement after
 ls_rel_p and ls_ast_p, each delay taken as 0 where the block run gives it negative. While
 VDD is below ls_vdd the core outputs show reset, and they hold it after VDD returns until
-por_n has passed a release. Each of the 33 parameters is fitted at -40, 27 and 125 C,
+por_n has passed a release, or once a kick no longer raises the Schmitt trigger's level
+while the front end stays released. Each of the 41 parameters is fitted at -40, 27 and 125 C,
 and the model takes the parabola through the three. The file is named by the parameter
 PARAMS or by +regard_params=FILE, and a missing, garbled or repeated parameter stops the
 simulation.
@@ -487,10 +506,16 @@ The parameters come from block runs that the model bench makes on the extracted 
 the corner under test: the front end's trips on 1 ms ramps at codes -8, 0 and +7, its delay
 each way on a 100 us ramp, the filter's charge and discharge currents from DC sweeps of the
 filter node, C0 from an AC run, the Schmitt trigger's levels at three supplies, the clamp
-from a DC sweep of filt above VDD at 1.0 V, the timer from DC sweeps of tmr and an AC run,
-the shortest tripping dips from a search of dips on the macro with its timer held idle
-(five halvings between 1 ns and 5 us), and the shifter's delays and ls_vdd from one run
-that switches por_n through filt with vdd_lv at the corner's level and then runs VDD down. The bench never fits the whole circuit's V_TH,HIGH,
+from a DC sweep of filt above VDD at 1.0 V, the timer from DC sweeps of tmr (with the
+restart follower held on in a second macro) and an AC run, the sentinel's recovery from a
+run in which detb falls with tmr held, the shifter's delays and ls_vdd from one run that
+switches por_n through filt with vdd_lv at the corner's level and then runs VDD down, and
+three search decks that bisect in ngspice's control block from the operating point at
+3.3 V, through 2 ohm and 100 pF: the shortest tripping dip to V_AST - 0.3 V with the timer
+held idle, the collapse's knee (the shallowest depth at which a dip of 100 ns trips) and
+its shortest tripping dips 0.2 V and 0.7 V below it with the timer armed, and the depths
+at which returns of 5 ns and 10 ns reset the Schmitt trigger alone with the filter node
+held halfway between its levels. The bench never fits the whole circuit's V_TH,HIGH,
 which it compares with. The first table gives its figures in the sign-off run that the
 README names: the model and the transistors on the same 100 us rise, at the corner's own
 code, as the size of their difference, and the model's untrimmed V_TH,HIGH over -40 to
@@ -522,7 +547,13 @@ it up.
 The second table gives the brown-out figures of the same runs: the reset after the
 reference dip in the model and in the transistors, their difference over the transistors'
 pulse, and the count of disagreements on trip or no trip over six dips, at each of the
-three depths one three times and one a third as wide as the shortest tripping width.
+three depths one three times and one a third as wide as the shortest tripping width. That
+sign-off run predates the timer's restart and the collapse term. The bench now puts ten
+check dips to the two, at V_AST - 0.3 V, 1.4 V, the collapse's two depths and 0 V, twice
+and half as wide as the transistors' shortest tripping width, which at 1.4 V and 0 V it
+finds at the corner's temperature by three halvings from the model's own; a dip trips when
+por_n stays below VDD/2 for 50 ns. It also runs the brown-out bench's chain of dips on
+both.
 
 =========  ======  ============  ==================  ================  ===============
 Corner     Supply  Model (us)    Transistors (us)    Difference (%)    Disagreements
@@ -535,9 +566,25 @@ ff_hot     3.3 V   30.75         31.48               2.32              0
 ff_hot     3.6 V   31.52         32.24               2.23              0
 =========  ======  ============  ==================  ================  ===============
 
-model/tb_regard.sv checks the model over a power-up with the timer idle, a shallow and a
-deep dip, a brown-out pulse from a 1.0 V dip armed by the release before it, a collapse of
-VDD to 0 V that the arm survives, a recovery, a power-down and a 10 ns rise, and the core
+The third table gives the schematic's figures from signoff sim of the model bench on this
+model: the reset after the reference dip and after the chain's last dip, each as the
+model's difference over the transistors', the releases inside the chain on each side, and
+the disagreements over the ten check dips.
+
+=========  ======  ==================  ==================  ==========  ===============
+Corner     Supply  Reference dip (%)   Chain, last (%)     Releases    Disagreements
+=========  ======  ==================  ==================  ==========  ===============
+tt         3.3 V   1.82                0.79                0 and 0     0
+tt         3.6 V   1.86                1.00                0 and 0     0
+ss_cold    3.3 V   2.96                4.76                0 and 0     0
+ff_hot     3.3 V   1.93                2.29                0 and 0     0
+=========  ======  ==================  ==================  ==========  ===============
+
+model/tb_regard.sv checks the model over a power-up with the timer idle and a single
+release, a shallow and a deep dip, a brown-out pulse from a 1.0 V dip armed by the release
+before it, a collapse of VDD to 0 V that the arm survives, a second dip halfway through a
+pulse, a 30 ns collapse to 0 V from a release and inside a pulse, a 1 ns one that must not
+trip, a recovery, a power-down and a 10 ns rise, and the core
 outputs with vdd_lv first and with vdd first, vdd_lv lost for 1 us while released and vdd
 at 0 V with vdd_lv up. It fails on any unknown por_n, on any unknown core output while
 vdd_lv is valid, and on a release, assertion or core-output delay other than the model's

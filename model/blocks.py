@@ -17,23 +17,40 @@ circuit's V_TH,HIGH.
             crosses VDD/2
     clamp   current out of filt held above VDD, at a VDD of 1.0 V with detb
             low (a dip that the front end ignores), against filt - VDD (DC)
-    arm     tmr, left free, against VDD with por_n held at VDD (DC)
+    arm     tmr, left free, against VDD with por_n held at VDD (DC); beside
+            it a second macro in reset (por_n at 0 V) with detb and armd
+            held at VDD, so that the restart follower holds its tmr
     rundown current out of tmr held by a source, por_n held low, against
             VDD and tmr (DC)
     letgo   filt, left free and charging (detb low), against tmr held by a
             source with por_n held low, at five supplies (DC)
     timer cap  capacitance on tmr, por_n low (AC, 1 MHz)
-    dip     a released macro with its timer held idle (tmr at 0 V) takes one
-            dip with 5 ns edges from DIP_VDD; it trips when por_n is below
-            VDD/2 while VDD is above 2.0 V within 5 us of the dip's end.
-            model/bench.py searches the shortest tripping width at each depth
-    shifter vdd and vdd_lv at the corner's levels, the outputs loaded as in
-            the harness: filt, driven at about the filter's own rates, makes
-            por_n release and assert; then the released macro's vdd runs
-            down to 0 V with filt on it. Delays from por_n at VDD/2 to each
-            output at vdd_lv/2, and vdd where the first output shows reset
+    sentinel   in reset with tmr held at 1.0 V and armd at VDD, detb
+            falls from VDD: the time until the restart follower lets go of
+            tmr, at 3.0 and 3.6 V
 
-Every run is made at -40, 27 and 125 C.
+The search decks bisect in ngspice's control block, each trial a short run
+from the operating point at DIP_VDD, where the macro can only be released,
+through the benches' 2 ohm and 100 pF of supply; a trial trips when por_n is
+below VDD/2 SEARCH_JUDGE after the dip's return, and a deck stops with an
+error where por_n is not high at a dip's start.
+
+    dose    the timer held idle: the shortest dip (5 ns edges) to V_AST -
+            0.3 V that trips, the detector's dose
+    collapse   the timer armed, as a released macro always has it: the knee,
+            the shallowest depth at which a dip of KNEE_WIDTH trips, and the
+            shortest tripping dips 0.2 V and 0.7 V below it
+    kick    the Schmitt trigger alone, filt held halfway between its levels
+            from the dip's start on: the depth at which a return in 5 ns and
+            one in 10 ns reset por_n
+    dip     one dip, a run of its own, for the model bench's searches near the
+            model's own boundary: trips when por_n is below VDD/2 for at least
+            DIP_LEAST while VDD is above 2.0 V, within the judging time after
+            the dip's end
+
+Every run but the model bench's own dips is made at -40, 27 and 125 C.
+Unless a run says otherwise, the released-once flag armd is held at 0 V, so
+that no restart acts.
 """
 import re
 from pathlib import Path
@@ -42,7 +59,7 @@ TEMPERATURES = (-40.0, 27.0, 125.0)     # C, the model's temperature terms
 TRIP_CODES   = (-8, 0, 7)               # codes of the slow trip runs
 LAG_CODE     = 0
 VMAX         = 3.6                      # V, top of every trip ramp
-TRIP_POINTS  = 2000                     # steps a trip ramp, 1.8 mV of VDD each
+TRIP_POINTS  = 1000                     # steps a trip ramp at most, 3.6 mV of VDD each
 SLOW_RAMP    = 1e-3                     # s, trip levels (lag below 0.4 mV)
 LAG_RAMP     = 100e-6                   # s, lag of the front end, at the rows' ramp
 HOLD         = 50e-6                    # s, at VMAX between rise and fall
@@ -53,7 +70,7 @@ CAP_SHARE    = 0.25                     # filt at this share of VDD
 CAP_VDD      = 3.0                      # V
 SCHMITT_VDD  = (1.8, 2.7, 3.6)          # V, the levels are lines in VDD
 SCHMITT_EDGE = 100e-6                   # s, each edge of the filt triangle
-OPEN_NETS    = ("detb", "filt", "tmr")  # inner nets made ports of regard_open
+OPEN_NETS    = ("detb", "filt", "tmr", "armd")  # inner nets made ports of regard_open
 CLAMP_VDD    = 1.0                      # V, supply of the clamp run
 CLAMP_STEP   = 0.01                     # V, filt - VDD sweep of the clamp run
 CLAMP_TOP    = 3.0                      # V, top of that sweep
@@ -65,12 +82,30 @@ LETGO_STEP   = 0.005                    # V
 TIMER_LEVEL  = 1.4                      # V, tmr of the timer's capacitance run
 DIP_VDD      = 3.3                      # V, from which every dip falls
 DIP_EDGE     = 5e-9                     # s, each edge of a dip
-DIP_START    = 15e-6                    # s, the macro released 7 us or more before
-DIP_RISE     = 5e-6                     # s, the power-up before it
-DIP_JUDGE    = 5e-6                     # s after the dip's end
+DIP_JUDGE    = 5e-6                     # s after the dip's end, the model's own search
 DIP_FLOOR    = 2.0                      # V, por_n judged above this VDD
 DIP_SHALLOW  = 0.3                      # V below V_AST(code 0), first depth
-DIP_DEPTHS   = ("shallow", 1.0, 0.0)    # V, the depths of the dip runs
+DIP_DEPTHS   = ("shallow",)             # V, the depths of the detector's dose
+DIP_LEAST    = 50e-9                    # s of por_n low that make a trip
+SEARCH_START = 0.1e-6                   # s, a searched dip starts from the operating point
+SEARCH_JUDGE = 0.15e-6                  # s after its return, por_n read
+DOSE_WIDTHS  = (50e-9, 5e-6)            # s, the dose's search
+DOSE_STEPS   = 5                        # halvings, to 1.16
+KNEE_WIDTH   = 100e-9                   # s, the collapse's knee: the shallowest dip this long that trips
+KNEE_DEPTHS  = (0.3, 1.8)               # V, its search
+KNEE_STEPS   = 5                        # halvings, to 47 mV
+COLLAPSE_BELOW = (0.2, 0.7)             # V below the knee, the collapse's width searches
+COLLAPSE_LONGEST = (100e-9, 20e-9)      # s, a dip that trips there
+COLLAPSE_SHORTEST = (1e-9, 0.05e-9)     # s
+COLLAPSE_STEPS = 5                      # halvings, to 1.21 at most
+KICK_CASES   = ((5e-9, 0.5), (10e-9, 0.5))  # return edge, share of V_SH - V_SL
+KICK_HELD    = 50e-9                    # s at the depth
+KICK_STEPS   = 5                        # halvings of the depth, 0.1 V at 3.3 V
+SENTINEL_VDD = (3.0, 3.6)               # V
+SENTINEL_START = 0.2e-6                 # s, detb falls
+SENTINEL_STOP  = 2e-6                   # s
+SENTINEL_TMR = 1.0                      # V, tmr held below the follower's level
+SENTINEL_CURRENT = 1e-6                 # A into tmr, the follower's let-go
 LS_START     = 2e-6                     # s, filt's rise, the supplies up since 1 us
 LS_CHARGE    = 3e-6                     # s, filt from 0 to vdd: about 1.1 V/us, I_UP / c_filt
 LS_ASSERT    = 7e-6                     # s, filt's fall
@@ -147,7 +182,7 @@ def open_netlist(text, nets=OPEN_NETS, name="regard_open"):
     used = {net.lower() for card in body for net in nodes_of(card)}
 
     outside = lines[:start] + lines[end + 1:]
-    copies = []
+    opened = {}         # instance index: (block, its head, its body, nets brought out)
     names = []
     for net in nets:
         names.append(net)
@@ -183,12 +218,17 @@ def open_netlist(text, nets=OPEN_NETS, name="regard_open"):
         if len(holders) > 1:
             raise BlockError(f"the net {net} lies in more than one block of regard")
         index, block, inner_head, inner = holders[0]
+        opened.setdefault(index, (block, inner_head, inner, []))[3].append(net)
+
+    # each block that holds such nets, copied once with all of them as ports
+    copies = []
+    for index, (block, inner_head, inner, added) in opened.items():
         copy = f"{block}_open"
-        copies.append("\n".join([f"{inner_head.replace(inner_head.split()[1], copy, 1)} {net}"]
-                                + inner + [".ends"]))
+        copies.append("\n".join([f"{inner_head.replace(inner_head.split()[1], copy, 1)} "
+                                 + " ".join(added)] + inner + [".ends"]))
         words = body[index].split()
         count = len(nodes_of(body[index]))
-        body[index] = " ".join(words[:count + 1] + [net, copy] + words[count + 2:])
+        body[index] = " ".join(words[:count + 1] + added + [copy] + words[count + 2:])
     head = f".subckt {name} " + " ".join(ports + names)
     return "\n".join(outside + copies + [head] + body + [".ends"]) + "\n"
 
@@ -205,11 +245,12 @@ def code_bits(code):
 
 
 def macro(name, supply, code, ground="0", detb=None, filt=None, por=None,
-          tmr=None, core="0"):
+          tmr=None, core="0", armd="0"):
     """One instance of regard_open with its trim pins tied for code; its
     output drives 20 fF, as the harness's load. The core side sits on core
     (vss by default: the shifter then draws nothing), its outputs on
-    por_n_lv_NAME and por_lv_NAME."""
+    por_n_lv_NAME and por_lv_NAME. The released-once flag armd sits on vss
+    unless given, so that no restart of the timer acts in a block run."""
     por  = por or f"por_{name}"
     detb = detb or f"detb_{name}"
     filt = filt or f"filt_{name}"
@@ -219,7 +260,7 @@ def macro(name, supply, code, ground="0", detb=None, filt=None, por=None,
                                   code_bits(code))}
     return (f"X{name} {supply} {ground} {pins['trim0']} {pins['trim1']} "
             f"{pins['trim2']} {pins['trim3']} {por} {core} por_n_lv_{name} "
-            f"por_lv_{name} {detb} {filt} {tmr} regard_open\n"
+            f"por_lv_{name} {detb} {filt} {tmr} {armd} regard_open\n"
             f"CL{name} {por} 0 20f\n")
 
 
@@ -336,14 +377,17 @@ def clamp_deck(header, netlist, temperature, data):
 
 
 def arm_deck(header, netlist, temperature, data):
-    """tmr against VDD while released: the follower's level."""
+    """tmr against VDD while released: the arm's level (A); and in reset
+    with the restart enabled: the restart follower's level (R)."""
     low, high, step = TIMER_VDD
-    return (head("timer's start level against VDD", header, netlist,
-                 temperature)
+    return (head("timer's start and restart levels against VDD", header,
+                 netlist, temperature)
             + "VDD vdd 0 dc 3.3\n"
             + "EPOR pa 0 vdd 0 1\n"
             + macro("A", "vdd", 0, por="pa", tmr="ta")
-            + dc_data(f"VDD {low:g} {high:g} {step:g}", data, "v(vdd) v(ta)"))
+            + macro("R", "vdd", 0, detb="vdd", por="0", tmr="tr", armd="vdd")
+            + dc_data(f"VDD {low:g} {high:g} {step:g}", data,
+                      "v(vdd) v(ta) v(tr)"))
 
 
 def rundown_deck(header, netlist, temperature, data):
@@ -390,6 +434,202 @@ def timer_cap_deck(header, netlist, temperature):
             + ".end\n")
 
 
+def sentinel_deck(header, netlist, temperature):
+    """In reset, tmr held at SENTINEL_TMR and armd at VDD, detb falls from
+    VDD in 5 ns: t_sen_K, the time until the current into tmr falls through
+    SENTINEL_CURRENT at SENTINEL_VDD[K], as the restart follower lets go."""
+    lines = [head("sentinel's recovery after detb falls", header, netlist,
+                  temperature)]
+    edge = SENTINEL_START + DIP_EDGE
+    for index, vdd in enumerate(SENTINEL_VDD):
+        lines += [f"VDD{index} vdd{index} 0 dc {vdd:g}\n",
+                  f"VDB{index} db{index} 0 pwl(0 {vdd:g} {SENTINEL_START:g} {vdd:g} "
+                  f"{edge:g} 0)\n",
+                  f"VTS{index} ts{index} 0 dc {SENTINEL_TMR:g}\n",
+                  macro(f"S{index}", f"vdd{index}", 0, detb=f"db{index}", por="0",
+                        tmr=f"ts{index}", armd=f"vdd{index}")]
+    lines += [f".tran 1n {SENTINEL_STOP:g} 0 10n\n", ".control\n", "run\n"]
+    for index in range(len(SENTINEL_VDD)):
+        lines += [f"meas tran i_on{index} find i(vts{index}) at={SENTINEL_START:g}\n",
+                  f"meas tran t_off{index} when i(vts{index})={SENTINEL_CURRENT:g} "
+                  f"fall=1 from={SENTINEL_START:g}\n",
+                  f"let t_sen{index} = t_off{index} - {SENTINEL_START + DIP_EDGE / 2:g}\n"]
+    lines += ["print " + " ".join(f"i_on{index} t_sen{index}"
+                                  for index in range(len(SENTINEL_VDD))) + "\n",
+              "quit\n", ".endc\n", ".end\n"]
+    return "".join(lines)
+
+
+# The supply of the search and dip decks, as the benches' harness has it. From an
+# ideal source, the corner where a long dip to about 0.5 V returns stalls the
+# kit's MOS at 'timestep too small' at 125 C.
+SUPPLY = ("RSRC vsrc vdd 2\n"
+          "CSUP vdd 0 100p\n")
+
+
+def dip_trial(width, depth, top, por="p", judge=SEARCH_JUDGE, start=SEARCH_START,
+              edge=DIP_EDGE):
+    """Control-block lines of one trial of a search deck: the dip in vector
+    dip (from dip_vector) set to depth and width (numbers or vector names),
+    run from the operating point, and tripped set to 1 where por_n is below
+    VDD/2 `judge` after the return; quits with an error where por_n is not
+    high at the dip's start."""
+    return [f"let dip[5] = {depth}\n",
+            f"let dip[6] = {start + edge:.6g} + {width}\n",
+            f"let dip[7] = {depth}\n",
+            f"let dip[8] = {start + 2 * edge:.6g} + {width}\n",
+            "alter @vdd[pwl] = dip\n",
+            f"let t_read = {start + 2 * edge + judge:.6g} + {width}\n",
+            "let t_stop = t_read + 1n\n",
+            "tran 1n $&t_stop 0 50n\n",
+            f"meas tran por_start find v({por}) at={start:.6g}\n",
+            f"meas tran por_end find v({por}) at=$&t_read\n",
+            f"if por_start < {top / 2:g}\n",
+            "echo search: not released at the dip's start\n",
+            "quit 1\n",
+            "end\n",
+            f"let tripped = por_end lt {top / 2:g}\n"]
+
+
+def dip_vector(top, start=SEARCH_START, edge=DIP_EDGE):
+    """The compose line of the dip vector that dip_trial rewrites."""
+    return (f"compose dip values 0 {top:g} {start:.6g} {top:g} {start + edge:.6g} 0 "
+            f"{start + 2 * edge:.6g} 0 {start + 2 * edge:.6g} {top:g}\n")
+
+
+def width_search(result, depth, top, shortest, longest, steps):
+    """Lines of a search for the shortest dip to depth that trips, by halving
+    the ratio between shortest and longest. result: the geometric middle of
+    the last bracket, next to an end where the whole bracket trips or none
+    of it (model/bench.py refuses that)."""
+    lines = [f"let low = {shortest:.6g}\n", f"let high = {longest:.6g}\n",
+              "let k = 0\n", f"while k < {steps}\n",
+              "let middle = exp((ln(low) + ln(high)) / 2)\n"]
+    lines += dip_trial("middle", depth, top)
+    lines += ["if tripped > 0.5\n", "let high = middle\n", "else\n", "let low = middle\n",
+              "end\n", "let k = k + 1\n", "end\n",
+              f"let {result} = exp((ln(low) + ln(high)) / 2)\n"]
+    return lines
+
+
+def search_head(title, header, netlist, temperature, top, idle):
+    """A search deck's circuit: vdd from a source that dip_trial rewrites,
+    the macro released at the operating point, its timer idle or armed."""
+    timer = dict(tmr="0") if idle else dict(armd="armd_D")
+    return [head(title, header, netlist, temperature),
+            ".option rshunt=1e12\n",
+            f"VDD vsrc 0 pwl(0 {top:g} 1 {top:g})\n",
+            SUPPLY,
+            macro("D", "vdd", 0, por="p", **timer),
+            ".control\n",
+            "* every vector before the first run, in the constant plot\n",
+            "let low = 0\n", "let high = 0\n", "let middle = 0\n", "let k = 0\n",
+            "let t_stop = 0\n", "let t_read = 0\n", "let tripped = 0\n",
+            "let por_start = 0\n",
+            "let por_end = 0\n", dip_vector(top)]
+
+
+def dose_deck(header, netlist, temperature, depth, top=DIP_VDD):
+    """The timer held idle, from the operating point at top: w_trip, the
+    shortest dip to depth that trips."""
+    lines = search_head(f"the detector's dose: the shortest dip to {depth:.4g} V that trips",
+                        header, netlist, temperature, top, idle=True)
+    lines += ["let w_trip = 0\n"]
+    lines += width_search("w_trip", f"{depth:.6g}", top, *DOSE_WIDTHS, DOSE_STEPS)
+    lines += ["print w_trip\n", "quit\n", ".endc\n", ".end\n"]
+    return "".join(lines)
+
+
+def collapse_deck(header, netlist, temperature, top=DIP_VDD):
+    """The timer armed, from the operating point at top: knee, the
+    shallowest depth at which a dip held KNEE_WIDTH trips; w_collapse<K>,
+    the shortest dip that trips at the knee less COLLAPSE_BELOW[K] (at least
+    0.05 V). A long dip to about 0.5 V stalls the kit's MOS at 'timestep too
+    small' on its return now and then, so each search is kept to the
+    widths that it needs (COLLAPSE_LONGEST)."""
+    low, high = KNEE_DEPTHS
+    lines = search_head("the collapse: its knee and its shortest dips", header, netlist,
+                        temperature, top, idle=False)
+    lines += ["let knee = 0\n"]
+    lines += [f"let depth{index} = 0\n" for index in range(len(COLLAPSE_BELOW))]
+    lines += [f"let w_collapse{index} = 0\n" for index in range(len(COLLAPSE_BELOW))]
+    lines += ["* the knee\n",
+              f"let low = {low:g}\n", f"let high = {high:g}\n",
+              "let k = 0\n", f"while k < {KNEE_STEPS}\n",
+              "let middle = (low + high) / 2\n"]
+    lines += dip_trial(f"{KNEE_WIDTH:.6g}", "middle", top)
+    lines += ["if tripped > 0.5\n", "let low = middle\n", "else\n", "let high = middle\n",
+              "end\n", "let k = k + 1\n", "end\n", "let knee = (low + high) / 2\n"]
+    for index, below in enumerate(COLLAPSE_BELOW):
+        lines += [f"* {below:g} V below the knee\n",
+                  f"let depth{index} = knee - {below:g}\n",
+                  f"if depth{index} < 0.05\n", f"let depth{index} = 0.05\n", "end\n"]
+        lines += width_search(f"w_collapse{index}", f"depth{index}", top,
+                              COLLAPSE_SHORTEST[index], COLLAPSE_LONGEST[index],
+                              COLLAPSE_STEPS)
+    lines += ["print knee " + " ".join(f"depth{index} w_collapse{index}"
+                                        for index in range(len(COLLAPSE_BELOW))) + "\n",
+              "quit\n", ".endc\n", ".end\n"]
+    return "".join(lines)
+
+
+def kick_deck(header, netlist, temperature, levels, top=DIP_VDD):
+    """The Schmitt trigger alone on a dip from top, the timer idle: filt held
+    at top, then from the dip's start at a level; levels holds (edge, level)
+    cases. depth<K>, by KICK_STEPS halvings: the depth (held KICK_HELD, edges
+    of case K) at which the return resets por_n, as the middle of the last
+    bracket. From the operating point, released; quits with an error where
+    it is not."""
+    start, held = SEARCH_START, KICK_HELD
+    lines = [head("Schmitt trigger reset by the return of vdd", header, netlist,
+                  temperature),
+             ".option rshunt=1e12\n",
+             f"VDD vdd 0 pwl(0 {top:g} 1 {top:g})\n",
+             f"VF f 0 pwl(0 {top:g} 1 {top:g})\n",
+             macro("K", "vdd", 0, filt="f", por="p", tmr="0"),
+             ".control\n",
+             "* every vector before the first run, in the constant plot\n",
+             "let low = 0\n", "let high = 0\n", "let middle = 0\n", "let k = 0\n",
+             "let por_start = 0\n", "let por_end = 0\n"]
+    for index, (edge, level) in enumerate(levels):
+        lines += [f"compose fl{index} values 0 {top:g} {start:g} {top:g} "
+                  f"{start + edge:g} {level:.6g}\n",
+                  f"compose su{index} values 0 {top:g} {start:g} {top:g} "
+                  f"{start + edge:g} 0 {start + edge + held:g} 0 "
+                  f"{start + 2 * edge + held:g} {top:g}\n",
+                  f"let depth{index} = 0\n"]
+    for index, (edge, level) in enumerate(levels):
+        stop = start + 2 * edge + held + SEARCH_JUDGE
+        lines += [f"* case {index}: return in {edge:g} s, filt at {level:.4f} V\n",
+                  "let low = 0\n",
+                  f"let high = {top:g}\n",
+                  "let k = 0\n",
+                  f"while k < {KICK_STEPS}\n",
+                  "let middle = (low + high) / 2\n",
+                  f"let su{index}[5] = middle\n",
+                  f"let su{index}[7] = middle\n",
+                  f"alter @vf[pwl] = fl{index}\n",
+                  f"alter @vdd[pwl] = su{index}\n",
+                  f"tran 0.1n {stop:g} 0 5n\n",
+                  f"meas tran por_end find v(p) at={stop:g}\n",
+                  f"meas tran por_start find v(p) at={start:g}\n",
+                  f"if por_start < {top / 2:g}\n",
+                  "echo kick: not released at the dip's start\n",
+                  "quit 1\n",
+                  "end\n",
+                  f"if por_end < {top / 2:g}\n",
+                  "let low = middle\n",
+                  "else\n",
+                  "let high = middle\n",
+                  "end\n",
+                  "let k = k + 1\n",
+                  "end\n",
+                  f"let depth{index} = (low + high) / 2\n"]
+    lines += ["print " + " ".join(f"depth{index}" for index in range(len(levels))) + "\n",
+              "quit\n", ".endc\n", ".end\n"]
+    return "".join(lines)
+
+
 def dip_points(start, top, depth, width, edge=DIP_EDGE):
     """(time, VDD) corners of one dip from top to depth, held width."""
     if width < 0 or edge <= 0:
@@ -402,26 +642,33 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.12g} {volts:.6g}" for time, volts in points) + ")"
 
 
-def dip_deck(header, netlist, temperature, depth, width):
-    """One dip of a released macro whose timer is held idle: low_s, the time
-    that por_n spends below VDD/2 with VDD above DIP_FLOOR, from the dip's
-    start to DIP_JUDGE after its end."""
-    end = DIP_START + 2 * DIP_EDGE + width
-    stop = end + DIP_JUDGE
-    points = [(0.0, 0.0), (DIP_RISE, DIP_VDD)] + \
-        dip_points(DIP_START, DIP_VDD, depth, width) + [(stop, DIP_VDD)]
-    return (head(f"dip to {depth:g} V for {width:g} s, timer idle", header,
-                 netlist, temperature)
+def dip_deck(header, netlist, temperature, depth, width, top=DIP_VDD, code=0,
+             idle=True, edge=DIP_EDGE, start=SEARCH_START, judge=SEARCH_JUDGE):
+    """One dip of a released macro, held width between its edges: low_s, the
+    time that por_n spends below VDD/2 with VDD above DIP_FLOOR, from the
+    dip's start to `judge` after its end; released_v, por_n less VDD/2 at
+    the dip's start. From the operating point at top. idle holds the timer
+    idle (tmr and armd at 0 V); otherwise the operating point finds it
+    armed, as after a release, and a trip holds reset to the window's end."""
+    end = start + 2 * edge + width
+    stop = end + judge
+    points = [(0.0, top)] + \
+        dip_points(start, top, depth, width, edge) + [(stop, top)]
+    timer = dict(tmr="0") if idle else dict(armd="armd_D")
+    return (head(f"dip to {depth:g} V for {width:g} s, timer "
+                 + ("idle" if idle else "armed"), header, netlist, temperature)
             + ".option rshunt=1e12\n"
-            + f"VDD vdd 0 {pwl(points)}\n"
+            + f"VDD vsrc 0 {pwl(points)}\n"
+            + SUPPLY
             + "EHALF half 0 vdd 0 0.5\n"
-            + "VTM tm 0 0\n"
-            + macro("D", "vdd", 0, por="por", tmr="tm")
-            + f".tran 1n {stop:.12g} 0 50n uic\n"
+            + macro("D", "vdd", code, por="por", **timer)
+            + f".tran 1n {stop:.12g} 0 50n\n"
             + ".control\n"
             + "run\n"
             + f"let low = (v(por) lt v(half)) * (v(vdd) gt {DIP_FLOOR:g})\n"
-            + f"meas tran low_s integ low from={DIP_START:.12g} to={stop:.12g}\n"
+            + f"meas tran low_s integ low from={start:.12g} to={stop:.12g}\n"
+            + "let released = v(por) - v(half)\n"
+            + f"meas tran released_v find released at={start:.12g}\n"
             + "quit\n"
             + ".endc\n"
             + ".end\n")
@@ -508,6 +755,8 @@ def decks(header, netlist, data_folder):
                                Path(data_folder) / f"{kind}_{tag}.txt")))
         found.append((f"timercap_{tag}",
                       timer_cap_deck(header, netlist, temperature)))
+        found.append((f"sentinel_{tag}",
+                      sentinel_deck(header, netlist, temperature)))
         found.append((f"shifter_{tag}",
                       shifter_deck(header, netlist, temperature)))
     return found

@@ -18,7 +18,16 @@
     V_ARM(vdd) = v_arm0 + v_arm1 * vdd            tmr while released
     I_BO(vdd) = g_bo * (vdd - v_bo0)              timer's run-down current
     V_LET(vdd) = v_let0 + v_let1 * vdd            tmr where the clamp lets go
-    w_shallow, w_mid, w_deep                      W of the front end's dose
+    V_RST(vdd) = v_rst0 + v_rst1 * vdd            tmr held by the restart follower
+    c_sen                                         sentinel: its recovery takes
+                                                  c_sen * vdd / I_UP(vdd)
+    L_C(kick / vdd) through (kick_knee, level_knee),
+    (kick_mid, level_mid), (kick_deep, level_deep)
+                                                  the Schmitt trigger's falling
+                                                  level after a fast return of
+                                                  vdd, kick a high pass of vdd
+                                                  with tau_kick
+    w_shallow                                     W of the front end's dose
     ls_rel_n, ls_rel_p                            shifter, por_n's rise to
                                                   por_n_lv's rise, por_lv's fall
     ls_ast_n, ls_ast_p                            and por_n's fall to theirs
@@ -34,11 +43,25 @@ vdd where the clamp carries the filter's own rate, CLAMP_RATE, out of c_filt,
 and the clamp's current grows by e every v_junction_slope above it until the
 line of the series resistance r_junction, with the same slope there, takes
 over; a short dip therefore empties filt only in part.
-The shortest tripping widths come from the bench's search (model/bench.py)
-at V_AST - 0.3 V, 1.0 V and 0 V. The model trips when the dose, the integral
-of dt / W(vdd) below V_AST, reaches 1, with W linear between V_AST (tau_ast)
-and the three depths; W at each depth is set so that the shortest tripping dip
-found there, its 5 ns edges included, brings the dose to exactly 1.
+The shortest tripping widths come from the bench's search (model/bench.py).
+At V_AST - 0.3 V the detector trips: the model trips when the dose, the
+integral of dt / W(vdd) below V_AST, reaches 1, with W linear between V_AST
+(tau_ast) and that depth and flat below, and W there is set so that the
+shortest tripping dip found, its 5 ns edges included, brings the dose to
+exactly 1. Deeper dips trip by the collapse: filt empties into the junctions
+while vdd is low, and a fast return of vdd lifts the Schmitt trigger's middle
+node through its wake-up coupling, which the armed timer's clamp makes
+regenerative. The collapse run gives, with the timer armed and 5 ns edges,
+the knee (the shallowest depth at which a dip of 100 ns trips) and the
+shortest tripping dips 0.2 V and 0.7 V below it; for each, the model's own
+equations give filt and the kick at the end of the dip's return, and the
+falling level L_C must meet filt there. L_C is linear between these three
+knots, flat beyond the deepest, and below the knee's kick it falls to V_SL
+along the first segment. The kick is vdd's rise filtered by a first-order high pass
+of tau_kick, so that a linear return of dV in T gives dV (tau_kick / T)
+(1 - exp(-T / tau_kick)); tau_kick comes from the kick run, the Schmitt
+trigger alone with filt held halfway between its levels, as the ratio of the
+swings that reset it on returns of 5 ns and 10 ns.
 The shifter's figures come as the block run prints them, at the corner's vdd
 and vdd_lv. Its input trips below VDD/2, so a release delay may be negative
 (the model takes it at 0); an assertion delay may not.
@@ -53,9 +76,14 @@ PARAMETERS = ("v_rel0", "v_rel_step", "v_ast0", "v_ast_step",
               "tau_rel", "tau_ast", "g_up", "v_up0", "k_dn", "v_dn0",
               "c_filt", "v_sh0", "v_sh1", "v_sl0", "v_sl1",
               "v_junction", "v_junction_slope", "r_junction", "c_bo", "v_arm0",
-              "v_arm1", "g_bo", "v_bo0", "v_let0", "v_let1", "w_shallow", "w_mid",
-              "w_deep", "ls_rel_n", "ls_rel_p", "ls_ast_n", "ls_ast_p", "ls_vdd")
-DIPS = ("w_shallow", "w_mid", "w_deep")      # in the order of blocks.DIP_DEPTHS
+              "v_arm1", "g_bo", "v_bo0", "v_let0", "v_let1", "w_shallow",
+              "ls_rel_n", "ls_rel_p", "ls_ast_n", "ls_ast_p", "ls_vdd",
+              "v_rst0", "v_rst1", "c_sen", "tau_kick", "kick_knee", "level_knee",
+              "kick_mid", "level_mid", "kick_deep", "level_deep")
+DIPS = ("w_shallow",)      # in the order of blocks.DIP_DEPTHS
+KICK = ("tau_kick", "kick_knee", "level_knee", "kick_mid", "level_mid", "kick_deep",
+        "level_deep")
+RETURN_STEPS = 200  # vdd's steps a sloped edge, as model/tb_profile.sv takes them
 SHIFTER = ("ls_rel_n", "ls_rel_p", "ls_ast_n", "ls_ast_p", "ls_vdd")
 LS_LONGEST = 1e-6   # s, the longest shifter delay taken as a measurement
 NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
@@ -332,12 +360,142 @@ def rundown(rows, shape, low=FIT_LOW):
     return {"g_bo": g_bo, "v_bo0": -cross / g_bo}
 
 
+def restart_level(rows, low=FIT_LOW):
+    """Line of V_RST against vdd from (vdd, tmr held by the arm, tmr held by
+    the restart follower); the restart must hold tmr above the arm."""
+    points = [(vdd, held) for vdd, _, held in sorted(rows) if vdd >= low - 1e-9]
+    if len(points) < 3:
+        raise FitError(f"fewer than three supplies at or above {low} V")
+    for (vdd, armed, held) in [row for row in sorted(rows) if row[0] >= low - 1e-9]:
+        if not armed < held < vdd:
+            raise FitError(f"restart level {held:.3f} V at {vdd:g} V is not between "
+                           f"the arm's {armed:.3f} V and vdd")
+    v_rst0, v_rst1 = line(*zip(*points))
+    return {"v_rst0": v_rst0, "v_rst1": v_rst1}
+
+
 def timer(arm_rows, letgo_rows, rundown_rows, c_bo):
-    """Every parameter of the timer at one temperature."""
+    """Every parameter of the timer at one temperature; arm_rows hold
+    (vdd, tmr by the arm, tmr by the restart follower)."""
     if not 1e-15 < c_bo < 1e-9:
         raise FitError(f"capacitance on tmr {c_bo:g} F is not sensible")
-    shape = arm(arm_rows) | let_go(letgo_rows)
-    return shape | rundown(rundown_rows, shape) | {"c_bo": c_bo}
+    shape = arm([(vdd, armed) for vdd, armed, _ in arm_rows]) | let_go(letgo_rows)
+    return shape | rundown(rundown_rows, shape) | {"c_bo": c_bo} | \
+        restart_level(arm_rows)
+
+
+def sentinel(times, shape, supplies=blocks.SENTINEL_VDD):
+    """c_sen from the sentinel's recovery times, one at each supply, and
+    the filter's charge line in shape: the mean of t * I_UP(vdd) / vdd."""
+    if len(times) != len(supplies):
+        raise FitError(f"{len(supplies)} sentinel times needed, {len(times)} given")
+    found = []
+    for vdd, t in zip(supplies, times):
+        if not 10e-9 < t < 10e-6:
+            raise FitError(f"the sentinel's recovery {t:g} s at {vdd:g} V is not sensible")
+        current = shape["g_up"] * (vdd - shape["v_up0"])
+        if current <= 0:
+            raise FitError(f"no charge current at {vdd:g} V")
+        found.append(t * current / vdd)
+    return {"c_sen": sum(found) / len(found)}
+
+
+def relaxed(offset, dt, p, rate=CLAMP_RATE):
+    """filt less vdd after dt of the junctions' pull, vdd held, as the model
+    takes it: exponential below the knee, a series resistance above."""
+    v_j, v_s, r_j, c = (p[name] for name in ("v_junction", "v_junction_slope",
+                                             "r_junction", "c_filt"))
+    i_k = v_s / r_j
+    u_k = v_j + v_s * math.log(i_k / (c * rate))
+    rest = dt
+    if offset > u_k:
+        tau = r_j * c
+        w = offset - u_k + i_k * r_j
+        t_knee = tau * math.log(w / (i_k * r_j))
+        if rest < t_knee:
+            return u_k - i_k * r_j + w * math.exp(-rest / tau)
+        offset, rest = u_k, rest - t_knee
+    return v_j - v_s * math.log(math.exp(-(offset - v_j) / v_s) + rate * rest / v_s)
+
+
+def return_state(p, depth, width, edge, top=blocks.DIP_VDD, steps=RETURN_STEPS):
+    """(filt, kick / vdd) at the end of a dip's return as the model steps
+    them, the front end released throughout: from top, filt charged, a fall
+    of `edge` to depth, held `width`, a return of `edge`; vdd held between
+    `steps` steps an edge, and filt charged by I_UP, emptied above vdd."""
+    filt, kick, held = top, 0.0, top
+
+    def step(level, dt):
+        nonlocal filt, kick, held
+        current = max(p["g_up"] * (held - p["v_up0"]), 0.0)
+        ceiling = max(filt, held)
+        filt = min(filt + current * dt / p["c_filt"], ceiling)
+        if filt > held:
+            filt = relaxed(filt - held, dt, p) + held
+        kick = max(kick * math.exp(-dt / p["tau_kick"]) + level - held, 0.0)
+        held = level
+
+    for index in range(1, steps + 1):
+        step(top + (depth - top) * index / steps, edge / steps)
+    step(depth, width)
+    for index in range(1, steps + 1):
+        step(depth + (top - depth) * index / steps, edge / steps)
+    return filt, kick / top
+
+
+def kick_levels(shape, cases=blocks.KICK_CASES, top=blocks.DIP_VDD):
+    """(edge, filt) of each kick case: its share of the way from V_SL to
+    V_SH at top, from the Schmitt trigger's lines in shape."""
+    v_sh = shape["v_sh0"] + shape["v_sh1"] * top
+    v_sl = shape["v_sl0"] + shape["v_sl1"] * top
+    if not 0 < v_sl < v_sh < top:
+        raise FitError(f"Schmitt levels at {top:g} V out of order: {v_sl:.3f}, {v_sh:.3f} V")
+    return [(edge, v_sl + share * (v_sh - v_sl)) for edge, share in cases]
+
+
+def kick_time(depths, cases=blocks.KICK_CASES, top=blocks.DIP_VDD):
+    """tau_kick from the kick run's depths, one for each case: the same
+    share on a return of T and of 2 T takes swings in the ratio
+    g(2 T) / g(T) = (1 + exp(-T / tau_kick)) / 2."""
+    if len(depths) != 2 or len(cases) != 2:
+        raise FitError(f"two kick depths needed, {len(depths)} given")
+    (fast, share_a), (slow, share_b) = cases
+    if share_a != share_b or abs(slow - 2 * fast) > 1e-15:
+        raise FitError("the kick cases must share a level, the second returning in twice the time")
+    for depth in depths:
+        if not 0.01 < depth < top - 0.01:
+            raise FitError(f"the kick run ends at {depth:.3f} V: no switch inside the search")
+    ratio = (top - depths[0]) / (top - depths[1])
+    if not 0.5 < ratio < 1:
+        raise FitError(f"the slower return keeps {ratio:.3f} of the kick: no tau fits")
+    return {"tau_kick": -fast / math.log(2 * ratio - 1)}
+
+
+def collapse(knee, points, p, tau, top=blocks.DIP_VDD, knee_width=blocks.KNEE_WIDTH,
+             edge=blocks.DIP_EDGE):
+    """The knots of L_C from the collapse run: knee, the shallowest depth
+    at which a dip held knee_width trips, and points, (depth, shortest
+    tripping width) below it, deepest last; p holds the filter's, the
+    junctions' and the Schmitt trigger's parameters."""
+    runs = [(knee, knee_width)] + list(points)
+    if len(runs) != 3:
+        raise FitError(f"a knee and two collapse points needed, {len(runs)} given")
+    for depth, width in runs:
+        if not 0 <= depth < top or not 0 < width <= knee_width:
+            raise FitError(f"collapse run {width:g} s at {depth:g} V is not sensible")
+    if not runs[0][0] > runs[1][0] > runs[2][0]:
+        raise FitError("the collapse points must lie deeper and deeper below the knee")
+    knots = [return_state(p | {"tau_kick": tau}, depth, width, edge, top)
+             for depth, width in runs]
+    kicks = [kick for _, kick in knots]
+    if not kicks[0] < kicks[1] < kicks[2]:
+        raise FitError("a deeper dip must leave more kick")
+    if not knots[0][0] < knots[1][0]:
+        raise FitError(f"the collapse level falls from the knee ({knots[0][0]:.3f} V) "
+                       f"to the point below it ({knots[1][0]:.3f} V)")
+    names = ("knee", "mid", "deep")
+    return {"tau_kick": tau} | {f"kick_{name}": kick for name, (_, kick) in zip(names, knots)} \
+        | {f"level_{name}": level for name, (level, _) in zip(names, knots)}
 
 
 #------------------------------------------------------------------------------
@@ -388,7 +546,7 @@ def dose_below(levels, widths, depth):
 
 
 def dose_widths(measured, tau_ast, v_ast, top=blocks.DIP_VDD, edge=blocks.DIP_EDGE):
-    """{w_shallow, w_mid, w_deep}: W at V_AST - 0.3 V, 1.0 V and 0 V such that
+    """{w_shallow}: W at V_AST - 0.3 V such that
     the shortest tripping dip measured at each depth (held for its width,
     with edges of `edge` from and back to `top`) gives a dose of exactly 1.
     Solved from the shallowest depth down, each by bisection on log W. Where
@@ -399,7 +557,7 @@ def dose_widths(measured, tau_ast, v_ast, top=blocks.DIP_VDD, edge=blocks.DIP_ED
     levels = [v_ast] + [v_ast - blocks.DIP_SHALLOW if depth == "shallow" else depth
                         for depth in blocks.DIP_DEPTHS]
     if any(lower >= upper for upper, lower in zip(levels, levels[1:])) or levels[-1] < 0:
-        raise FitError("the dip depths must fall below V_AST down to 0 V")
+        raise FitError("the dip depths must fall below V_AST")
     widths, found = [tau_ast], {}
     for name, depth in zip(DIPS, levels[1:]):
         if widths[-1] == 0:
@@ -435,15 +593,18 @@ def dose_widths(measured, tau_ast, v_ast, top=blocks.DIP_VDD, edge=blocks.DIP_ED
 #------------------------------------------------------------------------------
 # whole set, and the file the model reads
 #------------------------------------------------------------------------------
-def parameter_set(slow, lag, levels, table, c_filt, extra=None):
-    """Every parameter at one temperature; extra holds the clamp's, the
-    timer's and the dips'."""
+def parameter_set(slow, lag, levels, table, c_filt, extra=None, sentinel_times=None):
+    """Every parameter at one temperature but the dips' and the kick's;
+    extra holds the clamp's, the timer's and the shifter's."""
     if not 1e-15 < c_filt < 1e-9:
         raise FitError(f"capacitance on filt {c_filt:g} F is not sensible")
     shape = schmitt(levels)
     fitted, _ = currents(table, shape)
     found = trips(slow, lag) | shape | fitted | {"c_filt": c_filt} | (extra or {})
-    missing = [name for name in PARAMETERS if name not in found and name not in DIPS]
+    if sentinel_times is not None:
+        found |= sentinel(sentinel_times, fitted)
+    missing = [name for name in PARAMETERS
+               if name not in found and name not in DIPS and name not in KICK]
     if missing:
         raise FitError("no value for " + ", ".join(missing))
     return found

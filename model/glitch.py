@@ -574,6 +574,36 @@ def trial_verdict(trial):
     return "trips" if trial["trip"] else "clear"
 
 
+def ratio_text(real, model):
+    """The model's shortest tripping width over the transistors', or a bound
+    where a side stopped at an end of the range."""
+    if real is None or model is None or "failed" in (real.get("status"), model.get("status")):
+        return "-"
+
+    def bound(point):
+        status = point.get("status")
+        if status == "bisected":
+            return shortest_trip(point["trials"])["width"], ""
+        if status == "shortest trips":
+            return SHORTEST, "at most"
+        if status == "longest clear":
+            return LONGEST, "at least"
+        return None, None
+
+    (w_real, real_kind), (w_model, model_kind) = bound(real), bound(model)
+    if w_real is None or w_model is None:
+        return "-"
+    if real_kind and real_kind == model_kind:
+        return f"both {width_text(w_real)}" + (" or less" if real_kind == "at most" else " or more")
+    ratio = w_model / w_real
+    if (model_kind == "at most" or real_kind == "at least") and not (
+            model_kind == "at least" or real_kind == "at most"):
+        return f"{ratio:.2f} or less"
+    if model_kind == "at least" or real_kind == "at most":
+        return f"{ratio:.2f} or more"
+    return f"{ratio:.2f}"
+
+
 def record_text(results, models, netlist, when, seconds, jobs=MOST_JOBS):
     model_by = {name: {point["depth"]: point for point in points}
                 for name, points in models.items()}
@@ -636,11 +666,12 @@ def record_text(results, models, netlist, when, seconds, jobs=MOST_JOBS):
               "## 2 Shortest tripping widths",
               "",
               "At each depth, the shortest width that tripped and the longest that did "
-              "not, and the pulse after the shortest tripping dip, in microseconds.",
+              "not, the pulse after the shortest tripping dip in microseconds, and the "
+              "ratio of the model's shortest tripping width to the transistors'.",
               "",
               "| Corner | Depth (V) | Transistors: shortest trip | longest clear "
-              "| pulse (us) | Model: shortest trip | longest clear | pulse (us) |",
-              "|---|---|---|---|---|---|---|---|"]
+              "| pulse (us) | Model: shortest trip | longest clear | pulse (us) | Ratio |",
+              "|---|---|---|---|---|---|---|---|---|"]
     for result in results:
         for point in result["depths"]:
             model = model_by.get(result["corner"], {}).get(point["depth"])
@@ -648,7 +679,8 @@ def record_text(results, models, netlist, when, seconds, jobs=MOST_JOBS):
             model_trip, model_clear = boundary_text(model)
             lines.append(f"| {result['corner']} | {point['depth']:.3f} "
                          f"| {real_trip} | {real_clear} | {boundary_pulse(point)} "
-                         f"| {model_trip} | {model_clear} | {boundary_pulse(model)} |")
+                         f"| {model_trip} | {model_clear} | {boundary_pulse(model)} "
+                         f"| {ratio_text(point, model)} |")
 
     lines += ["",
               "## 3 Trials",

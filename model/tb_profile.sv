@@ -5,8 +5,9 @@
 //
 // The profile file holds lines "point T V" (s, V; vdd linear between them,
 // in `points` steps a sloped segment) and "window T0 T1 VMIN". Printed for
-// the k-th window, as "name = value" (s):
-//   low<k>    time in T0..T1 that por_n is not high while vdd is above VMIN
+// the k-th window, as "name = value":
+//   low<k>    time in T0..T1 that por_n is not high while vdd is above VMIN (s)
+//   rises<k>  releases in T0..T1, por_n rising to high while vdd is above VMIN
 // and at the end "windows = N".
 `timescale 1ns/1fs
 
@@ -19,6 +20,7 @@ module tb_profile;
 
     real point_t [$], point_v [$];
     real window_start [$], window_stop [$], window_floor [$], window_low [$];
+    int  window_rises [$];
     int code, points;
 
     // reset time of every window from t_last to now, in the state held
@@ -40,6 +42,15 @@ module tb_profile;
 
     always @(por_n or vdd) count($realtime * 1e-9);
 
+    // releases
+    always @(posedge por_n) begin
+        real now;
+        now = $realtime * 1e-9;
+        for (int k = 0; k < window_start.size(); k++)
+            if (now >= window_start[k] && now <= window_stop[k] && vdd > window_floor[k])
+                window_rises[k]++;
+    end
+
     task automatic read_profile(input string path);
         int fd, fields;
         string line, kind;
@@ -59,6 +70,7 @@ module tb_profile;
                 window_stop.push_back(b);
                 window_floor.push_back(c);
                 window_low.push_back(0.0);
+                window_rises.push_back(0);
             end else begin
                 $fatal(1, "tb_profile: %s: garbled line: %s", path, line);
             end
@@ -91,8 +103,10 @@ module tb_profile;
             end
         end
         count($realtime * 1e-9);
-        for (int k = 0; k < window_start.size(); k++)
+        for (int k = 0; k < window_start.size(); k++) begin
             $display("low%0d = %.6e", k, window_low[k]);
+            $display("rises%0d = %0d", k, window_rises[k]);
+        end
         $display("windows = %0d", window_start.size());
         $finish;
     end

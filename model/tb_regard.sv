@@ -25,11 +25,17 @@
 //     the slowest discharge allow;
 //   - after a fast rise, the release waits at least the fastest charge,
 //     less the rise;
-//   - the timer is idle on the first power-up and armed by its release;
+//   - the timer is idle on the first power-up, which releases exactly once,
+//     and the timer is armed by that release;
 //   - a short dip to 1.0 V that trips, after a release, holds reset for the
-//     timer's whole run-down from V_ARM to V_LET, then releases within the
-//     dip, the run-down and the slowest charge; a collapse to 0 V likewise,
-//     with the run-down stopped while vdd is absent.
+//     timer's whole run-down from V_RST to V_LET after vdd's return, then
+//     releases within the run-down, the sentinel's recovery and the slowest
+//     charge; a collapse to 0 V held 5 us likewise;
+//   - a second such dip halfway through that reset restarts the count;
+//   - a 30 ns dip to 0 V, which the detector does not see, trips by the
+//     collapse and gives a whole reset, and restarts the count when it comes
+//     inside one; a 1 ns dip 0.3 V above the collapse's knee (where the
+//     return's kick reaches kick_knee) leaves por_n high.
 // Ends with "tb_regard: PASS" or $fatal with the count of failed checks.
 `timescale 1ns/1fs
 
@@ -51,7 +57,7 @@ module tb_regard;
     localparam real LV_EDGE = 100e-9; // s, each edge of its loss
     localparam real SAMPLE  = 20e-9;  // s, between checks of the core outputs
 
-    int code, checks = 0, failures = 0;
+    int code, checks = 0, failures = 0, rises = 0;
     real v_now = 0.0;
 
     task automatic check(input bit ok, input string what);
@@ -107,6 +113,7 @@ module tb_regard;
         t_por = now_s();
         if (por_n === 1'b1) no_release = 0;
         if (por_n === 1'b1) t_por_rise = t_por;
+        if (por_n === 1'b1) rises++;
         if (por_n === 1'b0) t_por_fall = t_por;
     end
     always @(por_n_lv) begin
@@ -268,24 +275,33 @@ module tb_regard;
         return longest;
     endfunction
 
-    // the timer's run-down from the follower's level at VTOP to V_LET, at
-    // the run-down current of VTOP
+    // the timer's run-down from the restart follower's level at VTOP to
+    // V_LET, at the run-down current of VTOP
     function automatic real timer_length();
-        return (dut.v_arm(VTOP, temperature) - dut.v_let(VTOP, temperature))
+        return (dut.v_rst(VTOP, temperature) - dut.v_let(VTOP, temperature))
                * dut.at(dut.C_BO, temperature) / dut.i_bo(VTOP, temperature);
     endfunction
 
-    // a dip with EDGE_BO edges to v_bottom, held `width`, after a release:
-    // reset from the trip for the whole run-down, then a release
+    // the sentinel's recovery at VTOP
+    function automatic real sentinel();
+        return dut.at(dut.C_SEN, temperature) * VTOP / dut.i_up(VTOP, temperature);
+    endfunction
+
+    // a dip with EDGE_BO edges to v_bottom, held `width`, from VTOP; where
+    // it trips, the core outputs must show reset until the next release
     localparam real EDGE_BO = 5e-9;   // s
-    task automatic judge_brown_out(input string what, input real v_bottom, input real width);
-        // the run-down needs vdd: with vdd at 0 V only the edges take from it
-        real t_start, t_back, shortest, longest;
-        check(por_n === 1'b1, {what, ": not released before the dip"});
-        check(dut.tmr >= dut.v_arm(VTOP, temperature) - 1e-9,
-              $sformatf("%s: timer not armed, tmr %.3f V", what, dut.tmr));
-        t_start = $realtime * 1e-9;
-        if (v_bottom < ls_vdd()) begin
+    real t_back;
+
+    // the depth whose return in EDGE_BO gives the kick of the collapse's knee
+    function automatic real knee_depth();
+        real tau;
+        tau = dut.at(dut.TAU_KICK, temperature);
+        return VTOP * (1.0 - dut.at(dut.KICK_KNEE, temperature)
+                             / (tau / EDGE_BO * (1.0 - $exp(-EDGE_BO / tau))));
+    endfunction
+    task automatic dip(input string what, input real v_bottom, input real width,
+                       input bit trips = 1);
+        if (trips && v_bottom < ls_vdd()) begin
             no_release_what = what;
             fork
                 begin
@@ -298,14 +314,22 @@ module tb_regard;
         hold(width);
         ramp(VTOP, EDGE_BO);
         t_back = $realtime * 1e-9;
-        // the trip may land on vdd's return, as the filter empties
-        watch(VTOP, 0.0, 1'b0, 1e-6);
-        check(edge_seen, {what, ": no trip"});
-        // run-down at VTOP's current or less, none while vdd is 0
-        shortest = timer_length() - (v_bottom > 0.0 ? t_back - t_start : 2.0 * EDGE_BO);
-        longest = timer_length() * dut.i_bo(VTOP, temperature)
-                  / dut.i_bo(VTOP - 1e-3, temperature) + slowest_charge() + 1e-7;
-        watch(VTOP, 0.0, 1'b1, shortest + longest);
+    endtask
+
+    // reset, with the count restarted on vdd's return at t_back: the whole
+    // run-down, then a release within the sentinel, the front end's lag and
+    // the slowest charge
+    task automatic judge_pulse(input string what);
+        real shortest, longest, least;
+        #1;         // past vdd's last step, which the model takes in this time step
+        least = dut.v_rst(VTOP, temperature) - dut.i_bo(VTOP, temperature)
+                * ($realtime * 1e-9 - t_back) / dut.at(dut.C_BO, temperature) - 1e-6;
+        check(dut.tmr >= least,
+              $sformatf("%s: count not restarted, tmr %.6f V, least %.6f V, restart %b, por_n %b, at %.3f us from the return", what, dut.tmr, least, dut.restart, por_n, ($realtime * 1e-9 - t_back) * 1e6));
+        shortest = timer_length();
+        longest = shortest * dut.i_bo(VTOP, temperature) / dut.i_bo(VTOP - 1e-3, temperature)
+                  + sentinel() + 5.0 * dut.tau(0, temperature) + slowest_charge() + 1e-7;
+        watch(VTOP, 0.0, 1'b1, longest + 1e-6);
         check(edge_seen, {what, ": no release after the dip"});
         if ($test$plusargs("verbose"))
             $display("tb_regard: %s: released %.3f us after the dip", what, (edge_time - t_back) * 1e6);
@@ -313,10 +337,37 @@ module tb_regard;
             check(edge_time - t_back >= shortest,
                   $sformatf("%s: released %.3f us after the dip, before the timer's %.3f us",
                             what, (edge_time - t_back) * 1e6, shortest * 1e6));
-            check(edge_time - t_back <= longest + (t_back - t_start),
+            check(edge_time - t_back <= longest,
                   $sformatf("%s: released %.3f us after the dip, later than %.3f us",
-                            what, (edge_time - t_back) * 1e6, (longest + t_back - t_start) * 1e6));
+                            what, (edge_time - t_back) * 1e6, longest * 1e6));
         end
+    endtask
+
+    // a dip after a release: a trip, then a whole reset from vdd's return
+    task automatic judge_brown_out(input string what, input real v_bottom, input real width);
+        check(por_n === 1'b1, {what, ": not released before the dip"});
+        check(dut.tmr >= dut.v_arm(VTOP, temperature) - 1e-9,
+              $sformatf("%s: timer not armed, tmr %.3f V", what, dut.tmr));
+        dip(what, v_bottom, width);
+        // the trip may land on vdd's return, as the filter empties
+        watch(VTOP, 0.0, 1'b0, 1e-6);
+        check(edge_seen, {what, ": no trip"});
+        judge_pulse(what);
+        hold(20e-6);
+    endtask
+
+    // a first dip trips; a second one halfway through its reset restarts
+    // the count
+    task automatic judge_retrip(input string what, input real v_bottom, input real width,
+                                input real again_bottom, input real again_width);
+        check(por_n === 1'b1, {what, ": not released before the first dip"});
+        dip(what, v_bottom, width);
+        watch(VTOP, 0.0, 1'b0, 1e-6);
+        check(edge_seen, {what, ": no trip on the first dip"});
+        hold(0.5 * timer_length());
+        check(por_n === 1'b0, {what, ": released before the second dip"});
+        dip(what, again_bottom, again_width);
+        judge_pulse(what);
         hold(20e-6);
     endtask
 
@@ -356,13 +407,16 @@ module tb_regard;
         hold(10e-6);
         expect_core(1'b0, 1'b1, "vdd at 0 V, vdd_lv up");
 
-        // power-up, the timer idle
-        check(dut.tmr == 0.0, "power-up: timer not idle at the start");
+        // power-up, the timer idle, one release
+        check(dut.tmr == 0.0 && !dut.armd, "power-up: timer not idle at the start");
+        rises = 0;
         watch(VTOP, RAMP, 1'b1, 0.0);
         judge_release("power-up", RAMP, 0.0);
         ramp(VTOP, RAMP * (VTOP - vdd) / VTOP);
         hold(50e-6);
         check(por_n === 1'b1, "power-up: not released at the top");
+        check(rises == 1 && !dut.restart,
+              $sformatf("power-up: %0d releases, restart %b", rises, dut.restart));
         judge_shift("power-up", 1);
         expect_core(1'b1, 1'b0, "power-up");
 
@@ -399,9 +453,19 @@ module tb_regard;
 
         // brown-out pulse: a dip to 1.0 V three times as wide as the shortest
         // that trips, then a collapse to 0 V held 5 us
-        judge_brown_out("brown-out to 1.0 V", dut.DEPTH_MID,
-                        3.0 * dut.w_dip(dut.DEPTH_MID, code, temperature) + 10e-9);
+        deep = 3.0 * dut.w_dip(1.0, code, temperature) + 10e-9;
+        judge_brown_out("brown-out to 1.0 V", 1.0, deep);
         judge_brown_out("collapse to 0 V", 0.0, 5e-6);
+
+        // restarts: the same dip again inside the reset, and a collapse of
+        // 30 ns to 0 V from a release and inside a reset
+        judge_retrip("re-trip", 1.0, deep, 1.0, deep);
+        shallow = knee_depth() + 0.3;
+        dip("short dip above the knee", shallow, 1e-9, 0);
+        watch(VTOP, 0.0, 1'b0, 2e-6);
+        check(!edge_seen, $sformatf("1 ns dip to %.3f V: tripped", shallow));
+        judge_brown_out("30 ns collapse", 0.0, 30e-9);
+        judge_retrip("collapse re-trip", 1.0, deep, 0.0, 30e-9);
 
         // power-down
         watch(0.0, RAMP, 1'b0, 20e-6);

@@ -200,3 +200,32 @@ def test_a_stalled_run_is_told_apart():
         "dip4_0.log: ngspice exited with 1: doAnalyses: TRAN:  Timestep too small; "
         "time = 5.00006e-05"))
     assert not glitch.stalled(glitch.GlitchError("dip3_7.log: no measure por_end"))
+
+
+#------------------------------------------------------------------------------
+# the record's ratio of the shortest tripping widths
+#------------------------------------------------------------------------------
+def point(status, width=None):
+    trials = [{"width": width, "trip": True}] if width is not None else []
+    return {"status": status, "trials": trials}
+
+
+def test_ratio_is_the_model_over_the_transistors():
+    real, model = point("bisected", 20e-9), point("bisected", 30e-9)
+    assert glitch.ratio_text(real, model) == "1.50"
+    assert glitch.ratio_text(model, real) == "0.67"
+
+
+def test_ratio_at_the_ends_of_the_range_is_a_bound():
+    bisected = point("bisected", 8e-9)
+    assert glitch.ratio_text(point("shortest trips", glitch.SHORTEST), bisected) == "1.60 or more"
+    assert glitch.ratio_text(bisected, point("shortest trips", glitch.SHORTEST)) == "0.62 or less"
+    assert glitch.ratio_text(point("bisected", 1e-6), point("longest clear")) == "10.00 or more"
+    assert glitch.ratio_text(point("longest clear"), point("bisected", 1e-6)) == "0.10 or less"
+    both = point("shortest trips", glitch.SHORTEST)
+    assert glitch.ratio_text(both, both) == "both 5 ns or less"
+
+
+def test_ratio_of_a_failed_or_missing_point_is_not_given():
+    assert glitch.ratio_text(point("failed"), point("bisected", 1e-6)) == "-"
+    assert glitch.ratio_text(point("bisected", 1e-6), None) == "-"

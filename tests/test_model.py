@@ -33,6 +33,7 @@ NETLIST = """* regard, extracted
 X0 detb det tail vss sg13_hv_nmos w=1u l=1u
 X1 filt detb vss vss sg13_hv_nmos w=1u l=4u
 X2 vdd por_n tmr vss sg13_hv_nmos w=0.3u l=2u
+X3 vdd por_n armd vss sg13_hv_nmos w=0.3u l=2u
 C0 filt vss 1p
 .ends
 """
@@ -41,6 +42,7 @@ C0 filt vss 1p
 HIERARCHY = """* regard, schematic
 .subckt regard_stretch vdd vss filt por_n
 XMA vdd por_n tmr vss sg13_hv_nmos w=0.3u l=2u
+XMO vdd por_n armd vss sg13_hv_nmos w=0.3u l=2u
 XMC1 filt tmr vss vss sg13_hv_nmos w=2u l=0.5u
 .ends
 .subckt regard vdd vss trim0 trim1 trim2 trim3 por_n
@@ -60,16 +62,18 @@ def test_open_netlist_adds_ports():
     text = blocks.open_netlist(NETLIST)
     head = subckt_head(text, "regard_open")
     assert head[2:] == ["vdd", "vss", "trim0", "trim1", "trim2", "trim3",
-                        "por_n", "detb", "filt", "tmr"]
+                        "por_n", "detb", "filt", "tmr", "armd"]
     assert "X1 filt detb vss vss" in text and text.rstrip().endswith(".ends")
 
 
 def test_open_netlist_brings_a_net_out_of_a_block():
+    # tmr and armd both lie in the timer: one copy brings both out
     text = blocks.open_netlist(HIERARCHY)
-    assert subckt_head(text, "regard_open")[-3:] == ["detb", "filt", "tmr"]
+    assert subckt_head(text, "regard_open")[-4:] == ["detb", "filt", "tmr", "armd"]
     assert subckt_head(text, "regard_stretch_open")[2:] == \
-        ["vdd", "vss", "filt", "por_n", "tmr"]
-    assert "XBO vdd vss filt por_n tmr regard_stretch_open" in text
+        ["vdd", "vss", "filt", "por_n", "tmr", "armd"]
+    assert text.count(".subckt regard_stretch_open") == 1
+    assert "XBO vdd vss filt por_n tmr armd regard_stretch_open" in text
     # the original block stays for any other user
     assert subckt_head(text, "regard_stretch")[2:] == ["vdd", "vss", "filt", "por_n"]
 
@@ -77,7 +81,7 @@ def test_open_netlist_brings_a_net_out_of_a_block():
 def test_open_netlist_takes_a_flattened_block_net():
     flat = NETLIST.replace("tmr", "xbo_tmr")
     text = blocks.open_netlist(flat)
-    assert subckt_head(text, "regard_open")[-3:] == ["detb", "filt", "xbo_tmr"]
+    assert subckt_head(text, "regard_open")[-4:] == ["detb", "filt", "xbo_tmr", "armd"]
     assert "X2 vdd por_n xbo_tmr vss" in text
 
 
@@ -138,7 +142,7 @@ def test_every_deck_once_at_each_temperature(tmp_path):
         assert f"trip_code-8_{tag}" in stems and f"lag_code+0_{tag}" in stems
         assert f"filter_{tag}" in stems and f"cap_{tag}" in stems
         assert f"schmitt2_{tag}" in stems
-        for kind in ("clamp", "arm", "rundown", "letgo", "timercap", "shifter"):
+        for kind in ("clamp", "arm", "rundown", "letgo", "timercap", "shifter", "sentinel"):
             assert f"{kind}_{tag}" in stems
 
 
@@ -146,15 +150,23 @@ def instance(deck):
     return next(line.split() for line in deck.splitlines() if line.startswith("X"))
 
 
+def instances(deck):
+    return [line.split() for line in deck.splitlines() if line.startswith("X")]
+
+
 def test_timer_decks_hold_the_right_nets():
-    # ports: vdd vss trim0..3 por_n vdd_lv por_n_lv por_lv detb filt tmr
+    # ports: vdd vss trim0..3 por_n vdd_lv por_n_lv por_lv detb filt tmr armd
     arm = blocks.arm_deck("h", "n", 27, "a.txt")
     assert "EPOR pa 0 vdd 0 1" in arm and instance(arm)[7] == "pa"
     assert instance(arm)[8:11] == ["0", "por_n_lv_A", "por_lv_A"]
-    assert ".dc VDD 1.8 3.6 0.15" in arm and "wrdata a.txt v(vdd) v(ta)" in arm
+    assert instance(arm)[14] == "0"                 # armd held: no restart
+    # the restart follower's macro: in reset, detb and armd at VDD
+    restart = instances(arm)[1]
+    assert restart[7] == "0" and restart[11] == "vdd" and restart[13:15] == ["tr", "vdd"]
+    assert ".dc VDD 1.8 3.6 0.15" in arm and "wrdata a.txt v(vdd) v(ta) v(tr)" in arm
     rundown = blocks.rundown_deck("h", "n", 27, "r.txt")
     assert "VPR pr 0 0" in rundown and instance(rundown)[7] == "pr"
-    assert instance(rundown)[13] == "tr" and "i(vtr)" in rundown
+    assert instance(rundown)[13:15] == ["tr", "0"] and "i(vtr)" in rundown
     letgo = blocks.letgo_deck("h", "n", 27, "l.txt")
     assert instance(letgo)[11] == "0" and instance(letgo)[13] == "tl"
     assert ".dc VTL 0 1.5 0.005 VDD 2 3.6 0.4" in letgo
@@ -163,6 +175,14 @@ def test_timer_decks_hold_the_right_nets():
     assert instance(clamp)[11] == "0" and instance(clamp)[13] == "tm"
     cap = blocks.timer_cap_deck("h", "n", 27)
     assert "VTC tc 0 dc 1.4 ac 1" in cap and "print c_bo" in cap
+    sentinel = blocks.sentinel_deck("h", "n", 27)
+    first, second = instances(sentinel)
+    assert first[0] == "XS0" and first[7] == "0" and first[11] == "db0"
+    assert first[13:15] == ["ts0", "vdd0"] and second[13:15] == ["ts1", "vdd1"]
+    assert "VDB0 db0 0 pwl(0 3 2e-07 3 2.05e-07 0)" in sentinel
+    assert "VDD1 vdd1 0 dc 3.6" in sentinel
+    assert "meas tran t_off1 when i(vts1)=1e-06 fall=1 from=2e-07" in sentinel
+    assert "let t_sen1 = t_off1 - 2.025e-07" in sentinel
 
 
 def test_dip_points_and_deck():
@@ -171,16 +191,24 @@ def test_dip_points_and_deck():
     with pytest.raises(ValueError):
         blocks.dip_points(0, 3.3, 1.0, -1e-9)
     deck = blocks.dip_deck("h", "n", 125, 1.0, 20e-9)
-    assert ".temp 125" in deck and "VTM tm 0 0" in deck and instance(deck)[13] == "tm"
-    assert "pwl(0 0 5e-06 3.3 1.5e-05 3.3 1.5005e-05 1 1.5025e-05 1 1.503e-05 3.3" in deck
+    assert ".temp 125" in deck and instance(deck)[13:15] == ["0", "0"]
+    assert "VDD vsrc 0 pwl(0 3.3 1e-07 3.3 1.05e-07 1 1.25e-07 1 1.3e-07 3.3" in deck
+    assert "RSRC vsrc vdd 2" in deck and ".tran 1n 2.8e-07 0 50n\n" in deck
     assert "(v(por) lt v(half)) * (v(vdd) gt 2)" in deck
-    assert "integ low from=1.5e-05 to=2.003e-05" in deck
+    assert "integ low from=1e-07 to=2.8e-07" in deck
+    assert "meas tran released_v find released at=1e-07" in deck
+    # armed, at another supply, code and edge
+    armed = blocks.dip_deck("h", "n", 27, 0.5, 2e-9, top=3.6, code=-1, idle=False,
+                            edge=10e-9)
+    assert instance(armed)[3:7] == ["vdd"] * 4 and instance(armed)[13:15] == ["tmr_D", "armd_D"]
+    assert "pwl(0 3.6 1e-07 3.6 1.1e-07 0.5 1.12e-07 0.5 1.22e-07 3.6 2.72e-07 3.6)" in armed
 
 
 def test_shifter_deck_drives_the_core_side():
     deck = blocks.shifter_deck("h", "n", -40)
-    # ports: vdd vss trim0..3 por_n vdd_lv por_n_lv por_lv detb filt tmr
-    assert instance(deck)[7:14] == ["p", "vlv", "por_n_lv_S", "por_lv_S", "detb_S", "f", "tm"]
+    # ports: vdd vss trim0..3 por_n vdd_lv por_n_lv por_lv detb filt tmr armd
+    assert instance(deck)[7:15] == ["p", "vlv", "por_n_lv_S", "por_lv_S", "detb_S", "f", "tm",
+                                    "0"]
     assert "VLV vlv 0 pwl(0 0 1u {vdd_lv})" in deck and ".temp -40" in deck
     assert "VDD vdd 0 pwl(0 0 1u {vdd} 1.3e-05 {vdd} 2.3e-05 0)" in deck
     assert "print ls_rel_n ls_rel_p ls_ast_n ls_ast_p ls_vdd" in deck
@@ -217,7 +245,7 @@ def shifter_run(tmp_path, por_n, por_n_lv, por_lv):
     netlist.write_text(
         "* stand-in for the macro with its inner nets as ports\n"
         ".subckt regard_open vdd vss trim0 trim1 trim2 trim3 por_n vdd_lv por_n_lv por_lv"
-        " detb filt tmr\n"
+        " detb filt tmr armd\n"
         f"VC c vss {control(por_n)}\n"
         f"VCN cn vss {control(por_n_lv)}\n"
         f"VCP cp vss {control(por_lv, 1)}\n"
@@ -270,6 +298,171 @@ def test_shifter_deck_fails_without_an_edge(tmp_path):
                       [RISE + 3e-9, FALL + 7e-9, AGAIN])
     with pytest.raises(bench.search.SimulationError):
         bench.search.read_log(log, fit.SHIFTER)
+
+
+#------------------------------------------------------------------------------
+# the search decks in ngspice, around stand-ins with known answers
+#------------------------------------------------------------------------------
+def spice_setup(tmp_path):
+    """A start-up file and a header of the kit's MOS models in tmp_path."""
+    if shutil.which("ngspice") is None:
+        raise RuntimeError("ngspice is not installed")
+    osdi = "\n".join(f"osdi {PDK / 'osdi' / name}" for name in
+                      ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"))
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + osdi + "\n")
+    header = tmp_path / "header.spice"
+    header.write_text(f".lib {PDK / 'models' / 'cornerMOSlv.lib'} mos_tt\n"
+                      f".lib {PDK / 'models' / 'cornerMOShv.lib'} mos_tt\n"
+                      ".param vdd=3.3 vdd_lv=1.2\n")
+    return header
+
+
+def run_deck(tmp_path, name, text, names):
+    deck = tmp_path / f"{name}.sp"
+    deck.write_text(text)
+    log = tmp_path / f"{name}.log"
+    with open(log, "w") as stream:
+        subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, stdout=stream,
+                       stderr=subprocess.STDOUT, timeout=300)
+    return bench.search.read_log(log, names)
+
+
+# A stand-in whose por_n latches low once the charge of (1.5 V - vdd)^2, or of
+# (filt - vdd) where `against` is filt, reaches 25 ns V^2 (V s): a dip trips by
+# its depth and width as a dose does.
+DOSE_LAW = 25e-9
+
+
+def latch_stand_in(tmp_path, against="1.5", power=2):
+    netlist = tmp_path / "open.spice"
+    level = "v(filt, vss)" if against == "filt" else against
+    netlist.write_text(
+        "* stand-in for the macro with its inner nets as ports\n"
+        ".subckt regard_open vdd vss trim0 trim1 trim2 trim3 por_n vdd_lv por_n_lv por_lv"
+        " detb filt tmr armd\n"
+        f"BD vss m i = 1e-6 * pow(max({level} - v(vdd, vss), 0), {power})\n"
+        "CM m vss 1n\n"
+        "RM m vss 1e15\n"
+        f"BP por_n vss v = v(vdd, vss) / (1 + exp((v(m, vss) - {DOSE_LAW * 1e-6 / 1e-9:g})"
+        " / 1e-4))\n"
+        "RF filt vss 1meg\n"
+        ".ends\n")
+    return netlist
+
+
+def dose_of(depth, width, level=1.5, power=2, top=3.3, edge=5e-9, steps=20000):
+    """The stand-in's charge for a dip from top: edges of `edge`, held width."""
+    def part(v):
+        return max(level - v, 0.0) ** power
+    ramp = sum(part(top + (depth - top) * (k + 0.5) / steps) for k in range(steps)) * edge / steps
+    return 2 * ramp + width * part(depth)
+
+
+def width_for(depth, **law):
+    low, high = 0.0, 1e-5
+    for _ in range(100):
+        middle = (low + high) / 2
+        low, high = (low, middle) if dose_of(depth, middle, **law) >= DOSE_LAW else (middle, high)
+    return high
+
+
+def test_dose_deck_finds_a_known_boundary(tmp_path):
+    header = spice_setup(tmp_path)
+    netlist = latch_stand_in(tmp_path)
+    found = run_deck(tmp_path, "dose", blocks.dose_deck(header, netlist, 27, 1.2),
+                     ("w_trip",))["w_trip"]
+    known = width_for(1.2)          # 25 ns V^2 over 0.09 V^2: about 277 ns
+    step = (blocks.DOSE_WIDTHS[1] / blocks.DOSE_WIDTHS[0]) ** (0.5 ** blocks.DOSE_STEPS)
+    assert known / step < found < known * step
+
+
+def test_collapse_deck_finds_a_known_knee_and_widths(tmp_path):
+    header = spice_setup(tmp_path)
+    netlist = latch_stand_in(tmp_path)
+    found = run_deck(tmp_path, "collapse", blocks.collapse_deck(header, netlist, 27),
+                     ("knee", "depth0", "w_collapse0", "depth1", "w_collapse1"))
+    # 100 ns trips where (1.5 - d)^2 reaches 0.25 V^2 less the edges': about 1.0 V
+    low, high = 0.5, 1.5
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if dose_of(middle, blocks.KNEE_WIDTH) >= DOSE_LAW \
+            else (low, middle)
+    step = (blocks.KNEE_DEPTHS[1] - blocks.KNEE_DEPTHS[0]) * 0.5 ** blocks.KNEE_STEPS
+    assert found["knee"] == pytest.approx(low, abs=step)
+    for index, below in enumerate(blocks.COLLAPSE_BELOW):
+        assert found[f"depth{index}"] == pytest.approx(found["knee"] - below, abs=1e-6)
+        known = width_for(found[f"depth{index}"])
+        shortest, longest = blocks.COLLAPSE_SHORTEST[index], blocks.COLLAPSE_LONGEST[index]
+        step = (longest / shortest) ** (0.5 ** blocks.COLLAPSE_STEPS)
+        assert known / step < found[f"w_collapse{index}"] < known * step
+
+
+def test_kick_deck_finds_known_depths(tmp_path):
+    # filt held at 1.4 V: the charge of (filt - vdd) reaches 25 ns V at a known
+    # depth for each return
+    header = spice_setup(tmp_path)
+    netlist = latch_stand_in(tmp_path, against="filt", power=1)
+    levels = [(5e-9, 1.4), (10e-9, 1.4)]
+    found = run_deck(tmp_path, "kick", blocks.kick_deck(header, netlist, 27, levels),
+                     ("depth0", "depth1"))
+    step = 3.3 * 0.5 ** blocks.KICK_STEPS
+    for index, (edge, level) in enumerate(levels):
+        low, high = 0.0, level
+        for _ in range(60):
+            middle = (low + high) / 2
+            trips = dose_of(middle, blocks.KICK_HELD, level=level, power=1, edge=edge) \
+                >= DOSE_LAW
+            low, high = (middle, high) if trips else (low, middle)
+        assert found[f"depth{index}"] == pytest.approx(low, abs=step)
+
+
+def test_sentinel_deck_known_delay(tmp_path):
+    # the stand-in's restart follower lets go when detb, through 1 us of RC,
+    # has fallen to about half of VDD (its current a tenth of 10 uA 22 mV
+    # below): about 0.71 us after detb's edge
+    header = spice_setup(tmp_path)
+    netlist = tmp_path / "open.spice"
+    netlist.write_text(
+        "* stand-in for the macro with its inner nets as ports\n"
+        ".subckt regard_open vdd vss trim0 trim1 trim2 trim3 por_n vdd_lv por_n_lv por_lv"
+        " detb filt tmr armd\n"
+        "RD detb dl 1meg\n"
+        "CD dl vss 1p\n"
+        "BR vdd tmr i = 10u * v(armd, vss) / v(vdd, vss)"
+        " / (1 + exp(-(v(dl, vss) - 0.5 * v(vdd, vss)) / 0.01))\n"
+        "RF filt vss 1meg\n"
+        ".ends\n")
+    found = run_deck(tmp_path, "sentinel", blocks.sentinel_deck(header, netlist, 27),
+                     ("t_sen0", "t_sen1"))
+    for index, vdd in enumerate(blocks.SENTINEL_VDD):
+        known = 1e-6 * math.log(vdd / (vdd / 2 - 0.01 * math.log(9)))
+        assert found[f"t_sen{index}"] == pytest.approx(known, rel=0.01)
+
+
+def test_transistor_deck_counts_known_resets_and_releases(tmp_path):
+    # a stand-in whose por_n is low from 3 to 10 us and from 12 to 15 us of
+    # the deck's own time: windows of 1-11 us and 11-20 us see 7 and 3 us of
+    # reset and one release each
+    header = spice_setup(tmp_path)
+    netlist = tmp_path / "regard.spice"
+    netlist.write_text(
+        "* stand-in for the macro\n"
+        ".subckt regard vdd vss trim0 trim1 trim2 trim3 por_n vdd_lv por_n_lv por_lv\n"
+        f"VC c vss {control([3e-6, 10e-6, 12e-6, 15e-6], 1, 1e-9)}\n"
+        "BP por_n vss v = v(vdd, vss) * v(c, vss)\n"
+        "BN por_n_lv vss v = 0\n"
+        "BL por_lv vss v = 0\n"
+        ".ends\n")
+    (tmp_path / "codes").mkdir()
+    points = [(0.0, 3.3), (20e-6, 3.3)]
+    windows = [(1e-6, 11e-6, 2.0), (11e-6, 20e-6, 2.0)]
+    names = ("released_v", "low0", "rises0", "low1", "rises1")
+    found = run_deck(tmp_path, "deck", bench.transistor_deck(header, netlist, 0, points,
+                                                             windows, "stand-in"), names)
+    assert found["released_v"] == pytest.approx(1.65, abs=0.01)
+    assert found["low0"] == pytest.approx(7e-6, rel=1e-3)
+    assert found["low1"] == pytest.approx(3e-6, rel=1e-3)
+    assert found["rises0"] == 1 and found["rises1"] == 1
 
 
 #------------------------------------------------------------------------------
@@ -465,7 +658,9 @@ def test_junction_refusals():
 
 
 def timer_rows(g_bo=20e-9, v_bo0=0.5, v_let=0.6):
-    arm_rows = [(1.8 + 0.15 * k, -0.5 + 0.8 * (1.8 + 0.15 * k)) for k in range(13)]
+    # the restart follower 0.15 V above the arm
+    arm_rows = [(1.8 + 0.15 * k, -0.5 + 0.8 * (1.8 + 0.15 * k), -0.35 + 0.8 * (1.8 + 0.15 * k))
+                for k in range(13)]
     letgo_rows = [(vdd, 0.005 * k, vdd if 0.005 * k < v_let + 0.01 * vdd else 0.0)
                   for vdd in (2.0, 2.4, 2.8, 3.2, 3.6) for k in range(301)]
     rundown_rows = [(1.8 + 0.15 * j, 0.05 * k, g_bo * (1.8 + 0.15 * j - v_bo0))
@@ -482,6 +677,7 @@ def test_timer_known_answer():
     assert found["g_bo"] == pytest.approx(20e-9, rel=1e-6)
     assert found["v_bo0"] == pytest.approx(0.5, abs=1e-6)
     assert found["c_bo"] == 1.1e-12
+    assert found["v_rst0"] == pytest.approx(-0.35) and found["v_rst1"] == pytest.approx(0.8)
     double = fit.timer(*timer_rows(g_bo=40e-9), 1.1e-12)
     assert double["g_bo"] == pytest.approx(2 * found["g_bo"], rel=1e-6)
 
@@ -491,7 +687,12 @@ def test_timer_refusals():
     with pytest.raises(fit.FitError, match="capacitance on tmr"):
         fit.timer(arm_rows, letgo_rows, rundown_rows, 0.0)
     with pytest.raises(fit.FitError, match="outside 0..vdd"):
-        fit.timer([(vdd, vdd + 0.1) for vdd, _ in arm_rows], letgo_rows, rundown_rows, 1e-12)
+        fit.timer([(vdd, vdd + 0.1, held) for vdd, _, held in arm_rows], letgo_rows,
+                  rundown_rows, 1e-12)
+    # the restart follower below the arm: columns swapped
+    with pytest.raises(fit.FitError, match="not between"):
+        fit.timer([(vdd, held, armed) for vdd, armed, held in arm_rows], letgo_rows,
+                  rundown_rows, 1e-12)
     # filt rising with tmr: a clamp that holds filt only when tmr is low
     swapped = [(vdd, tmr, vdd - filt) for vdd, tmr, filt in letgo_rows]
     with pytest.raises(fit.FitError, match="below vdd/2"):
@@ -502,6 +703,95 @@ def test_timer_refusals():
     with pytest.raises(fit.FitError, match="grow with the supply"):
         fit.timer(arm_rows, letgo_rows,
                   [(vdd, tmr, 1e-7 - i) for vdd, tmr, i in rundown_rows], 1e-12)
+
+
+def test_sentinel_known_answer():
+    # I_UP 1 uA at 3.0 V, 1.3 uA at 3.6 V: c_sen = t I_UP / vdd
+    shape = {"g_up": 0.5e-6, "v_up0": 1.0}
+    found = fit.sentinel([0.6e-6, 0.6e-6], shape)
+    assert found["c_sen"] == pytest.approx((0.6e-6 * 1e-6 / 3.0 + 0.6e-6 * 1.3e-6 / 3.6) / 2)
+    assert fit.sentinel([1.2e-6, 1.2e-6], shape)["c_sen"] == pytest.approx(2 * found["c_sen"])
+    with pytest.raises(fit.FitError, match="sentinel times needed"):
+        fit.sentinel([0.6e-6], shape)
+    with pytest.raises(fit.FitError, match="not sensible"):
+        fit.sentinel([0.6e-6, -1.0], shape)
+    with pytest.raises(fit.FitError, match="no charge current"):
+        fit.sentinel([0.6e-6, 0.6e-6], {"g_up": 0.5e-6, "v_up0": 3.2})
+
+
+def test_kick_time_known_answer():
+    # tau 20 ns: a 10 ns return keeps (1 + exp(-0.25)) / 2 of a 5 ns one's kick,
+    # so the same share needs that much more swing
+    keep = (1 + math.exp(-0.25)) / 2
+    fast = 1.35
+    slow = 3.3 - (3.3 - fast) / keep
+    assert fit.kick_time([fast, slow])["tau_kick"] == pytest.approx(20e-9, rel=1e-6)
+    # swapped: the slower return needs the shallower dip
+    with pytest.raises(fit.FitError, match="no tau"):
+        fit.kick_time([slow, fast])
+    with pytest.raises(fit.FitError, match="end"):
+        fit.kick_time([fast, 0.0])
+    with pytest.raises(fit.FitError, match="two"):
+        fit.kick_time([fast])
+
+
+def test_kick_levels_lie_between_the_schmitt_levels():
+    levels = fit.kick_levels(SHAPE)
+    v_sh, v_sl = 0.17 + 0.44 * 3.3, -0.33 + 0.42 * 3.3
+    assert levels == [(5e-9, pytest.approx((v_sh + v_sl) / 2)),
+                      (10e-9, pytest.approx((v_sh + v_sl) / 2))]
+    with pytest.raises(fit.FitError, match="out of order"):
+        fit.kick_levels({"v_sh0": -0.33, "v_sh1": 0.42, "v_sl0": 0.17, "v_sl1": 0.44})
+
+
+JUNCTION = {"v_junction": 0.3, "v_junction_slope": 0.2, "r_junction": 3e3, "c_filt": 1e-12,
+            "g_up": 0.0, "v_up0": 0.0, "v_sl0": 0.5, "v_sl1": 0.0, "tau_kick": 20e-9}
+
+
+def test_relaxed_known_answers():
+    # below the knee: after v_s / rate the exponential's term has doubled
+    assert fit.relaxed(0.3, 0.2 / 1e6, JUNCTION) == pytest.approx(0.3 - 0.2 * math.log(2))
+    # far above the knee the series resistance sets tau = r c = 3 ns
+    i_k = 0.2 / 3e3
+    u_k = 0.3 + 0.2 * math.log(i_k / 1e-6)
+    start = u_k + 2.0
+    after = fit.relaxed(start, 1e-9, JUNCTION)
+    assert after - (u_k - i_k * 3e3) == pytest.approx((start - u_k + i_k * 3e3)
+                                                      * math.exp(-1 / 3), rel=1e-9)
+    assert fit.relaxed(start, 0.0, JUNCTION) == pytest.approx(start)
+
+
+def test_return_state_known_answers():
+    # no dip: filt stays at the top, no kick
+    assert fit.return_state(JUNCTION, 3.3, 10e-9, 5e-9) == (pytest.approx(3.3), 0.0)
+    # a dip to 0 V: the return's kick over vdd is (tau / T)(1 - exp(-T / tau))
+    filt, kick = fit.return_state(JUNCTION, 0.0, 100e-9, 5e-9)
+    assert kick == pytest.approx(4 * (1 - math.exp(-0.25)), rel=2e-3)
+    # the junctions have emptied filt to about v_junction above 0 V and the
+    # return's edge has not refilled it
+    assert 0.2 < filt < 0.6
+    # a longer dip leaves less charge
+    assert fit.return_state(JUNCTION, 0.0, 1e-6, 5e-9)[0] < filt
+
+
+def test_collapse_knots():
+    knee, points = 1.2, [(1.0, 15e-9), (0.5, 1.5e-9)]
+    found = fit.collapse(knee, points, JUNCTION, 20e-9)
+    assert found["tau_kick"] == 20e-9
+    for name, (depth, width) in zip(("knee", "mid", "deep"), [(knee, 100e-9)] + points):
+        level, kick = fit.return_state(JUNCTION, depth, width, 5e-9)
+        assert found[f"level_{name}"] == pytest.approx(level)
+        assert found[f"kick_{name}"] == pytest.approx(kick)
+    assert found["kick_knee"] < found["kick_mid"] < found["kick_deep"]
+    with pytest.raises(fit.FitError, match="deeper"):
+        fit.collapse(knee, list(reversed(points)), JUNCTION, 20e-9)
+    with pytest.raises(fit.FitError, match="two collapse points"):
+        fit.collapse(knee, points[:1], JUNCTION, 20e-9)
+    with pytest.raises(fit.FitError, match="not sensible"):
+        fit.collapse(knee, [(1.0, -1e-9), (0.5, 1.5e-9)], JUNCTION, 20e-9)
+    # a point below the knee that leaves less charge than the knee's own dip
+    with pytest.raises(fit.FitError, match="falls"):
+        fit.collapse(knee, [(1.15, 100e-9), (0.5, 1.5e-9)], JUNCTION, 20e-9)
 
 
 SHIFTER_FIGURES = {"ls_rel_n": -2.6e-9, "ls_rel_p": -2.64e-9, "ls_ast_n": 2.4e-9,
@@ -571,10 +861,9 @@ def test_shortest_trip_known_boundary():
         asked.append(width)
         return width >= 100e-9
     found = bench.shortest_trip(trips)
-    assert 100e-9 <= found <= 100e-9 * (5e-6 / 1e-9) ** (1 / 2 ** bench.DIP_STEPS)
-    assert len(asked) == 3 + bench.DIP_STEPS
-    assert bench.shortest_trip(lambda width: True) == 0.0
-    assert bench.shortest_trip(lambda width: width > 0) == bench.DIP_SHORTEST
+    assert 100e-9 <= found <= 100e-9 * (5e-6 / 1e-9) ** (1 / 2 ** bench.MODEL_STEPS)
+    assert len(asked) == 2 + bench.MODEL_STEPS
+    assert bench.shortest_trip(lambda width: True) == bench.DIP_FLOOR_WIDTH
 
 
 def test_shortest_trip_refusals():
@@ -587,66 +876,79 @@ def test_shortest_trip_refusals():
         bench.shortest_trip(lambda width: True, shortest=1e-6, longest=1e-9)
 
 
+def test_boundary_near_known_answers():
+    # the boundary inside the bracket, from either side of the guess
+    for guess in (80e-9, 130e-9):
+        asked = []
+
+        def trips(width):
+            asked.append(width)
+            return width >= 100e-9
+        found = bench.boundary_near(trips, guess)
+        assert 100e-9 <= found <= 100e-9 * 1.5 ** 0.25 and len(asked) == 3
+        assert asked[0] == guess
+    # a boundary beyond the bracket: its nearer end
+    assert bench.boundary_near(lambda width: True, 100e-9) == pytest.approx(
+        100e-9 / 1.5 ** 0.75)
+    assert bench.boundary_near(lambda width: False, 100e-9) == pytest.approx(150e-9)
+    # a guess below the least width starts there
+    assert bench.boundary_near(lambda width: True, 0.0) == pytest.approx(
+        bench.DIP_FLOOR_WIDTH / 1.5 ** 0.75)
+    with pytest.raises(bench.BenchError):
+        bench.boundary_near(lambda width: True, 1e-9, span=1.0)
+
+
 def test_error_pct_and_disagreements():
     assert bench.error_pct(33e-6, 30e-6) == pytest.approx(10.0)
     assert bench.error_pct(27e-6, 30e-6) == pytest.approx(10.0)
     with pytest.raises(bench.BenchError):
         bench.error_pct(30e-6, 0.0)
-    assert bench.disagreements([0, 1e-6, 0, 2e-6], [0, 1e-6, 1e-9, 0]) == 2
-    assert bench.disagreements([0, 1e-6, 1e-9, 0], [0, 1e-6, 0, 2e-6]) == 2
+    # 50 ns of reset make a trip: 40 ns (a lagging por_n) does not
+    assert bench.disagreements([0, 1e-6, 60e-9, 2e-6], [0, 1e-6, 40e-9, 0]) == 2
+    assert bench.disagreements([0, 1e-6, 40e-9, 0], [0, 1e-6, 60e-9, 2e-6]) == 2
+    assert bench.disagreements([40e-9], [0.0]) == 0
     with pytest.raises(bench.BenchError):
         bench.disagreements([0, 1], [0])
     with pytest.raises(bench.BenchError):
         bench.disagreements([], [])
 
 
-def forward_widths(w, tau_ast, v_ast, top=3.3, edge=5e-9):
-    """The measured shortest dips that W values give: each dip's dose is 1."""
-    levels = [v_ast, v_ast - 0.3, 1.0, 0.0]
-    widths = [tau_ast] + w
-    found = []
-    for i, depth in enumerate(levels[1:], start=1):
-        edges = 2 * edge / (top - depth) * fit.dose_below(levels[:i + 1], widths[:i + 1], depth)
-        found.append((1 - edges) * widths[i])
-    return dict(zip(fit.DIPS, found))
+def test_retrip_error_takes_the_worse():
+    assert bench.retrip_error(3.5, 0) == 3.5
+    assert bench.retrip_error(3.5, 1) == 100.0
+    assert bench.retrip_error(0.0, 2) == 200.0
+    with pytest.raises(bench.BenchError):
+        bench.retrip_error(-1.0, 0)
+    with pytest.raises(bench.BenchError):
+        bench.retrip_error(1.0, 0.5)
 
 
 def test_dose_widths_without_edges_are_the_measured_widths():
-    measured = {"w_shallow": 800e-9, "w_mid": 120e-9, "w_deep": 3e-9}
-    found = fit.dose_widths(measured, 0.7e-6, 2.25, edge=0.0)
-    assert [found[n] for n in fit.DIPS] == pytest.approx([800e-9, 120e-9, 3e-9], rel=1e-6)
+    found = fit.dose_widths({"w_shallow": 800e-9}, 0.7e-6, 2.25, edge=0.0)
+    assert found["w_shallow"] == pytest.approx(800e-9, rel=1e-6)
 
 
 def test_dose_widths_take_the_edges_out():
-    # W chosen, the dips it implies computed forward, then W found back
-    w = [900e-9, 150e-9, 6e-9]
-    measured = forward_widths(w, 0.7e-6, 2.25)
-    assert measured["w_deep"] < 0.95 * w[2]      # the edges carry a part at 0 V
-    found = fit.dose_widths(measured, 0.7e-6, 2.25)
-    assert [found[n] for n in fit.DIPS] == pytest.approx(w, rel=1e-6)
+    # W chosen, the dip it implies computed forward, then W found back
+    w, tau_ast, v_ast, edge = 900e-9, 0.7e-6, 2.25, 5e-9
+    levels = [v_ast, v_ast - 0.3]
+    dip = (1 - 2 * edge / (3.3 - levels[1]) * fit.dose_below(levels, [tau_ast, w], levels[1])) * w
+    assert dip < w
+    found = fit.dose_widths({"w_shallow": dip}, tau_ast, v_ast)
+    assert found["w_shallow"] == pytest.approx(w, rel=1e-6)
     # a dip twice as long needs a W about twice as long
-    doubled = dict(measured, w_mid=2 * measured["w_mid"])
-    assert fit.dose_widths(doubled, 0.7e-6, 2.25)["w_mid"] > 1.8 * found["w_mid"]
-
-
-def test_dose_widths_with_a_bare_edge_trip():
-    found = fit.dose_widths({"w_shallow": 800e-9, "w_mid": 120e-9, "w_deep": 0.0},
-                            0.7e-6, 2.25)
-    assert found["w_deep"] == 0.0 < found["w_mid"] < found["w_shallow"]
-    with pytest.raises(fit.FitError, match="bare edges"):
-        fit.dose_widths({"w_shallow": 800e-9, "w_mid": 0.0, "w_deep": 1e-9}, 0.7e-6, 2.25)
+    assert fit.dose_widths({"w_shallow": 2 * dip}, tau_ast, v_ast)["w_shallow"] > 1.8 * w
 
 
 def test_dose_widths_refuse_bad_input():
-    good = {"w_shallow": 800e-9, "w_mid": 120e-9, "w_deep": 3e-9}
     with pytest.raises(fit.FitError):
-        fit.dose_widths(dict(good, w_mid=-1e-9), 0.7e-6, 2.25)
+        fit.dose_widths({"w_shallow": -1e-9}, 0.7e-6, 2.25)
     with pytest.raises(fit.FitError):
-        fit.dose_widths({"w_shallow": 800e-9}, 0.7e-6, 2.25)
+        fit.dose_widths({}, 0.7e-6, 2.25)
     with pytest.raises(fit.FitError):
-        fit.dose_widths(good, 0.7e-6, 1.2)          # V_AST - 0.3 V below 1.0 V
+        fit.dose_widths({"w_shallow": 800e-9}, 0.0, 2.25)
     with pytest.raises(fit.FitError):
-        fit.dose_widths(good, 0.0, 2.25)
+        fit.dose_widths({"w_shallow": 800e-9}, 0.7e-6, 0.2)     # V_AST - 0.3 V below 0
 
 
 def test_dose_below_known_answers():
@@ -660,14 +962,23 @@ def test_dose_below_known_answers():
         fit.dose_below([1.0, 2.0], [1e-6, 1e-6], 1.0)
 
 
-def test_check_dips_and_profiles():
+def test_check_levels_and_dips():
     sets = fit.read_params(KNOWN)
-    checks = bench.check_dips(sets, sets, 2, 27.0)
-    # V_AST 2.0 - 2 x 0.04 = 1.92 V, less 0.3 V
-    assert checks[0][:2] == ("w_shallow", pytest.approx(1.62))
+    measured = {t: {"depth0": 0.9 + 0.001 * t, "depth1": 0.4} for t in sets}
+    levels = bench.check_levels(sets, measured, 2, 27.0)
+    # V_AST 2.0 - 2 x 0.04 = 1.92 V, less 0.3 V; the measured depths at 27 C
+    assert levels == [("shallow", pytest.approx(1.62)), ("upper", 1.4),
+                      ("mid", pytest.approx(0.927)), ("low", pytest.approx(0.4)), ("zero", 0.0)]
+    boundaries = {"shallow": 1e-6, "upper": 0.8e-6, "mid": 20e-9, "low": 2e-9, "zero": 0.0}
+    checks = bench.check_dips(boundaries, levels)
     assert [c[2] for c in checks] == pytest.approx(
-        [1e-6 / 3, 3e-6, 20e-9 / 3, 60e-9, 0.0, bench.CHECK_ZERO])
-    assert [c[3] for c in checks] == [False, True] * 3
+        [0.5e-6, 2e-6, 0.4e-6, 1.6e-6, 10e-9, 40e-9, 1e-9, 4e-9, 0.0, bench.CHECK_ZERO])
+    assert [c[3] for c in checks] == [False, True] * 5
+    with pytest.raises(bench.BenchError, match="negative"):
+        bench.check_dips(dict(boundaries, low=-1e-9), levels)
+
+
+def test_check_and_reference_profiles():
     points, windows = bench.check_profile(3.3, 1.0, [10e-9, 60e-9])
     assert points[:2] == [(0.0, 0.0), (bench.CHECK_RISE, 3.3)]
     assert windows[0] == pytest.approx((40e-6, 40e-6 + 20e-9 + 8e-6, 2.0))
@@ -677,10 +988,66 @@ def test_check_dips_and_profiles():
     assert [x for point in points[2:6] for x in point] == pytest.approx(
         [40e-6, 3.6, 40.01e-6, 1.8, 45.01e-6, 1.8, 45.02e-6, 3.6])
     assert len(windows) == 1 and windows[0] == pytest.approx((40e-6, 140e-6, -1.0))
-    deck = bench.transistor_deck("h", "n", -1, points, windows, "ref")
+
+
+def test_chain_profile_known_times():
+    # P = 35 us: dips at 40, 73, 97.5 and 122 us
+    points, windows = bench.chain_profile(3.3, 35e-6)
+    starts = [time for (time, volts), (_, after) in zip(points, points[1:])
+              if volts == 3.3 and after < volts]
+    assert starts == pytest.approx([40e-6, 73e-6, 97.5e-6, 122e-6])
+    feet = [volts for (time, volts) in points if volts < 3.3 and time > 20e-6]
+    assert feet == pytest.approx([1.8, 1.8, 1.8, 1.8, 0.0, 0.0, 1.0, 1.0])
+    assert points[-1][0] == pytest.approx(122e-6 + 10e-9 + 1e-6 + 100e-6)
+    assert windows == [(40e-6, pytest.approx(122e-6), 2.0),
+                       (pytest.approx(122e-6), pytest.approx(points[-1][0]), -1.0)]
+    # the collapse held 30 ns, the last dip 1 us, with 5 ns edges
+    collapse = [time for time, volts in points if volts == 0.0 and time > 1e-6]
+    assert collapse[1] - collapse[0] == pytest.approx(30e-9)
+    with pytest.raises(bench.BenchError):
+        bench.chain_profile(3.3, 1e-6)
+
+
+def test_released_profile_and_transistor_deck():
+    points, windows = bench.reference_profile(3.3)
+    moved, shifted = bench.released_profile(points, windows)
+    assert moved[0] == (0.0, 3.3) and shifted[0] == pytest.approx((2e-6, 102e-6, -1.0))
+    assert moved[1] == (pytest.approx(2e-6), 3.3) and moved[2] == (pytest.approx(2.01e-6), 1.8)
+    with pytest.raises(bench.BenchError, match="steady"):
+        bench.released_profile([(0.0, 0.0), (45e-6, 3.3)], windows)
+    deck = bench.transistor_deck("h", "n", -1, moved, shifted, "ref")
+    assert ".tran 1n 0.000102 0 50n\n" in deck and "uic" not in deck
+    assert "meas tran released_v find released at=2e-06" in deck
     assert "let low0 = (v(por_n) lt v(half)) * (v(vddp) gt -1)" in deck
-    assert "meas tran low0 integ low0 from=4e-05 to=0.00014" in deck
+    assert "meas tran low0 integ low0 from=2e-06 to=0.000102" in deck
+    assert "let up0 = ((high0[1,n-1] - high0[0,n-2]) gt 0.5) * (later ge 2e-06)" in deck
     assert ".param code = -1" in deck
+
+
+def test_read_profile_figures_and_refusals():
+    text = "low0 = 1.5e-05\nrises0 = 1\nlow1 = 0\nrises1 = 0\nwindows = 2\n"
+    assert bench.read_profile(text, 2) == [(1.5e-05, 1.0), (0.0, 0.0)]
+    with pytest.raises(bench.BenchError, match="windows"):
+        bench.read_profile(text, 3)
+    with pytest.raises(bench.BenchError, match="no rises1"):
+        bench.read_profile(text.replace("rises1 = 0\n", ""), 2)
+    with pytest.raises(bench.BenchError, match="garbled"):
+        bench.read_profile(text.replace("1.5e-05", "1.5e-0.5"), 2)
+    with pytest.raises(bench.BenchError, match="failed"):
+        bench.read_profile("FATAL: tb_profile: cannot open profile p\n", 1, 1)
+
+
+def test_search_results_at_an_end_are_refused():
+    found = {"w_shallow": 600e-9, "knee": 1.2, "w_collapse0": 12e-9, "w_collapse1": 1.5e-9}
+    bench.inside(found, 27.0)
+    low, high = blocks.DOSE_WIDTHS
+    end = low * (high / low) ** (0.5 ** (blocks.DOSE_STEPS + 1))
+    with pytest.raises(bench.BenchError, match="w_shallow"):
+        bench.inside(dict(found, w_shallow=end), 27.0)
+    low, high = blocks.KNEE_DEPTHS
+    with pytest.raises(bench.BenchError, match="knee"):
+        bench.inside(dict(found, knee=high - (high - low) * 0.5 ** (blocks.KNEE_STEPS + 1)),
+                     27.0)
 
 
 #------------------------------------------------------------------------------
@@ -773,7 +1140,8 @@ def test_model_shifter_known_delays(tb_binary):
 
 @pytest.mark.parametrize("patch", ["model_filter_skipped.patch", "model_unknown_low.patch",
                                    "model_shifter_swapped.patch", "model_shifter_early.patch",
-                                   "model_shifter_unknown.patch"])
+                                   "model_shifter_unknown.patch", "model_no_restart.patch",
+                                   "model_no_collapse.patch"])
 def test_testbench_fails_a_planted_model_bug(tmp_path, patch):
     copy = tmp_path / "copy"
     (copy / "model").mkdir(parents=True)
@@ -789,23 +1157,50 @@ def profile_binary(tmp_path_factory):
     return compile_model(tmp_path_factory.mktemp("profile"), "tb_profile.sv")
 
 
+def profile_lows(binary, tmp_path, points, windows):
+    profile = tmp_path / "p.txt"
+    profile.write_text(bench.profile_text(points, windows))
+    return bench.model_profile(binary, KNOWN, profile, 0, 27, len(windows))
+
+
 def test_model_reference_dip_known_pulse(profile_binary, tmp_path):
     # trip 0.667 us below V_AST (W at 1.8 V between 1 ps at 2.0 V and 1 us at
-    # 1.7 V); the run-down from 1.98 V at 54.5 nA for 5 us, then at 100 nA to
-    # 0.5 V; 1 us of charge: released at 58.09 us, 17.42 us after the trip
+    # 1.7 V), at 40.675 us; the count restarts at V_RST, 2.31 V, once the
+    # sentinel has recovered, 0.5 us after vdd passes V_REL on its return at
+    # 45.015 us; 18.1 us of run-down and 1 us of charge: released at 64.615 us
+    (low, rises), = profile_lows(profile_binary, tmp_path, *bench.reference_profile(3.3))
+    assert low == pytest.approx(23.94e-6, rel=2e-3) and rises == 1
+
+
+def test_model_restarts_on_a_second_dip(profile_binary, tmp_path):
+    # the reference dip again 10 us after the first: released 19.6 us after
+    # the second one's return at 55.015 us, 33.94 us after the first trip
     points, windows = bench.reference_profile(3.3)
-    profile = tmp_path / "p.txt"
-    profile.write_text(bench.profile_text(points, windows))
-    low = bench.model_profile(profile_binary, KNOWN, profile, 0, 27, 1)
-    assert low[0] == pytest.approx(17.42e-6, rel=2e-3)
+    again = blocks.dip_points(50e-6, 3.3, 1.8, 5e-6, 10e-9)
+    points = points[:6] + again + points[6:]
+    (low, rises), = profile_lows(profile_binary, tmp_path, points, windows)
+    assert low == pytest.approx(33.94e-6, rel=2e-3) and rises == 1
 
 
-def test_model_trips_on_the_wider_dip_only(profile_binary, tmp_path):
-    points, windows = bench.check_profile(3.3, 1.0, [20e-9 / 3, 60e-9])
-    profile = tmp_path / "p.txt"
-    profile.write_text(bench.profile_text(points, windows))
-    low = bench.model_profile(profile_binary, KNOWN, profile, 0, 27, 2)
-    assert low[0] == 0.0 and low[1] > 7e-6
+def test_model_collapse_trips_a_released_macro(profile_binary, tmp_path):
+    # 30 ns at 0 V empties filt below the falling level that the return's kick
+    # sets (1.0 V): a whole pulse from the return, 0.5 + 18.1 + 1 us; 1 ns at
+    # 0 V leaves filt above it
+    points, windows = bench.check_profile(3.3, 0.0, [1e-9])
+    assert profile_lows(profile_binary, tmp_path, points, windows) == [(0.0, 0.0)]
+    points, windows = bench.check_profile(3.3, 0.0, [30e-9])
+    windows = [(start, start + 30e-6, floor) for start, _, floor in windows]
+    points[-1] = (windows[0][1], 3.3)
+    (low, rises), = profile_lows(profile_binary, tmp_path, points, windows)
+    assert low == pytest.approx(19.6e-6, rel=2e-3) and rises == 1
+
+
+def test_model_power_up_releases_once(profile_binary, tmp_path):
+    # from 0 V the flag is clear: the front end's reset on the way up starts
+    # no count
+    points = [(0.0, 0.0), (1e-9, 3.3), (100e-6, 3.3)]
+    (low, rises), = profile_lows(profile_binary, tmp_path, points, [(0.0, 100e-6, -1.0)])
+    assert rises == 1 and low == pytest.approx(1e-6, rel=2e-3)
 
 
 def test_model_profile_refusals(profile_binary, tmp_path):

@@ -138,35 +138,46 @@ samples at ff_hot a fast-ramp hold of at least 1297 ns. The 15 steps cover the p
 
 model/regard_model.sv is a timed real-number model of the macro for chip simulation in
 Icarus Verilog, with ports vdd (real), trim[3:0], temperature (real), vdd_lv (real),
-por_n, por_n_lv and por_lv. Its 33 parameters are fitted at -40, 27 and 125 C from block runs that the model bench makes on
-the extraction at the corner under test, never from the whole circuit's thresholds: the
-front end's trips against code and its delay each way, the filter's charge and discharge
-currents and capacitor, the Schmitt trigger's levels, filt's clamp above vdd (an
-exponential junction with its series resistance, from a DC sweep of filt above vdd), the
-brown-out timer (capacitance on tmr, tmr's level while released, the run-down current
-against vdd, and the tmr at which the clamp lets a charging filt rise past VDD/2), and the
-dip response: the shortest dip with 5 ns edges that trips the macro, its timer held idle,
-at V_AST - 0.3 V, 1.0 V and 0 V (five halvings from 1 ns to 5 us). The front end releases
-once vdd has stayed above V_REL for its delay, and asserts once the dose of 1 / W(vdd)
-reaches 1 below V_AST, with W set so that each of those dips, edges included, gives a dose
-of 1. The timer is armed only by a release and keeps its charge while vdd is 0 V, so a
-power-up from 0 V finds it idle and a short power cycle counts as a brown-out. The core
-outputs follow por_n with the shifter's release and assertion delays from one block run
-(por_n switched through filt with vdd_lv at the corner's level, then vdd run down), show
-reset while vdd is below the level found in that run, and are unknown while vdd_lv is
-below 0.6 V. model/tb_regard.sv checks the model over a power-up with the timer idle, dips,
-a brown-out pulse from a 1.0 V dip, a collapse to 0 V, a power-down, a 10 ns rise, and the
-core outputs with either supply first, vdd_lv lost for 1 us and vdd at 0 V with vdd_lv up,
-failing on any unknown core output while vdd_lv is valid, and `make
-model-test` runs it in CI with the parameter files of the three corners (made on the
-extraction by `make model-params`) at codes -8, 0 and +7 and -40, 27 and 125 C (27 runs,
-all passing in the CI run of section 4).
+por_n, por_n_lv and por_lv. Its 41 parameters are fitted at -40, 27 and 125 C from block
+runs that the model bench makes on the extraction at the corner under test, never from the
+whole circuit's thresholds: the front end's trips against code and its delay each way, the
+filter's charge and discharge currents and capacitor, the Schmitt trigger's levels, filt's
+clamp above vdd (an exponential junction with its series resistance, from a DC sweep of
+filt above vdd), the brown-out timer (capacitance on tmr, tmr's level while released and
+while the restart follower holds it, the run-down current against vdd, the tmr at which
+the clamp lets a charging filt rise past VDD/2, and the sentinel's recovery), and the dip
+response from three search decks that bisect in ngspice from the operating point: the
+shortest dip with 5 ns edges that trips the macro with its timer idle at V_AST - 0.3 V,
+the collapse's knee and shortest tripping dips 0.2 V and 0.7 V below it with the timer
+armed, and the depths at which the Schmitt trigger alone is reset by a return of 5 ns and
+of 10 ns. The front end releases once vdd has stayed above V_REL for its delay, and asserts
+once the dose of 1 / W(vdd) reaches 1 below V_AST, with W set so that the dip at V_AST -
+0.3 V, edges included, gives a dose of 1. Deeper dips trip by the collapse, a term of its
+own: filt empties into the junctions while vdd is low, and a fast return of vdd raises the
+Schmitt trigger's falling level (doc/failure_model_collapse.rst). The timer is armed only by
+a release and keeps its charge while vdd is 0 V, so a power-up from 0 V finds it idle and a
+short power cycle counts as a brown-out; every trip once released restarts its count from
+the restart follower's level when the sentinel has recovered. The core outputs follow por_n
+with the shifter's release and assertion delays from one block run (por_n switched through
+filt with vdd_lv at the corner's level, then vdd run down), show reset while vdd is below
+the level found in that run, and are unknown while vdd_lv is below 0.6 V.
+model/tb_regard.sv checks the model over a power-up with the timer idle and one release,
+dips, a brown-out pulse from a 1.0 V dip, a collapse to 0 V, a second dip inside a pulse,
+a 30 ns collapse to 0 V from a release and inside a pulse, a 1 ns one that must not trip, a
+power-down, a 10 ns rise, and the core outputs with either supply first, vdd_lv lost for
+1 us and vdd at 0 V with vdd_lv up, failing on any unknown core output while vdd_lv is
+valid, and `make model-test` runs it in CI with the parameter files of the three corners
+at codes -8, 0 and +7 and -40, 27 and 125 C (27 runs). Seven planted model bugs in
+tests/faults/model_*.patch each make it fail.
 
-The model bench also puts the model and the transistors through the reference dip and
-through six dips, at each depth one three times and one a third as wide as the shortest
-tripping width. In the CI run the model's reset after the reference dip lies within
-2.0-3.3 % of the transistors' (row bo_model_agreement), and model and transistors agree
-on trip or no trip at all six dips at every corner and supply (row trip_agreement).
+The model bench also puts the model and the transistors through the reference dip, the
+brown-out bench's chain of dips (row retrip_model_agreement) and ten dips, at five depths
+one twice and one half as wide as the transistors' shortest tripping width (row
+trip_agreement). The figures of the CI run in the table above predate the timer's restart
+and the collapse term. On the schematic (signoff sim of the model bench at 3.3 V) the
+model's reset after the reference dip lies within 1.8-3.0 % of the transistors' at tt,
+ss_cold and ff_hot, its reset after the chain within 0.8-4.8 %, with no release inside the
+chain on either side, and the two agree on every check dip.
 
 model/sweep.md (make sweep) runs the model from 1 ns to 100 ms rises and falls at every
 corner and at codes -8, 0, +7 and the corner's own, beside transistor runs at tt, and
@@ -191,8 +202,9 @@ dip (to 1.8 V in 10 ns, held 5 us) and with a sag to V_TH,LOW + 0.1 V from 0.7 o
 pulse on, which only lengthens it; the runts bench puts 21 dips of 10 ns to 10 us to
 V_TH,LOW - 0.3 V, 1.0 V and 0 V into one run and finds each either clear or followed by a
 whole pulse. `make glitch` records the shortest tripping dip against depth at each corner,
-on the transistors and the model (model/glitch.md, doc/glitch.png): 0.78-0.93 us to about
-1.8 V, 0.21-0.34 us to 1.0 V and 6-8 ns to 0 V. The datasheet's section 9 gives the pulse
+on the transistors and the model (model/glitch.md, doc/glitch.png; last record on the
+schematic): 0.55-0.61 us to about 1.8 V, 15-42 ns to about 1.0-1.1 V and a 5 ns triangle
+to 0 V, with the model's width 0.70-1.06 times the transistors' at every depth. The datasheet's section 9 gives the pulse
 against dip depth and length, the glitch curve, the sag case and the retention.
 
 ### 1.4 1.2 V output
