@@ -50,8 +50,11 @@
 .csparam runs   = {runs}
 
 * The kit's MOS stall at 'timestep too small' on the return edge of a 1 us dip
-* to 1.0 V with the default voltage tolerance of 1 uV; 10 uV lets them through.
-.option vntol=1e-5
+* to 1.0 V with the default voltage tolerance of 1 uV, and with 10 uV on a
+* collapse to 0 V inside a running pulse or on a release at ss_cold. 100 uV,
+* a tenth of a millivolt on figures of microseconds and of V_TH,LOW, lets them
+* through.
+.option vntol=1e-4
 
 *------------------------------------------------------------------------------
 * supply through the harness
@@ -110,10 +113,6 @@ meas tran sag_min_v min v(vddp) from=$&t_after to=$&t_stop
 * again P - 2 us after the first, while filt recharges; a 30 ns dip to 0 V and
 * a 1 us dip to 1.0 V, each 0.7 P after the one before, 5 ns edges. The run
 * goes on 100 us past the last dip.
-* The collapse to 0 V inside a running pulse stalls the kit's MOS at 'timestep
-* too small' with the default current tolerance of 1 pA; 100 pA, under 0.3 %
-* of the smallest current that sets a figure here, lets it through.
-option abstol=1e-10
 let p    = $pulse_s
 let t4   = t_dip + 2.4*p - 2u
 let t_end = t4 + 10n + 1u + 100u

@@ -6,7 +6,9 @@
 1. The block runs of model/blocks.py on $SIGNOFF_NETLIST, at -40, 27 and
    125 C, then its search decks (the detector's dose, the collapse and the
    Schmitt trigger's kick), and the parameter file regard_params.txt that
-   model/fit.py makes of them, in $SIGNOFF_DIR.
+   model/fit.py makes of them, in $SIGNOFF_DIR. Only the shifter's block run
+   follows the supply, so the others are made once for a netlist and corner
+   and kept in build/model/shared for the corner's runs at other supplies.
 2. The model and the transistors on the same 100 us rise to {vdd}, at the
    code that the trim record holds for the corner's trimset and the corner's
    temperature.
@@ -48,9 +50,15 @@ corner's temperature: por_n at VDD/2 to the later output at vdd_lv/2, each
 way), and exits non-zero when any run fails.
 """
 import concurrent.futures
+import contextlib
 import datetime
+import fcntl
+import hashlib
+import json
 import math
 import os
+import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -93,6 +101,11 @@ CHECK_DEPTHS = (("shallow", "shallow", "w_shallow"), ("upper", 1.4, None),
                 ("mid", "depth0", "w_collapse0"), ("low", "depth1", "w_collapse1"),
                 ("zero", 0.0, None))
 MODEL_STEPS  = 10           # halvings of the model's own search, to 1.008
+# Block and search runs shared by the runs of one corner; the shifter's block
+# run alone follows the supply
+SHARED      = ROOT / "build" / "model" / "shared"
+SHARED_DATA = ("filter", "clamp", "arm", "rundown", "letgo")
+OWN_RUNS    = ("shifter",)
 
 
 class BenchError(Exception):
@@ -118,8 +131,43 @@ def spice(folder, stem, text, names):
     return measures
 
 
-def block_runs(folder, header, netlist, jobs=JOBS):
-    """Every block run at every temperature: {temperature: parameters}."""
+def shared_key(header, netlist):
+    """The key of a corner's shared runs: the netlist, the header but for its
+    title and supply, and the sources that write and read the runs."""
+    digest = hashlib.sha256(Path(netlist).read_bytes())
+    lines = Path(header).read_text().splitlines()[1:]
+    digest.update("\n".join(line for line in lines
+                            if not re.match(r"\s*\.param\s+vdd\s*=", line)).encode())
+    for source in (HERE / "bench.py", HERE / "blocks.py", HERE / "fit.py"):
+        digest.update(source.read_bytes())
+    return digest.hexdigest()[:20]
+
+
+@contextlib.contextmanager
+def shared_runs(key):
+    """The folder of a corner's shared runs, held against the corner's other
+    runs until the caller has read or written it."""
+    SHARED.mkdir(parents=True, exist_ok=True)
+    with open(SHARED / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        yield SHARED / key
+
+
+def written(path, text):
+    """text into path whole or not at all."""
+    partial = path.with_suffix(".partial")
+    partial.write_text(text)
+    os.replace(partial, path)
+
+
+def kind_of(stem):
+    return stem.split("_")[0].rstrip("0123456789")
+
+
+def block_runs(folder, header, netlist, jobs=JOBS, store=None):
+    """Every block run at every temperature: {temperature: parameters}. The
+    runs other than the shifter's are read from store when it holds them, and
+    written there when it does not."""
     folder = Path(folder)
     open_path = folder / OPEN
     open_path.write_text(blocks.open_netlist(Path(netlist).read_text()))
@@ -133,11 +181,27 @@ def block_runs(folder, header, netlist, jobs=JOBS):
 
     def one(run):
         stem, text = run
-        kind = stem.split("_")[0].rstrip("0123456789")
-        return stem, spice(folder, stem, text, wanted[kind])
+        return stem, spice(folder, stem, text, wanted[kind_of(stem)])
 
+    kept = store is not None and (store / "blocks.json").is_file()
+    if kept:
+        results = json.loads((store / "blocks.json").read_text())
+        for data in store.glob("*.txt"):
+            shutil.copy(data, folder / data.name)
+        runs = [run for run in runs if kind_of(run[0]) in OWN_RUNS]
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        results = dict(pool.map(one, runs))
+        found = dict(pool.map(one, runs))
+    if not kept:
+        results = {}
+    if store is not None and not kept:
+        shared = {stem: value for stem, value in found.items()
+                  if kind_of(stem) not in OWN_RUNS}
+        store.mkdir(parents=True, exist_ok=True)
+        for stem in shared:
+            if kind_of(stem) in SHARED_DATA:
+                shutil.copy(folder / f"{stem}.txt", store / f"{stem}.txt")
+        written(store / "blocks.json", json.dumps(shared))
+    results.update(found)
 
     sets = {}
     for temperature in blocks.TEMPERATURES:
@@ -230,10 +294,14 @@ def dip_trips(folder, header, open_path, temperature, depth, stem, **options):
     return trips
 
 
-def dip_runs(folder, header, open_path, sets, jobs=JOBS):
+def dip_runs(folder, header, open_path, sets, jobs=JOBS, store=None):
     """The dose's, the collapse's and the kick's search decks at each
     temperature: {temperature: {name: value}} with w_shallow, knee, depth0,
-    w_collapse0, depth1, w_collapse1, kick0 and kick1."""
+    w_collapse0, depth1, w_collapse1, kick0 and kick1; read from store when it
+    holds them, and written there when it does not."""
+    if store is not None and (store / "dips.json").is_file():
+        kept = json.loads((store / "dips.json").read_text())
+        return {float(temperature): found for temperature, found in kept.items()}
     folder = Path(folder)
     header = Path(header).resolve()
     collapse_names = ("knee",) + tuple(f"{name}{index}" for index in
@@ -266,6 +334,9 @@ def dip_runs(folder, header, open_path, sets, jobs=JOBS):
             measured[temperature].update(found)
     for temperature, found in measured.items():
         inside(found, temperature)
+    if store is not None:
+        written(store / "dips.json", json.dumps(
+            {str(temperature): found for temperature, found in measured.items()}))
     return measured
 
 
@@ -690,8 +761,9 @@ def shown(path):
 def main():
     try:
         folder, header, netlist, vdd, temperature, code = corner_settings()
-        sets = block_runs(folder, header, netlist)
-        measured = dip_runs(folder, header, Path(folder, OPEN), sets)
+        with shared_runs(shared_key(header, netlist)) as store:
+            sets = block_runs(folder, header, netlist, store=store)
+            measured = dip_runs(folder, header, Path(folder, OPEN), sets, store=store)
         sets = fit_dips(sets, measured)
         params = Path(folder, PARAMS)
         params.write_text(fit.params_text(sets, title(header, netlist)))

@@ -1223,3 +1223,45 @@ def test_model_release_is_a_delay_on_a_step(ramp_binary, tmp_path):
     assert figures["t_hold"] == pytest.approx(1.4e-6, abs=3e-9)
     # the same delay on a 100 us ramp: V_REL + 33 kV/s x 1.4 us
     assert ramp_figures(ramp_binary, params=path)["vth_high"] == pytest.approx(2.5462, abs=0.0015)
+
+
+#------------------------------------------------------------------------------
+# runs shared by a corner's supplies
+#------------------------------------------------------------------------------
+HEADER = ("* tt vdd=3.3\n.lib models.lib mos_tt\n.temp 27\n.param vdd=3.3\n"
+          ".param trimset=0\n")
+
+
+def test_shared_key_follows_netlist_and_corner_not_supply(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt regard a b\n.ends\n")
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    key = bench.shared_key(header, netlist)
+    header.write_text(HEADER.replace("* tt vdd=3.3", "* tt").replace("vdd=3.3", "vdd=3.6"))
+    assert bench.shared_key(header, netlist) == key
+    header.write_text(HEADER.replace("mos_tt", "mos_ff"))
+    assert bench.shared_key(header, netlist) != key
+    header.write_text(HEADER.replace("trimset=0", "trimset=1"))
+    assert bench.shared_key(header, netlist) != key
+    header.write_text(HEADER)
+    netlist.write_text(".subckt regard a b\nR1 a b 1k\n.ends\n")
+    assert bench.shared_key(header, netlist) != key
+
+
+def test_dip_runs_read_a_kept_store(tmp_path):
+    store = tmp_path / "store"
+    store.mkdir()
+    kept = {-40.0: {"w_shallow": 1e-6}, 27.0: {"w_shallow": 2e-6}}
+    bench.written(store / "dips.json",
+                  '{"-40.0": {"w_shallow": 1e-6}, "27.0": {"w_shallow": 2e-6}}')
+    assert not (store / "dips.partial").exists()
+    assert bench.dip_runs(tmp_path, "none", "none", {}, store=store) == kept
+
+
+def test_garbled_store_fails(tmp_path):
+    store = tmp_path / "store"
+    store.mkdir()
+    (store / "dips.json").write_text('{"-40.0": {"w_shallow": ')
+    with pytest.raises(ValueError):
+        bench.dip_runs(tmp_path, "none", "none", {}, store=store)

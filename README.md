@@ -191,22 +191,39 @@ doc/thresholds_vs_ramp.png the plot.
 
 ### 1.3 Brown-out pulse
 
-regard_stretch (ip/regard_stretch.spice) holds filt discharged after any assertion that
-follows a release. Its node tmr, on C_BO (1.2 pF of cap_cmim in four plates), is lifted by
-an NMOS follower gated by por_n while released and runs down through a mirror of nbias
-(48-79 nA) once reset is asserted; a clamp gated by tmr and by the inverted por_n holds
-filt low until tmr has fallen to about an NMOS threshold. tmr touches only NMOS terminals,
-a gate and C_BO, so it keeps its charge while vdd is at 0 V: a collapse of 1 ms still gives
-a whole pulse at 125 C (retention bench, outside CI). A power-up from 0 V finds tmr at 0 V,
-so every power-up behaves as before. The brownout bench gives the reset after the reference
-dip (to 1.8 V in 10 ns, held 5 us) and with a sag to V_TH,LOW + 0.1 V from 0.7 of that
-pulse on, which only lengthens it; the runts bench puts 21 dips of 10 ns to 10 us to
+regard_stretch (ip/regard_stretch.spice) holds filt discharged after any trip that
+follows a release, and every trip restarts it. Its node tmr, on C_BO (1.15 pF of cap_cmim
+in four plates), is lifted by an NMOS follower gated by por_n while released and runs down
+through a mirror of nbias once reset is asserted; a clamp gated by tmr and by the inverted
+por_n holds filt low until tmr has fallen to about an NMOS threshold. A sentinel, a copy of
+the filter with half its charge current on a quarter of C0 that the clamp never holds, is
+emptied by every dip that trips the filter: by detb through its discharge device, and by a
+collapse of vdd to 0 V through its switch's drain junction while detb hardly moves. While
+it is below about 0.55 VDD, and once a flag set by the first release after a power-up is
+high, a restart follower refills tmr from vdd, so the count starts again from the supply's
+return. tmr and the flag touch only NMOS terminals, gates and capacitor plates, so they
+keep their charge while vdd is at 0 V: a collapse of 1 ms still gives a whole pulse at
+125 C (retention bench, outside CI). A power-up from 0 V finds the flag and tmr at 0 V, so
+every power-up behaves as before and gives one release (rows powerup_single_release and
+powerup_single_release_function).
+
+The brownout bench gives the reset after the reference dip (to 1.8 V in 10 ns, held 5 us),
+with a sag to V_TH,LOW + 0.1 V from 0.7 of that pulse on (which only lengthens it), after a
+chain of four dips that each trip a released macro (the reference dip, the same again
+P - 2 us after the first while filt recharges, a 30 ns dip to 0 V and a 1 us dip to 1.0 V,
+each 0.7 P after the one before), counting releases inside the chain, and after a
+reference dip 1 us after a release. The runts bench puts 21 dips of 10 ns to 10 us to
 V_TH,LOW - 0.3 V, 1.0 V and 0 V into one run and finds each either clear or followed by a
 whole pulse. `make glitch` records the shortest tripping dip against depth at each corner,
-on the transistors and the model (model/glitch.md, doc/glitch.png; last record on the
-schematic): 0.55-0.61 us to about 1.8 V, 15-42 ns to about 1.0-1.1 V and a 5 ns triangle
-to 0 V, with the model's width 0.70-1.06 times the transistors' at every depth. The datasheet's section 9 gives the pulse
-against dip depth and length, the glitch curve, the sag case and the retention.
+on the transistors and the model (model/glitch.md, doc/glitch.png): 0.78-1.11 us from
+V_TH,LOW - 0.1 V to about 1.4 V, 0.21-0.36 us near 1.0 V and 6-8 ns to 0 V. The largest
+area below V_TH,LOW of a dip that the record shows clear is 0.76 uV s at tt (930 ns to
+1.43 V), 0.82 uV s at ss_cold (987 ns to 1.46 V) and 0.66 uV s at ff_hot (876 ns to 1.32 V),
+computed from the record's longest clear widths with their 5 ns edges, against the 90-128
+nV s of the runts grid's row glitch_area. make mismatch samples the pulse at the two
+pairings with the extreme run-down (trim/mismatch.md, section 1.1). The datasheet's section
+9 gives the pulse against dip depth and length, the restart, the glitch curve, the sag case,
+the retention and the power cycles.
 
 ### 1.4 1.2 V output
 
