@@ -251,10 +251,12 @@ then on (section 10).
 ^^^^^^^^^^^^^^^^^^^^^
 
 A trip empties the sentinel, and while it is below about 0.55 VDD and the flag is set, the
-restart follower holds tmr at V_ARM, about a body-affected NMOS threshold below VDD. The
-count starts once the sentinel has recovered after the supply's return, 0.45-0.8 us later
+restart follower holds tmr at V_RST, about a body-affected NMOS threshold below VDD and a
+little above the arm's level V_ARM, because the restart follower is the wider. The count
+starts once the sentinel has recovered after the supply's return, 0.45-0.8 us later
 (schematic, tt). tmr then runs down to V_LET, about an NMOS threshold, at a mirror of the
-bias current (RUNDOWN_NA), which is also the timer's idle current (69-92 nA at 3.6 V at
+bias current (54-82 nA, model parameters from block runs on the extraction, 3.3-3.6 V,
+-40 to 125 C), which is also the timer's idle current (69-92 nA at 3.6 V at
 tt, ff_hot and ss_hot_bcs, 125 C where hot, from a scratch transient of the schematic with
 the timer's supply metered on its own). A fall of VDD lowers that current and so can only
 lengthen the run. The table gives the reset after the reference dip (VDD from its level to
@@ -265,19 +267,20 @@ sign-off run of regard.toml), as por_n's time below VDD/2 from the dip on.
 =========  ======  ================  ================
 Corner     Supply  Reference (us)    With sag (us)
 =========  ======  ================  ================
-tt         3.3 V   38.23             40.04
-tt         3.6 V   39.09             41.23
-ss_cold    3.3 V   40.73             42.55
-ss_cold    3.6 V   42.05             44.21
-ff_hot     3.3 V   34.40             36.42
-ff_hot     3.6 V   34.83             37.15
+tt         3.3 V   38.25             40.06
+tt         3.6 V   39.11             41.25
+ss_cold    3.3 V   40.75             42.56
+ss_cold    3.6 V   42.07             44.23
+ff_hot     3.3 V   34.42             36.44
+ff_hot     3.6 V   34.86             37.17
 =========  ======  ================  ================
 
 The run-down current follows the bias current, which the trim code and the resistor corner
-move. At the pairings with the extreme codes the reference dip gives 27.2-27.7 us at
+move. At the pairings with the extreme codes the reference dip gives 27.2-27.8 us at
 ss_hot_bcs (code +6) and 53.0-54.1 us at ff_cold_wcs (code -7), at 3.3 and 3.6 V
 (regard_crossings.toml, extracted). The limit of the project's own row is 20-60 us. Five
-fixed-seed mismatch samples at ff_cold_wcs give 52.3-55.2 us in CI (row bo_pulse_mismatch),
+fixed-seed mismatch samples at ff_cold_wcs give 52.3-55.7 us in CI at 3.3 and 3.6 V (row
+bo_pulse_mismatch),
 and trim/mismatch.md holds 50 samples at both pairings, both supplies, the pairing's code
 and the next code toward the longer pulse (section 9.6).
 
@@ -304,17 +307,21 @@ corner or supply (rows bo_retrip_releases and bo_retrip_releases_crossings).
 =============  ======  =================  =================
 Corner         Supply  After chain (us)   After re-arm (us)
 =============  ======  =================  =================
-tt             3.3 V   34.44              38.23
-tt             3.6 V   35.43              39.09
-ss_cold        3.3 V   37.06              40.73
-ss_cold        3.6 V   38.51              42.04
-ff_hot         3.3 V   30.68              34.40
-ff_hot         3.6 V   31.25              34.83
-ss_hot_bcs     3.3 V   23.59              -
-ss_hot_bcs     3.6 V   24.27              -
-ff_cold_wcs    3.3 V   49.21              -
-ff_cold_wcs    3.6 V   50.46              -
+tt             3.3 V   34.43              38.25
+tt             3.6 V   35.42              39.11
+ss_cold        3.3 V   37.05              40.75
+ss_cold        3.6 V   38.50              42.07
+ff_hot         3.3 V   30.70              34.42
+ff_hot         3.6 V   31.26              34.86
+ss_hot_bcs     3.3 V   23.58              -
+ss_hot_bcs     3.6 V   24.25              -
+ff_cold_wcs    3.3 V   49.19              -
+ff_cold_wcs    3.6 V   50.45              -
 =============  ======  =================  =================
+
+A second dip starting 1 us after a release gives the same pulse as the first to within
+0.01 us: the flag is set within a few nanoseconds of the release, and the restart refills
+tmr whatever the arm has reached.
 
 A power-up is not a brown-out. The restart's flag is set only by a release of por_n, so a
 start from 0 V finds it at 0 V and no count starts, and the sentinel recovers in about half
@@ -327,22 +334,27 @@ function benches (rows powerup_single_release and powerup_single_release_functio
 
 The runts bench puts 21 dips with 5 ns edges into one run, 80 us apart, and counts por_n
 as low only while VDD is above 2.0 V, where its level means something. The table gives
-that time after each dip at tt and 3.3 V (extracted, sign-off run of regard.toml), with a
-dash for a dip that left por_n high. A dip to V_TH,LOW - 0.3 V (1.95 V here) is itself below
-2.0 V, so the pulse after it excludes the dip. No dip at any corner or supply gave a reset
-that ended less than 20 us after the dip began (row bo_runts).
+that time after each dip at tt and 3.3 V (extracted, the sign-off run's deck of regard.toml
+rerun with the per-dip vector printed), with a dash for a dip that left por_n high. A dip
+to V_TH,LOW - 0.3 V (1.95 V here) is itself below 2.0 V, so the pulse after it excludes the
+dip. Because the count restarts from the supply's return, the pulse after a long dip is as
+long as after a short one. No dip at any corner or supply gave a reset that ended less
+than 20 us after the dip began (row bo_runts).
 
 ==============  =====  =====  ======  ======  =====  =====  =====
 Depth           10 ns  30 ns  100 ns  300 ns  1 us   3 us   10 us
 ==============  =====  =====  ======  ======  =====  =====  =====
-1.95 V          -      -      -       -       34.4   33.4   30.1
-1.0 V           -      -      -       34.8    34.8   34.5   33.7
-0 V             34.9   34.9   34.9    34.9    35.0   35.0   35.0
+1.95 V          -      -      -       -       34.2   34.2   34.2
+1.0 V           -      -      -       33.4    33.5   34.2   34.2
+0 V             33.5   33.7   33.8    34.0    34.4   34.5   34.5
 ==============  =====  =====  ======  ======  =====  =====  =====
 
-The largest area below V_TH,LOW among the dips that left por_n high is 90.3-132.7 nV s over
+The largest area below V_TH,LOW among the dips that left por_n high is 90.3-128.5 nV s over
 the corners and supplies, set by a 300 ns dip to V_TH,LOW - 0.3 V or a 100 ns dip to 1.0 V
-(stretch row glitch_area, aim 100 nV s; note Glitch area of the dip grid).
+(stretch row glitch_area, aim 100 nV s; note Glitch area of the dip grid). The grid's
+depths and widths are coarse: make glitch's record (section 9.4) shows clear dips of 0.66
+uV s at ff_hot (876 ns to 1.32 V), 0.76 uV s at tt (930 ns to 1.43 V) and 0.82 uV s at
+ss_cold (987 ns to 1.46 V), computed from its longest clear widths with their 5 ns edges.
 
 9.4 Shortest tripping dip
 ^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -350,13 +362,14 @@ the corners and supplies, set by a 300 ns dip to V_TH,LOW - 0.3 V or a 100 ns di
 make glitch finds, at each corner and 3.3 V, the shortest dip with 5 ns edges that trips
 (por_n below VDD/2 for at least 50 ns while VDD is above 2.0 V), at seven depths from
 V_TH,LOW - 0.1 V to 0 V, by bisection on the transistors and on the model, and the pulse
-that follows (model/glitch.md, which holds every trial). Its last record is of the
-schematic with the timer that restarts, and of the model with parameter files made on the
-schematic. A dip to about 1.8 V needs 0.55-0.61 us and one to about 1.0-1.1 V 15-42 ns,
-where the curve falls steeply as the detector gives way to the collapse of section 12; a
-triangle of 5 ns to 0 V trips. The model's shortest tripping width lies within 0.70-1.06
+that follows (model/glitch.md, which holds every trial; transistors extracted, model with
+the parameter files of make model-params). A dip to V_TH,LOW - 0.1 V needs 0.88-1.11 us,
+one to about 1.8 V 0.78-0.88 us, one to about 1.4 V 0.93-1.05 us, one to about 1.0 V
+0.21-0.36 us, one to about 0.7 V 15-19 ns and one to 0 V 6-8 ns. The curve is not
+monotonic, and it falls steeply between about 1.1 and 0.7 V as the detector gives way to
+the collapse of section 12. The model's shortest tripping width lies within 0.70-1.19
 times the transistors' at every depth and corner. The pulses after the shortest tripping
-dips are 27.8-36.0 us on the transistors and 28.5-37.1 us in the model. The plot gives the
+dips are 29.2-36.8 us on the transistors and 29.3-38.0 us in the model. The plot gives the
 widths against depth (left) and the pulses (right).
 
 .. image:: glitch.png
@@ -496,34 +509,40 @@ thresholds before and after trim, the prolonged-reset width, current and area.
 =========================================  ===============  ===============  ======
 Parameter                                  Limit            Extracted        Unit
 =========================================  ===============  ===============  ======
-V_TH,HIGH, 100 us rise                     2.60 to 2.95     2.739 to 2.797   V
-V_TH,LOW, 100 us fall                      2.00 to 2.45     2.077 to 2.291   V
-Hysteresis                                 at least 0.25    0.448 to 0.685   V
-Hysteresis, 20 mismatch samples, tt        at least 0.25    0.534 to 0.557   V
-V_TH,HIGH before trim, 27 C, 3.3 V         reported         2.703 to 2.806   V
-V_TH,HIGH, 10 us rise                      reported         3.256 to 3.488   V
-V_TH,LOW, 10 us fall                       reported         1.841 to 2.032   V
-Prolonged reset after 1-100 ns rises       at least 500     1337 to 2125     ns
-Ripple margin, 300 mVpp at 100 MHz         at least 0       1.042 to 1.149   V
+V_TH,HIGH, 100 us rise                     2.60 to 2.95     2.736 to 2.795   V
+V_TH,LOW, 100 us fall                      2.00 to 2.45     2.080 to 2.294   V
+Hysteresis                                 at least 0.25    0.442 to 0.681   V
+Hysteresis, 20 mismatch samples, tt        at least 0.25    0.529 to 0.550   V
+V_TH,HIGH before trim, 27 C, 3.3 V         reported         2.701 to 2.804   V
+V_TH,HIGH, 10 us rise                      reported         3.251 to 3.486   V
+V_TH,LOW, 10 us fall                       reported         1.850 to 2.044   V
+Prolonged reset after 1-100 ns rises       at least 500     1369 to 2187     ns
+Ripple margin, 300 mVpp at 100 MHz         at least 0       1.043 to 1.150   V
 Quiescent current, 3.3 V, 27 C             at most 20       5.72 to 7.30     uA
-Peak current, 100 us ramps                 at most 150      89.6 to 98.5     uA
-Reset after the reference dip (own)        20 to 60         31.5 to 43.0     us
-Reset with a sag (own)                     at least 20      33.5 to 45.2     us
+Peak current, 100 us ramps                 at most 150      103.4 to 108.2   uA
+Reset after the reference dip (own)        20 to 60         34.4 to 42.1     us
+Reset with a sag (own)                     at least 20      36.4 to 44.2     us
+Reset after the chain of dips (own)        20 to 60         30.7 to 38.5     us
+Releases inside the chain (own)            0                0
+Reset, dip 1 us after a release (own)      20 to 60         34.4 to 42.1     us
 Runts of the dip grid (own)                0                0
-Glitch area, clear dips (own)              aim 100          90.3 to 132.7    nV s
-Reset after 1 ns-10 us rises (own)         at most 5000     775 to 2125      ns
-Model on the reference dip (own)           at most 10       2.0 to 3.3       %
+Glitch area, clear dips (own)              aim 100          90.3 to 128.5    nV s
+Reset after 1 ns-10 us rises (own)         at most 5000     760 to 2187      ns
+Falls after a power-up's release (own)     0                0
+Model on the reference dip (own)           at most 10       1.6 to 3.3       %
+Model on the chain of dips (own)           at most 10       0.1 to 5.3       %
 Model trip disagreements (own)             0                0
 Core outputs, function checkpoints (own)   0                0
-Core output delay (own)                    at most 100      1.9 to 6.7       ns
+Core output delay (own)                    at most 100      4.5 to 6.9       ns
 Core output sequences (own)                0                0
-vdd_lv current (own)                       at most 100      0.09 to 14.4     nA
-Voltage across sg13_lv devices (own)       at most 1.40     1.142 to 1.341   V
+vdd_lv current (own)                       at most 100      0.08 to 14.4     nA
+Voltage across sg13_lv devices (own)       at most 1.40     1.208 to 1.359   V
 Area (regard_layout.toml)                  target 11,000    9,979            um^2
 =========================================  ===============  ===============  ======
 
-The prolonged reset after a 100 ns rise to 3.6 V at ff_hot is at least 1297 ns over 50
-mismatch samples (make mismatch, extracted).
+The prolonged reset after a 100 ns rise to 3.6 V at ff_hot is at least 1313 ns over 50
+mismatch samples (make mismatch, extracted). The reset after the reference dip lies within
+26.4-58.9 us over 400 mismatch samples at ss_hot_bcs and ff_cold_wcs (section 9.6).
 
 12 Model
 --------
@@ -601,13 +620,13 @@ code, as the size of their difference, and the model's untrimmed V_TH,HIGH over 
 =========  ======  ==========================  ===================  ===================
 Corner     Supply  Difference (mV)             Untrimmed max (V)    Untrimmed min (V)
 =========  ======  ==========================  ===================  ===================
-tt         3.3 V   10.7                        2.730                2.705
-tt         3.6 V   11.0                        2.736                2.710
-ss_cold    3.0 V   4.2                         2.791                2.762
-ss_cold    3.3 V   3.8                         2.799                2.770
-ss_cold    3.6 V   3.8                         2.806                2.777
-ff_hot     3.3 V   17.8                        2.700                2.655
-ff_hot     3.6 V   18.3                        2.705                2.661
+tt         3.3 V   10.3                        2.728                2.703
+tt         3.6 V   9.8                         2.735                2.709
+ss_cold    3.0 V   3.2                         2.790                2.761
+ss_cold    3.3 V   3.6                         2.798                2.769
+ss_cold    3.6 V   2.8                         2.805                2.776
+ff_hot     3.3 V   16.6                        2.699                2.654
+ff_hot     3.6 V   17.1                        2.704                2.660
 =========  ======  ==========================  ===================  ===================
 
 The untrimmed rows are judged at each corner's own supply (3.3, 3.0 and 3.6 V). The
@@ -615,47 +634,36 @@ model's untrimmed release rises by 6-7 mV from a 3.3 V to a 3.6 V final supply, 
 the steeper ramp.
 
 The specification's limit on the model's agreement is 30 mV. Over the three locked corners
-the untrimmed V_TH,HIGH of the model spans 2.661-2.791 V, a spread of 0.130 V (goal
+the untrimmed V_TH,HIGH of the model spans 2.660-2.790 V, a spread of 0.130 V (goal
 untrimmed_spread_v). That spread covers the three locked corners only. Over the nine
 pairings of transistor and resistor corner the untrimmed release of the transistors spans
 663 mV (make crossings, extracted), above the stretch row's 350 mV, and the trim code takes
 it up.
 
 The second table gives the brown-out figures of the same runs: the reset after the
-reference dip in the model and in the transistors, their difference over the transistors'
-pulse, and the count of disagreements on trip or no trip over six dips, at each of the
-three depths one three times and one a third as wide as the shortest tripping width. That
-sign-off run predates the timer's restart and the collapse term. The bench now puts ten
-check dips to the two, at V_AST - 0.3 V, 1.4 V, the collapse's two depths and 0 V, twice
-and half as wide as the transistors' shortest tripping width, which at 1.4 V and 0 V it
-finds at the corner's temperature by three halvings from the model's own; a dip trips when
-por_n stays below VDD/2 for 50 ns. It also runs the brown-out bench's chain of dips on
-both.
+reference dip in the model and in the transistors and their difference over the
+transistors' pulse, the same difference for the reset after the last dip of the brown-out
+bench's chain, the releases inside the chain on each side, and the disagreements on trip
+or no trip over ten check dips. The check dips lie at V_AST - 0.3 V, 1.4 V, the collapse's
+two depths and 0 V, twice and half as wide as the transistors' shortest tripping width,
+which at 1.4 V and 0 V the bench finds at the corner's temperature by three halvings from
+the model's own; a dip trips when por_n stays below VDD/2 for 50 ns.
 
-=========  ======  ============  ==================  ================  ===============
-Corner     Supply  Model (us)    Transistors (us)    Difference (%)    Disagreements
-=========  ======  ============  ==================  ================  ===============
-tt         3.3 V   36.00         36.76               2.07              0
-tt         3.6 V   37.26         38.02               2.01              0
-ss_cold    3.3 V   42.47         41.18               3.14              0
-ss_cold    3.6 V   44.35         42.96               3.25              0
-ff_hot     3.3 V   30.75         31.48               2.32              0
-ff_hot     3.6 V   31.52         32.24               2.23              0
-=========  ======  ============  ==================  ================  ===============
+=========  ======  ==========  ================  ==========  =========  ========  =============
+Corner     Supply  Model (us)  Transistors (us)  Diff. (%)   Chain (%)  Releases  Disagreements
+=========  ======  ==========  ================  ==========  =========  ========  =============
+tt         3.3 V   37.56       38.25             1.81        0.12       0 and 0   0
+tt         3.6 V   38.40       39.11             1.81        0.30       0 and 0   0
+ss_cold    3.3 V   42.10       40.75             3.30        5.29       0 and 0   0
+ss_cold    3.6 V   43.45       42.06             3.30        4.85       0 and 0   0
+ff_hot     3.3 V   33.85       34.42             1.66        0.16       0 and 0   0
+ff_hot     3.6 V   34.28       34.86             1.65        0.55       0 and 0   0
+=========  ======  ==========  ================  ==========  =========  ========  =============
 
-The third table gives the schematic's figures from signoff sim of the model bench on this
-model: the reset after the reference dip and after the chain's last dip, each as the
-model's difference over the transistors', the releases inside the chain on each side, and
-the disagreements over the ten check dips.
-
-=========  ======  ==================  ==================  ==========  ===============
-Corner     Supply  Reference dip (%)   Chain, last (%)     Releases    Disagreements
-=========  ======  ==================  ==================  ==========  ===============
-tt         3.3 V   1.82                0.79                0 and 0     0
-tt         3.6 V   1.86                1.00                0 and 0     0
-ss_cold    3.3 V   2.96                4.76                0 and 0     0
-ff_hot     3.3 V   1.93                2.29                0 and 0     0
-=========  ======  ==================  ==================  ==========  ===============
+The same bench at ss_cold's own supply of 3.0 V, which it runs for the untrimmed rows and
+where no brown-out row is judged, found one disagreement over the ten check dips: at 0 V
+the transistors' boundary search stopped at its floor of 1 ns, so the check dips there
+held 0 V for 2 ns and 0.5 ns between 5 ns edges.
 
 model/tb_regard.sv checks the model over a power-up with the timer idle and a single
 release, a shallow and a deep dip, a brown-out pulse from a 1.0 V dip armed by the release

@@ -355,9 +355,15 @@ ff_cold_wcs) unless the entry names another.
    * - T3
      - The model's restart is undefined and unchecked.
      - serious
-     - MODEL_T3_FIX
+     - The model keeps a released-once flag, clear at a power-up, and restarts its count
+       on its own trips once released: the front end's reset, or a copy of the filter
+       node that the clamp never holds falling through the Schmitt trigger's level. It
+       holds tmr at the restart level until its sentinel has recovered. The model bench
+       puts the model and the transistors through the brown-out bench's chain, and
+       model/tb_regard.sv covers a second dip inside a pulse and collapse trips (note
+       Model misses the timer's restart and the collapse).
      - row retrip_model_agreement
-     - MODEL_T3_PASS
+     - T3_PASS
    * - T4
      - A power-up can arm a count that is already running, and a whole pulse can latch
        after the first release.
@@ -371,9 +377,13 @@ ff_cold_wcs) unless the entry names another.
    * - T5
      - CI is at its budget before the new rows.
      - serious
-     - MODEL_T5_FIX
+     - The model bench's new check depths at 1.4 V and 0 V are searched at the corner's own
+       temperature by three halvings of 1.5 times either way of the model's prediction, the
+       chain is one run from the operating point, and the trip ramps take 1000 steps. The
+       block and search runs, which no supply moves but the shifter's, are made once a
+       corner and shared by the corner's runs at other supplies.
      - the CI time in the README
-     - CI_PASS
+     - T5_PASS
    * - T6
      - Stopping the count during the dip adds a few microseconds, and the run-down mirror's
        mismatch is a few percent a sigma, so the long end of the window is tight.
@@ -383,10 +393,20 @@ ff_cold_wcs) unless the entry names another.
        at the same ratio. make mismatch records 50 samples at both pairings, both
        supplies, the pairing's code and the next toward the longer pulse.
      - make mismatch record; row bo_pulse_mismatch
-     - MISMATCH_PASS
+     - yes; 50 samples in each of eight sets lie within 26.39-58.91 us, the mean with 3
+       sigma within 26.17-59.07 us (trim/mismatch.md), and five samples at ff_cold_wcs
+       within BO_MM_RANGE in CI
    * - T7
      - A factor of 1.5 is out of reach for a dose that is linear in depth.
      - minor
-     - MODEL_T7_FIX
+     - The collapse is a term of its own: below about 1.2 V the detector does not trip,
+       filt empties into the junctions while VDD is low, and a fast return lifts the
+       Schmitt trigger's middle node, so the model raises the Schmitt trigger's falling
+       level with a kick through three knots taken from search decks at the armed macro's
+       knee and below it. The dose keeps only its knot at V_AST - 0.3 V.
+       trip_agreement checks twice and half the transistors' boundary at V_AST - 0.3 V,
+       1.4 V, the collapse's two depths and 0 V.
      - make glitch record; row trip_agreement at five depths
-     - MODEL_T7_PASS
+     - yes; the model's shortest tripping width is 0.70-1.19 times the transistors' at
+       every depth and corner of make glitch (extracted), and trip_agreement finds no
+       disagreement

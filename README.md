@@ -6,9 +6,10 @@ while the supply is below V_TH,HIGH, trimmed at production to 2.60-2.95 V, and a
 again when the supply falls through V_TH,LOW (2.00-2.45 V). An asymmetric RC filter between
 the hysteretic detector and the Schmitt trigger charges slowly through a mirrored current and
 discharges fast through a saturated NMOS, so a fast power-up gives a prolonged reset while a
-slow fall still trips. A brown-out timer, armed by the release, makes every later reset last
-31.5-43.0 us at the locked corners and 24.3-56.4 us at the crossings with the extreme trim
-codes, inside the project's window of 20-60 us. A level shifter gives the reset in the 1.2 V core
+slow fall still trips. A brown-out timer, armed by the release and restarted by every later
+trip, makes every reset after a release last 34.4-42.1 us at the locked corners and
+27.2-54.1 us at the crossings with the extreme trim codes, counted from the last trip,
+inside the project's window of 20-60 us. A level shifter gives the reset in the 1.2 V core
 domain as por_n_lv and its complement por_lv, showing reset in every order of the two
 supplies. The macro has no clock and no logic.
 
@@ -36,45 +37,51 @@ on the extracted layout (Magic's extraction of layout/regard.tcl, capacitance on
 the trim codes found on it. Each figure is the range over the row's conditions at the corner
 named. The corners are tt (3.3 V, 27 C), ss_cold (ss, wcs passives, -40 C) and ff_hot (ff,
 bcs passives, 125 C), and every row runs at 3.3 and 3.6 V final supply where it names both.
-The rows model_agreement, untrimmed_high, untrimmed_low, bo_model_agreement and
-trip_agreement come from the model bench, which fits the real-number model to block runs on
+The rows model_agreement, untrimmed_high, untrimmed_low, bo_model_agreement,
+retrip_model_agreement and trip_agreement come from the model bench, which fits the real-number model to block runs on
 the same extraction and then compares it with the transistors. Rows marked (own) are the
 project's own design targets for the brown-out pulse and the 1.2 V output, beside the
 locked rows of the specification. They are not locked.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| vth_high | V_TH,HIGH after trim, 100 us rise | 2.60-2.95 V | 2.791-2.797 V | 2.739-2.746 V | 2.757-2.763 V |
-| vth_low | V_TH,LOW after trim, 100 us fall | 2.00-2.45 V | 2.246-2.248 V | 2.288-2.291 V | 2.077-2.080 V |
-| hysteresis | V_TH,HIGH - V_TH,LOW after trim | >= 0.25 V | 0.542-0.551 V | 0.448-0.458 V | 0.677-0.685 V |
-| hysteresis_mismatch | hysteresis, 20 fixed-seed samples, 3.3 and 3.6 V | >= 0.25 V | 0.534-0.557 V | - | - |
-| fast_ramp_hold | reset held after VDD reaches 3.0 V, 1-100 ns rises | >= 500 ns | 1694-1824 ns | 1989-2125 ns | 1337-1434 ns |
-| ripple_immunity | least por_n - VDD/2, 300 mVpp at 100 MHz, 150 mV above V_TH,LOW | >= 0 V | 1.126-1.127 V | 1.147-1.149 V | 1.042-1.043 V |
+| vth_high | V_TH,HIGH after trim, 100 us rise | 2.60-2.95 V | 2.788-2.795 V | 2.736-2.744 V | 2.755-2.761 V |
+| vth_low | V_TH,LOW after trim, 100 us fall | 2.00-2.45 V | 2.249-2.251 V | 2.292-2.294 V | 2.080-2.082 V |
+| hysteresis | V_TH,HIGH - V_TH,LOW after trim | >= 0.25 V | 0.537-0.545 V | 0.442-0.452 V | 0.673-0.681 V |
+| hysteresis_mismatch | hysteresis, 20 fixed-seed samples, 3.3 and 3.6 V | >= 0.25 V | 0.529-0.550 V | - | - |
+| fast_ramp_hold | reset held after VDD reaches 3.0 V, 1-100 ns rises | >= 500 ns | 1752-1882 ns | 2045-2187 ns | 1369-1481 ns |
+| ripple_immunity | least por_n - VDD/2, 300 mVpp at 100 MHz, 150 mV above V_TH,LOW | >= 0 V | 1.128-1.129 V | 1.149-1.150 V | 1.043-1.045 V |
 | quiescent_current | current into vdd, released, 3.3 V, 27 C | <= 20 uA | 6.31 uA | 5.72 uA | 7.30 uA |
 | function_typical | checkpoints where por_n is wrong | 0 | 0 | - | - |
 | function | checkpoints where por_n is wrong | 0 | 0 | 0 | 0 |
 | trim_record | code found less code recorded | 0 | 0 | 0 | 0 |
-| model_agreement | difference between model and transistors on V_TH,HIGH, 100 us rise, own code (model and extracted) | <= 30 mV | 10.7-11.0 mV | 3.8 mV | 17.8-18.3 mV |
-| bo_pulse (own) | reset after the reference dip: to 1.8 V in 10 ns, 5 us held, back in 10 ns | 20-60 us | 36.8-38.0 us | 41.2-43.0 us | 31.5-32.2 us |
-| bo_sag (own) | the same with a sag to V_TH,LOW + 0.1 V for 5 us from 0.7 of the pulse | >= 20 us | 38.6-40.2 us | 43.0-45.2 us | 33.5-34.6 us |
+| model_agreement | difference between model and transistors on V_TH,HIGH, 100 us rise, own code (model and extracted) | <= 30 mV | 9.8-10.3 mV | 2.8-3.6 mV | 16.6-17.1 mV |
+| bo_pulse (own) | reset after the reference dip: to 1.8 V in 10 ns, 5 us held, back in 10 ns | 20-60 us | 38.3-39.1 us | 40.8-42.1 us | 34.4-34.9 us |
+| bo_sag (own) | the same with a sag to V_TH,LOW + 0.1 V for 5 us from 0.7 of the pulse | >= 20 us | 40.1-41.3 us | 42.6-44.2 us | 36.4-37.2 us |
+| bo_retrip (own) | reset from the last dip's start of a chain: the reference dip, again at P - 2 us, 30 ns to 0 V and 1 us to 1.0 V at 0.7 P spacing | 20-60 us | 34.4-35.4 us | 37.1-38.5 us | 30.7-31.3 us |
+| bo_retrip_releases (own) | releases inside that chain | 0 | 0 | 0 | 0 |
+| bo_rearm (own) | reset from the start of a reference dip 1 us after a release | 20-60 us | 38.2-39.1 us | 40.8-42.1 us | 34.4-34.9 us |
 | bo_runts (own) | grid dips that assert reset and release it within 20 us of the dip's start | 0 | 0 | 0 | 0 |
-| powerup_hold_max (own) | reset held after VDD reaches 3.0 V, 1 ns-10 us rises | <= 5000 ns | 1130-1824 ns | 1240-2125 ns | 775-1434 ns |
+| powerup_hold_max (own) | reset held after VDD reaches 3.0 V, 1 ns-10 us rises | <= 5000 ns | 1115-1882 ns | 1234-2187 ns | 760-1481 ns |
+| powerup_single_release (own) | falls of por_n after the first release, 1 ns-10 us rises, to 30 us | 0 | 0 | 0 | 0 |
+| powerup_single_release_function (own) | the same on the function bench's 100 us rise, to its first dip | 0 | 0 | 0 | 0 |
 | ls_function (own) | function bench's checkpoints where por_n_lv or por_lv is wrong | 0 | 0 | 0 | 0 |
-| ls_delay (own) | por_n at VDD/2 to por_n_lv and por_lv at vdd_lv/2, early or late, the larger, release and assertion | <= 100 ns | 4.7 ns | 6.5-6.7 ns | 4.8 ns |
+| ls_delay (own) | por_n at VDD/2 to por_n_lv and por_lv at vdd_lv/2, early or late, the larger, release and assertion | <= 100 ns | 4.8-4.9 ns | 6.8-6.9 ns | 4.5 ns |
 | ls_sequence (own) | checkpoints with a wrong core output over four supply sequences | 0 | 0 | 0 | 0 |
-| ls_current (own) | static current into vdd_lv, reset and released, the larger in size | <= 100 nA | 0.09-0.11 nA | 0.17-0.18 nA | 14.4 nA |
-| lv_stress (own) | largest voltage across an sg13_lv device, shifter bench | <= 1.40 V | 1.234 V | 1.142 V | 1.341 V |
-| bo_model_agreement (own) | difference between model and transistors on the reference dip's reset, over the transistors' (model and extracted) | <= 10 % | 2.0-2.1 % | 3.1-3.3 % | 2.2-2.3 % |
-| trip_agreement (own) | dips where model and transistors disagree on trip, 6 dips (model and extracted) | 0 | 0 | 0 | 0 |
-| peak_current (stretch) | peak current, 100 us ramps | <= 150 uA | 97.7-98.5 uA | 89.6-90.5 uA | 97.0-97.5 uA |
-| glitch_area (own, stretch) | largest area below V_TH,LOW of a grid dip that leaves por_n high | aim 100 nV s | 90.3-128.2 nV s | 90.3-132.7 nV s | 109.9-110.5 nV s |
+| ls_current (own) | static current into vdd_lv, reset and released, the larger in size | <= 100 nA | 0.09 nA | 0.08 nA | 14.4 nA |
+| lv_stress (own) | largest voltage across an sg13_lv device, shifter bench | <= 1.40 V | 1.260-1.267 V | 1.208-1.211 V | 1.354-1.359 V |
+| bo_model_agreement (own) | difference between model and transistors on the reference dip's reset, over the transistors' (model and extracted) | <= 10 % | 1.8 % | 3.3 % | 1.6-1.7 % |
+| retrip_model_agreement (own) | the same on the chain's last pulse, 100 % a release on one side only (model and extracted) | <= 10 % | 0.1-0.3 % | 4.9-5.3 % | 0.2-0.5 % |
+| trip_agreement (own) | dips where model and transistors disagree on trip, 10 dips at five depths (model and extracted) | 0 | 0 | 0 | 0 |
+| peak_current (stretch) | peak current, 100 us ramps | <= 150 uA | 107.5-108.2 uA | 104.3-105.3 uA | 103.4-104.0 uA |
+| glitch_area (own, stretch) | largest area below V_TH,LOW of a grid dip that leaves por_n high | aim 100 nV s | 127.9-128.5 nV s | 90.3 nV s | 110.2-110.7 nV s |
 | trim_code (stretch) | code found at 27 C | -6..5 | -1 | +1 | -1 |
-| trim_before (reported) | V_TH,HIGH at code 0, 27 C, 3.3 V | - | 2.737 V | 2.806 V | 2.703 V |
-| trim_after (stretch) | V_TH,HIGH at the code found, 27 C, 3.3 V | 2.60-2.95 V | 2.791 V | 2.754 V | 2.757 V |
-| vth_high_10us (reported) | V_TH,HIGH after trim, 10 us rise | - | 3.300-3.437 V | 3.300-3.488 V | 3.256-3.304 V |
-| vth_low_10us (reported) | V_TH,LOW after trim, 10 us fall | - | 2.008-2.032 V | 2.003-2.032 V | 1.841-1.863 V |
-| untrimmed_high (stretch) | highest untrimmed V_TH,HIGH, -40 to 125 C (model) | <= 2.95 V | 2.730 V | 2.791 V | 2.705 V |
-| untrimmed_low (stretch) | lowest untrimmed V_TH,HIGH, -40 to 125 C (model) | >= 2.60 V | 2.705 V | 2.762 V | 2.661 V |
+| trim_before (reported) | V_TH,HIGH at code 0, 27 C, 3.3 V | - | 2.735 V | 2.804 V | 2.701 V |
+| trim_after (stretch) | V_TH,HIGH at the code found, 27 C, 3.3 V | 2.60-2.95 V | 2.788 V | 2.752 V | 2.755 V |
+| vth_high_10us (reported) | V_TH,HIGH after trim, 10 us rise | - | 3.300-3.431 V | 3.300-3.486 V | 3.251-3.299 V |
+| vth_low_10us (reported) | V_TH,LOW after trim, 10 us fall | - | 2.020-2.042 V | 2.016-2.044 V | 1.850-1.872 V |
+| untrimmed_high (stretch) | highest untrimmed V_TH,HIGH, -40 to 125 C (model) | <= 2.95 V | 2.728 V | 2.790 V | 2.704 V |
+| untrimmed_low (stretch) | lowest untrimmed V_TH,HIGH, -40 to 125 C (model) | >= 2.60 V | 2.703 V | 2.761 V | 2.660 V |
 | untrimmed_spread_v (goal) | untrimmed_high less untrimmed_low over the locked corners (model) | - | 0.130 V | | |
 
 The untrimmed spread of 0.130 V in the last row is the model's spread over the three locked
@@ -82,19 +89,22 @@ corners only. Over the nine pairings of transistor corner and resistor corner th
 transistors' untrimmed release spans 663 mV (trim/crossings.md), above the stretch row's
 350 mV; the trim code takes it up at every pairing (section 1.1).
 
-Four planted circuit faults are caught. In wakeup_cap_left_out the Schmitt trigger's
+Five planted circuit faults are caught. In wakeup_cap_left_out the Schmitt trigger's
 wake-up capacitor is left out of the schematic and the layout script, and fast_ramp_hold
-falls to -66.5 to 0.0 ns at all 24 of its points. In filter_mirror_ratio the output device
-of the filter's charge mirror is drawn at 0.5 um in place of 4 um, in the schematic and the
-layout script alike, and the hold falls to 209-442 ns at all 24 points. That fault also
-moves the model: on the faulty extraction the model bench at tt fits a charge current of
-14.0 uA at 3.3 V in place of 1.20 uA, and the model's filter delay falls from 1.624 us to
-0.137 us (recorded in the fault's patch). In bo_cap_quarter every plate of the timer's C_BO
-is drawn at half its side, in the schematic and the layout script alike, and bo_pulse falls
-to 10.4-14.1 us at all six points. In shifter_output_on_vdd the PMOS of the por_lv output
-inverter takes its source from vdd in place of vdd_lv, in the schematic and the layout
-script alike, and lv_stress rises to 2.22-2.32 V at all six points. regard.toml ends in
-SIGNOFF PASS.
+falls to -63.4 ns at worst, outside the limit at 22 of its 24 points. In
+filter_mirror_ratio the output device of the filter's charge mirror is drawn at 0.5 um in
+place of 4 um, in the schematic and the layout script alike, and the hold falls to
+230-477 ns at all 24 points. That fault also moves the model: on the faulty extraction the
+model bench at tt fits a charge current of 14.0 uA at 3.3 V in place of 1.20 uA, and the
+model's filter delay falls from 1.639 us to 0.132 us (recorded in the fault's patch). In
+bo_cap_quarter every plate of the timer's C_BO is drawn at half its side, in the schematic
+and the layout script alike, and bo_pulse falls to 13.8-16.1 us at all six points. In
+restart_gated_by_por_n the restart's enable takes por_n in place of the released-once
+flag, in the schematic and the layout script alike, so no trip inside a pulse restarts the
+count, and bo_retrip falls to 7.8-9.5 us at all six points. In shifter_output_on_vdd the
+PMOS of the por_lv output inverter takes its source from vdd in place of vdd_lv, in the
+schematic and the layout script alike, and lv_stress rises to 2.24-2.32 V at all six
+points. regard.toml ends in SIGNOFF PASS.
 
 signoff/regard_layout.toml (kind analog) ends in SIGNOFF PASS: zero DRC errors in the kit's
 deck, LVS matched, the LEF abstract that make layout writes passed by signoff's lef check
@@ -121,19 +131,26 @@ thresholds at -40, 27 and 125 C and 3.0 and 3.6 V at that code. Every pairing br
 2.78 V, with codes from -7 (ff, wcs) to +6 (ss, bcs) and steps of 46.8-60.2 mV, and every
 point meets its window: V_TH,HIGH 2.683-2.797 V, V_TH,LOW 2.040-2.299 V, H 0.438-0.685 V.
 The two pairings that the first circuit could not trim are corners of
-signoff/regard_crossings.toml, which ends in SIGNOFF PASS: V_TH,HIGH at least 2.687 V,
-V_TH,LOW at least 2.040 V, H at least 0.439 V over its four corners at 3.0 and 3.6 V, codes
+signoff/regard_crossings.toml, which ends in SIGNOFF PASS: V_TH,HIGH at least 2.685 V,
+V_TH,LOW at least 2.043 V, H at least 0.435 V over its four corners at 3.0 and 3.6 V, codes
 that match the search, and por_n held 1.5-1.8 V above VDD/2 at full supply with detb at most
-40 mV (rows released_hold and load_limit_detb). Its row bo_pulse_crossings gives the reset
-after the reference dip at the two pairings with the extreme codes: 24.3-25.1 us at
-ss_hot_bcs (code +6) and 54.8-56.4 us at ff_cold_wcs (code -7), inside the project's 20-60
-us. The specification's other crossings were run once each outside CI, as
-doc/design_review.rst records.
+40 mV (rows released_hold and load_limit_detb). At the two pairings with the extreme codes
+the reset after the reference dip is 27.2-27.8 us at ss_hot_bcs (code +6) and 53.0-54.1 us
+at ff_cold_wcs (code -7), after the chain of dips 23.6-24.3 us and 49.2-50.4 us with no
+release inside the chain, and five fixed-seed mismatch samples at ff_cold_wcs give
+52.3-55.7 us (rows bo_pulse_crossings, bo_retrip_crossings, bo_retrip_releases_crossings
+and bo_pulse_mismatch), inside the project's 20-60 us. The specification's other crossings
+were run once each outside CI, as doc/design_review.rst records.
 
 trim/mismatch.md (make mismatch, extracted layout) gives, over 200 fixed-seed samples at tt
-and code 0, a sigma of 4.6 mV on V_TH,HIGH, 4.0 mV on V_TH,LOW and 3.2 mV on H, and over 50
-samples at ff_hot a fast-ramp hold of at least 1297 ns. The 15 steps cover the pairings'
-663 mV spread and 4 sigma at every pairing.
+and code 0, a sigma of 5.2 mV on V_TH,HIGH, 4.2 mV on V_TH,LOW and 3.2 mV on H, and over 50
+samples at ff_hot a fast-ramp hold of at least 1313 ns. The 15 steps cover the pairings'
+663 mV spread and 4 sigma at every pairing. It also samples the reset after the reference
+dip 50 times in each of eight sets, at ss_hot_bcs and ff_cold_wcs, 3.3 and 3.6 V, the
+pairing's code and the next code toward the longer pulse: every sample lies within
+26.39-58.91 us and every mean with 3 sigma either side within 26.17-59.07 us, the long end
+at ff_cold_wcs, 3.6 V and code -8 (sigma 1.23 us). `make mismatch` exits non-zero when a
+sample or a mean with 3 sigma leaves 20-60 us.
 
 ### 1.2 Model
 
@@ -174,11 +191,13 @@ tests/faults/model_*.patch each make it fail.
 The model bench also puts the model and the transistors through the reference dip, the
 brown-out bench's chain of dips (row retrip_model_agreement) and ten dips, at five depths
 one twice and one half as wide as the transistors' shortest tripping width (row
-trip_agreement). The figures of the CI run in the table above predate the timer's restart
-and the collapse term. On the schematic (signoff sim of the model bench at 3.3 V) the
-model's reset after the reference dip lies within 1.8-3.0 % of the transistors' at tt,
-ss_cold and ff_hot, its reset after the chain within 0.8-4.8 %, with no release inside the
-chain on either side, and the two agree on every check dip.
+trip_agreement). In the CI run the model's reset after the reference dip lies within
+1.6-3.3 % of the transistors', its reset after the chain's last dip within 0.1-5.3 %, with
+no release inside the chain on either side, and the two agree on trip or no trip at all ten
+dips at every corner and supply. make glitch (model/glitch.md, extracted) finds the model's
+shortest tripping dip 0.70-1.19 times the transistors' at every depth from V_TH,LOW - 0.1 V
+to 0 V at tt, ss_cold and ff_hot, where the model before the collapse term was off by up to
+6.3 times near 0.7 V.
 
 model/sweep.md (make sweep) runs the model from 1 ns to 100 ms rises and falls at every
 corner and at codes -8, 0, +7 and the corner's own, beside transistor runs at tt, and
