@@ -218,7 +218,7 @@ regard_crossings.toml, 3.3 and 3.6 V) unless the entry names another.
        boundary.
      - rows bo_pulse (every corner), bo_pulse_crossings (ss_hot_bcs, ff_cold_wcs),
        bo_model_agreement
-     - yes; 31.5-43.0 us at the locked corners, model within 2.1-3.3 %
+     - yes; 34.4-42.1 us at the locked corners, model within 1.6-3.3 %
    * - L2
      - A timer that runs on a power-up pushes the fast-ramp release past the bench's 30 us,
        hides the filter-mirror fault and moves the ripple bench's release.
@@ -228,7 +228,7 @@ regard_crossings.toml, 3.3 and 3.6 V) unless the entry names another.
        a collapse of vdd: a 10 us dip to 0 V gives a whole pulse at ff_hot.
      - locked rows fast_ramp_hold and ripple_immunity; faults wakeup_cap_left_out and
        filter_mirror_ratio; rows powerup_hold_max and bo_runts (10 us at 0 V)
-     - yes; power-up holds 0.77-2.12 us on 1 ns to 10 us rises, and the fault
+     - yes; power-up holds 0.76-2.19 us on 1 ns to 10 us rises, and the fault
        filter_mirror_ratio is still caught
    * - L3
      - An end threshold that is a share of vdd lets a sag end the run early (16 us at
@@ -238,17 +238,17 @@ regard_crossings.toml, 3.3 and 3.6 V) unless the entry names another.
        carries less than the filter's charge current. A sag only lowers the run-down
        current, which is a mirror of nbias.
      - row bo_sag
-     - yes; the sag lengthens the pulse by 1.8-2.3 us (33.5-45.2 us)
+     - yes; the sag lengthens the pulse by 1.8-2.3 us (36.4-44.2 us)
    * - L4
      - The model's first-order front end never trips on 100-300 ns dips to 1.0 V, and its
        clamp of filt at vdd gives runts after dips that the circuit ignores.
      - serious
-     - The front end trips on a dose of 1 / W(vdd) with W through the shortest tripping
-       widths at V_AST - 0.3 V, 1.0 V and 0 V from block runs; filt's clamp above vdd is an
-       exponential junction with its series resistance, both fitted to a block run; the
-       timer starts on por_n's assertion as in the circuit.
+     - The front end trips on a dose of 1 / W(vdd) fitted at V_AST - 0.3 V, deeper dips
+       trip by the collapse term of T7; filt's clamp above vdd is an exponential junction
+       with its series resistance, fitted to a block run; the timer starts and restarts on
+       the model's own trips as in the circuit.
      - rows bo_model_agreement and trip_agreement; make glitch record
-     - yes; 0 disagreements at every corner
+     - yes; 0 disagreements at every corner and supply that the row judges
    * - L5
      - With vdd at 0 V, VDD/2 is 0 V, so a level shifter that shows released with vdd
        absent scores no error in ls_sequence.
@@ -265,11 +265,11 @@ regard_crossings.toml, 3.3 and 3.6 V) unless the entry names another.
      - The T_BO window leaves out the trim code, which sets the bias string's length (31
        to 44 units), so the run-down current spreads with the code as well.
      - minor
-     - T_BO is centred near 37 us at tt. The run-down mirror's temperature term was matched
-       to tmr's swing (note Brown-out pulse too long when fast and cold), and bo_pulse runs
-       at the two crossings with the extreme codes.
+     - The reference dip's reset is centred near 38 us at tt. The run-down mirror's
+       temperature term was matched to tmr's swing (note Brown-out pulse too long when fast
+       and cold), and bo_pulse runs at the two crossings with the extreme codes.
      - row bo_pulse_crossings (ss_hot_bcs at +6, ff_cold_wcs at -7)
-     - yes; 24.3-25.1 us at ss_hot_bcs and 54.8-56.4 us at ff_cold_wcs
+     - yes; 27.2-27.8 us at ss_hot_bcs and 53.0-54.1 us at ff_cold_wcs
    * - L7
      - The free MIM area is cut by trunks into pieces, and the three device rows are full.
      - minor
@@ -323,7 +323,8 @@ ff_cold_wcs) unless the entry names another.
        return (note Brown-out timer that counts from the first trip only).
      - rows bo_retrip and bo_retrip_releases (every locked corner, ss_hot_bcs and
        ff_cold_wcs); fault restart_gated_by_por_n
-     - BO_RETRIP_PASS
+     - yes; 30.7-38.5 us at the locked corners and 23.6-50.4 us at the crossings, no
+       release inside the chain; the fault gives 7.8-9.5 us
    * - T0b
      - The arm, a 0.3/2 um follower, needs microseconds after a release, and the review
        measured runts for a dip 1 us after a release. The brown-out bench's fourth run did
@@ -333,7 +334,7 @@ ff_cold_wcs) unless the entry names another.
      - The released-once flag is set within a few nanoseconds of a release, and a trip
        then restarts the count through the sentinel whatever tmr's level.
      - row bo_rearm
-     - BO_REARM_PASS
+     - yes; 34.4-42.1 us, the first pulse's length to within 0.01 us
    * - T1
      - A 30 ns collapse to 0 V trips the filter through C0's junction discharge while detb
        hardly moves, so a restart taken from detb misses it.
@@ -363,7 +364,8 @@ ff_cold_wcs) unless the entry names another.
        model/tb_regard.sv covers a second dip inside a pulse and collapse trips (note
        Model misses the timer's restart and the collapse).
      - row retrip_model_agreement
-     - T3_PASS
+     - yes; the chain's last pulse within 0.1-5.3 % of the transistors' and the same
+       count of releases (none) at every corner and supply
    * - T4
      - A power-up can arm a count that is already running, and a whole pulse can latch
        after the first release.
@@ -373,7 +375,8 @@ ff_cold_wcs) unless the entry names another.
        before the first release. The model's block runs hold the flag at 0 V.
      - rows powerup_single_release (fast-ramp bench, 1 ns to 10 us rises) and
        powerup_single_release_function, and powerup_hold_max
-     - POWERUP_PASS
+     - yes; no fall after the first release on any rise, and power-up holds of
+       0.76-2.19 us
    * - T5
      - CI is at its budget before the new rows.
      - serious
@@ -383,7 +386,7 @@ ff_cold_wcs) unless the entry names another.
        block and search runs, which no supply moves but the shifter's, are made once a
        corner and shared by the corner's runs at other supplies.
      - the CI time in the README
-     - T5_PASS
+     - T5_FIGURE
    * - T6
      - Stopping the count during the dip adds a few microseconds, and the run-down mirror's
        mismatch is a few percent a sigma, so the long end of the window is tight.
@@ -395,7 +398,7 @@ ff_cold_wcs) unless the entry names another.
      - make mismatch record; row bo_pulse_mismatch
      - yes; 50 samples in each of eight sets lie within 26.39-58.91 us, the mean with 3
        sigma within 26.17-59.07 us (trim/mismatch.md), and five samples at ff_cold_wcs
-       within BO_MM_RANGE in CI
+       within 52.3-55.7 us in CI
    * - T7
      - A factor of 1.5 is out of reach for a dose that is linear in depth.
      - minor

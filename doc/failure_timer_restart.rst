@@ -37,7 +37,11 @@ back, within the sentinel's 0.45-0.8 us of recovery.
 
 Stopping the count during a dip lengthened the reference dip's reset by about 6 us, to
 42.4 us at tt (schematic). C_BO was cut from 13.79 to 13.4 um plates, and the run-down
-mirror was redrawn as four 1/15 um devices in series for a quarter of the mismatch
-variance at the same ratio. The four-device stack carries about 12 % more current than
-two 0.5/15 um devices, so the pulse came to 37.7 us at tt and 26.9-53.3 us from ss_hot_bcs
-to ff_cold_wcs on the schematic.
+mirror was redrawn as four 1/15 um devices in series, four times the gate area at the same
+ratio. The four-device stack carries about 12 % more current than two 0.5/15 um devices,
+so the pulse came to 37.7 us at tt and 26.9-53.3 us from ss_hot_bcs to ff_cold_wcs on the
+schematic. The larger mirror did not halve the pulse's mismatch: 12 fixed-seed samples at
+ff_cold_wcs and 3.6 V gave a sigma of 1.16 us on the schematic, and the 50-sample record on
+the extraction 1.19-1.25 us at ff_cold_wcs, so other devices carry most of it. Every
+sample and every mean with 3 sigma either side still lies inside 20-60 us
+(trim/mismatch.md).
