@@ -221,8 +221,9 @@ collapse of vdd to 0 V through its switch's drain junction while detb hardly mov
 it is below about 0.55 VDD, and once a flag set by the first release after a power-up is
 high, a restart follower refills tmr from vdd, so the count starts again from the supply's
 return. tmr and the flag touch only NMOS terminals, gates and capacitor plates, so they
-keep their charge while vdd is at 0 V: a collapse of 1 ms still gives a whole pulse at
-125 C (retention bench, outside CI). A power-up from 0 V finds the flag and tmr at 0 V, so
+keep their charge while vdd is at 0 V: a collapse of 2 us to 1 ms gives a whole pulse from
+the supply's return at 27 and 125 C (retention bench, outside CI), and a power cycle
+shorter than the pulse stays in reset throughout. A power-up from 0 V finds the flag and tmr at 0 V, so
 every power-up behaves as before and gives one release (rows powerup_single_release and
 powerup_single_release_function).
 
