@@ -13,6 +13,9 @@
 .param thold=100u
 * largest step tramp/4000: 0.8 mV of VDD a step at 3.3 V
 .param tmax={tramp/4000}
+* The kit's MOS stall at 'timestep too small' near the release at ss_cold and
+* 3.0 V with the default voltage tolerance of 1 uV; 10 uV lets them through.
+.option vntol=1e-5
 
 *------------------------------------------------------------------------------
 * supply through the harness

@@ -196,16 +196,16 @@ transistors, and a negative width means that por_n rose before VDD reached 3.0 V
 ==========  ==============  ==================  ==================  ==================
 Rise time   tt, model (us)  tt, extracted (us)  ss_cold, model      ff_hot, model
 ==========  ==============  ==================  ==================  ==================
-1 ns        1.897           1.825               2.348               1.582
-10 ns       1.896           -                   2.347               1.581
-100 ns      1.888           1.767               2.336               1.573
-1 us        1.809           -                   2.232               1.494
-10 us       1.147           1.132               1.224               0.846
-100 us      -6.672          -6.336              -9.103              -7.106
-1 ms        -85.1           -84.1               -113.5              -86.4
+1 ns        1.862           1.882               2.307               1.561
+10 ns       1.861           -                   2.306               1.560
+100 ns      1.853           1.828               2.296               1.552
+1 us        1.775           -                   2.191               1.473
+10 us       1.119           1.116               1.190               0.830
+100 us      -6.729          -6.409              -9.141              -7.126
+1 ms        -85.3           -84.3               -113.5              -86.4
 ==========  ==============  ==================  ==================  ==================
 
-On 1-100 ns rises the model holds the reset 4-7 % longer than the transistors at tt. Its
+On 1-100 ns rises the model's reset lies within 1.4 % of the transistors' at tt. Its
 front end releases a fixed delay tau_rel after VDD passes V_REL, the delay that the block
 runs measure on a ramp, where a first-order lag had held it 19 % longer. The row
 fast_ramp_hold of the sign-off run holds the transistors to at least 500 ns over 1-100 ns
@@ -233,8 +233,8 @@ VDD/2 before the release. The sweep counts a release only above the floor.
 =========  =============  ====================
 Corner     Floor (V)      VDD at release (V)
 =========  =============  ====================
-tt         0.210          2.711
-ss_cold    0.210          2.650
+tt         0.197          2.711
+ss_cold    0.235          2.650
 ff_hot     0.351          2.683
 =========  =============  ====================
 

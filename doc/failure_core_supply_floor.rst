@@ -29,7 +29,7 @@ The thresholds bench takes V_TH,LOW from the end of the rise on, as the crossing
 the release, which is how the plan defines the assertion. The harness brings vdd_lv up in
 1 us from the start. A smaller input PMOS was tried on the extracted netlist: at 0.5 and
 0.3 um it left 23 and 21 mV on por_n, because the other gates and wires on por_n couple
-too, so the device stays at 1 um. The valid-output floor with vdd_lv up is 0.210 V at tt
-and ss_cold (0 V before) and 0.351 V at ff_hot (floor bench, extracted), and the datasheet
-states it. The core outputs show reset throughout, because the shifter's pull-down needs
+too, so the device stays at 1 um. With the first brown-out timer, the valid-output floor
+with vdd_lv up was 0.210 V at tt and ss_cold (0 V before) and 0.351 V at ff_hot (floor
+bench, extracted), and the datasheet states the floor of the macro as drawn. The core outputs show reset throughout, because the shifter's pull-down needs
 vdd.

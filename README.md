@@ -201,11 +201,11 @@ to 0 V at tt, ss_cold and ff_hot, where the model before the collapse term was o
 
 model/sweep.md (make sweep) runs the model from 1 ns to 100 ms rises and falls at every
 corner and at codes -8, 0, +7 and the corner's own, beside transistor runs at tt, and
-records the valid-output floor from transistor runs on 100 ms rises with vdd_lv up (0.210 V
-at tt and ss_cold, 0.351 V at ff_hot). On 100 us and 1 ms rises at tt the model's V_TH,HIGH
-and V_TH,LOW lie within 11 mV of the transistors, and on 1-100 ns rises the model holds the
-reset 4-7 % longer than the transistors (1.89-1.90 us against 1.77-1.83 us), where its
-former first-order front end held it 19 % longer. The datasheet gives the tables and
+records the valid-output floor from transistor runs on 100 ms rises with vdd_lv up (0.197 V
+at tt, 0.235 V at ss_cold, 0.351 V at ff_hot). On 100 us and 1 ms rises at tt the model's
+V_TH,HIGH and V_TH,LOW lie within 10 mV of the transistors, and on 1-100 ns rises the
+model's reset lies within 1.4 % of the transistors' (1.853-1.862 us against 1.828-1.882
+us), where its former first-order front end held it 19 % longer. The datasheet gives the tables and
 doc/thresholds_vs_ramp.png the plot.
 
 ### 1.3 Brown-out pulse
@@ -262,8 +262,9 @@ outputs in each supply sequence, and section 13 the LEF's pins.
 
 With vdd_lv up and vdd at 0 V, the input PMOS's gate couples 20-30 mV onto the undriven
 por_n, which then sits above VDD/2 until VDD reaches about 0.2 V. The valid-output floor is
-therefore 0.210 V at tt and ss_cold (0 V before the shifter) and 0.351 V at ff_hot, from the
-floor bench with the harness's vdd_lv up from the start. The thresholds bench takes
+therefore 0.197 V at tt, 0.235 V at ss_cold (0 V before the shifter) and 0.351 V at ff_hot,
+from the floor bench with the harness's vdd_lv up from the start (make sweep on the
+restarting timer's extraction). The thresholds bench takes
 V_TH,LOW from the rise's end on, as the crossing back after the release. The design
 failures met on the way are in doc/failure_shifter_overshoot.rst,
 doc/failure_shifter_layout.rst and doc/failure_core_supply_floor.rst.
