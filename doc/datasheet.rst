@@ -138,19 +138,19 @@ crossings (trim record and crossings record, extracted, 100 us rise to 3.3 V, 27
 =========  ====  ===========  ============  ===========  =========
 Pairing    Code  Before (V)   After (V)     Step (mV)    Trimset
 =========  ====  ===========  ============  ===========  =========
-tt, typ    -1    2.737        2.791         52.4         0
-ss, wcs    +1    2.806        2.754         52.5         1
-ff, bcs    -1    2.703        2.757         53.1         2
-tt, wcs    -3    2.625        2.776         49.7         3
-tt, bcs    +3    2.905        2.735         56.2         4
-ss, typ    +3    2.926        2.759         55.3         5
-ss, bcs    +6    3.105        2.743         60.2         6
-ff, typ    -4    2.546        2.744         50.2         7
-ff, wcs    -7    2.442        2.770         46.8         8
+tt, typ    -1    2.735        2.788         52.3         0
+ss, wcs    +1    2.804        2.752         52.4         1
+ff, bcs    -1    2.701        2.755         53.0         2
+tt, wcs    -3    2.623        2.773         49.6         3
+tt, bcs    +3    2.903        2.733         56.1         4
+ss, typ    +3    2.923        2.757         55.2         5
+ss, bcs    +6    3.103        2.741         60.1         6
+ff, typ    -4    2.544        2.742         50.0         7
+ff, wcs    -7    2.440        2.767         46.8         8
 =========  ====  ===========  ============  ===========  =========
 
 With 200 fixed-seed mismatch samples at tt, code 0 (make mismatch, extracted), the untrimmed
-V_TH,HIGH has a sigma of 4.6 mV, and codes -8..+7 cover the 663 mV spread of the pairings
+V_TH,HIGH has a sigma of 5.2 mV, and codes -8..+7 cover the 663 mV spread of the pairings
 together with 4 sigma at every pairing.
 
 6 Thresholds before and after trim
@@ -180,8 +180,8 @@ ff_hot      -1   10 us   3.256        1.863       1.392
 =========  ====  ======  ===========  ==========  =======
 
 Over all nine pairings, -40 to 125 C and 3.0 to 3.6 V, each at its own code (make
-crossings, extracted), V_TH,HIGH lies in 2.683-2.797 V, V_TH,LOW in 2.040-2.299 V and the
-hysteresis in 0.438-0.685 V.
+crossings, extracted), V_TH,HIGH lies in 2.681-2.795 V, V_TH,LOW in 2.043-2.302 V and the
+hysteresis in 0.432-0.681 V.
 
 7 Prolonged reset against rise time
 -----------------------------------

@@ -145,7 +145,7 @@ named below were made afterwards on the extracted layout.
      - serious
      - The bias string is drawn in one 65 um unit bar, 28 above sense, 2 fixed and 15 in the
        segment. The step is 46.8 mV at (ff, wcs), 52-53 mV at the locked corners and
-       60.2 mV at (ss, bcs), and the codes found run from -7 to +6.
+       60.1 mV at (ss, bcs), and the codes found run from -7 to +6.
      - trim/crossings.md (every pairing brackets); trim/mismatch.md (reach against the
        spread and 4 sigma)
      - yes
@@ -154,8 +154,8 @@ named below were made afterwards on the extracted layout.
      - moderate
      - The clause is dropped. What V_TH,LOW needs is H within about 0.40-0.65 V after trim.
      - trim/crossings.md
-     - partly; every point meets the specification's windows (V_TH,LOW at least 2.040 V)
-       but H reaches 0.686 V at 125 C, listed in signoff/pending
+     - partly; every point meets the specification's windows (V_TH,LOW at least 2.043 V)
+       but H reaches 0.681 V at 125 C, listed in signoff/pending
    * - D4
      - Once drawn, the schematic loses its wire loads, and a configuration without the layout
        key judges a netlist with no wiring at all.

@@ -128,8 +128,8 @@ logic, so no logic fault exists.
 trim/crossings.md (make crossings, extracted layout) trims each of the nine pairings of
 transistor corner (tt, ss, ff) and resistor corner (typ, wcs, bcs) at 27 C and runs the
 thresholds at -40, 27 and 125 C and 3.0 and 3.6 V at that code. Every pairing brackets
-2.78 V, with codes from -7 (ff, wcs) to +6 (ss, bcs) and steps of 46.8-60.2 mV, and every
-point meets its window: V_TH,HIGH 2.683-2.797 V, V_TH,LOW 2.040-2.299 V, H 0.438-0.685 V.
+2.78 V, with codes from -7 (ff, wcs) to +6 (ss, bcs) and steps of 46.8-60.1 mV, and every
+point meets its window: V_TH,HIGH 2.681-2.795 V, V_TH,LOW 2.043-2.302 V, H 0.432-0.681 V.
 The two pairings that the first circuit could not trim are corners of
 signoff/regard_crossings.toml, which ends in SIGNOFF PASS: V_TH,HIGH at least 2.685 V,
 V_TH,LOW at least 2.043 V, H at least 0.435 V over its four corners at 3.0 and 3.6 V, codes
@@ -271,7 +271,7 @@ doc/failure_shifter_layout.rst and doc/failure_core_supply_floor.rst.
 
 Two design budgets of the architecture, which no row judges, are still missed: V_TH,LOW
 moves -1.3 mV/K at tt from 27 to 125 C against +-1.0 mV/K, and H after trim spans
-0.438-0.685 V over the nine pairings against about 0.40-0.65 V (crossings record, extracted
+0.432-0.681 V over the nine pairings against about 0.40-0.65 V (crossings record, extracted
 layout). doc/failure_hysteresis_temperature.rst records three designs within the
 specification's blocks that miss them, and a fourth that meets both on the schematic with a
 ladder of mixed rhigh and rppd, which the specification's block list does not provide for.
@@ -316,10 +316,11 @@ model-test. `make sweep` runs model/sweep.toml and the model over every ramp, an
 model/sweep.md and doc/thresholds_vs_ramp.png. `make glitch` finds the shortest dip of VDD
 that trips the transistors and the model at each corner and depth, two simulations at a
 time, and writes model/glitch.md and doc/glitch.png (`GLITCH_NETLIST=schematic` for the
-schematic). On this machine they took about 1.5, 3, 6, 5 and 6 minutes. `signoff sim
-benches/retention.toml retention --corner tt` (and `--at temp=125`, or `--corner ff_hot`)
-gives the brown-out pulse after collapses of vdd to 0 V of 10 us, 100 us and 1 ms and tmr's
-droop meanwhile, about 3 minutes a corner.
+schematic). On this machine the last runs took about 2, 16 (with four processes),
+6, 5 and 8 minutes. `signoff sim benches/retention.toml retention --corner tt` (and `--at
+temp=125`, or `--corner ff_hot`) gives the brown-out pulse after collapses of vdd to 0 V of
+2 us, 10 us, 100 us and 1 ms and the restart flag's droop meanwhile, about 3 minutes a
+corner.
 
 ## 3 Tools
 
