@@ -165,18 +165,18 @@ release.
 =========  ====  ======  ===========  ==========  =======
 Corner     Code  Ramp    V_TH,HIGH    V_TH,LOW    H (V)
 =========  ====  ======  ===========  ==========  =======
-tt           0   100 us  2.737        2.208       0.529
-tt           0   10 us   3.300        1.988       1.311
-tt          -1   100 us  2.791        2.248       0.542
-tt          -1   10 us   3.300        2.032       1.268
-ss_cold      0   100 us  2.789        2.332       0.458
-ss_cold      0   10 us   3.300        2.078       1.222
-ss_cold     +1   100 us  2.739        2.291       0.448
-ss_cold     +1   10 us   3.300        2.032       1.267
-ff_hot       0   100 us  2.698        2.038       0.660
-ff_hot       0   10 us   3.192        1.818       1.374
-ff_hot      -1   100 us  2.757        2.080       0.677
-ff_hot      -1   10 us   3.256        1.863       1.392
+tt           0   100 us  2.735        2.211       0.524
+tt           0   10 us   3.300        1.998       1.301
+tt          -1   100 us  2.788        2.251       0.537
+tt          -1   10 us   3.300        2.042       1.257
+ss_cold      0   100 us  2.787        2.335       0.452
+ss_cold      0   10 us   3.300        2.089       1.210
+ss_cold     +1   100 us  2.736        2.294       0.442
+ss_cold     +1   10 us   3.300        2.044       1.256
+ff_hot       0   100 us  2.697        2.041       0.656
+ff_hot       0   10 us   3.189        1.827       1.362
+ff_hot      -1   100 us  2.755        2.082       0.673
+ff_hot      -1   10 us   3.251        1.872       1.379
 =========  ====  ======  ===========  ==========  =======
 
 Over all nine pairings, -40 to 125 C and 3.0 to 3.6 V, each at its own code (make
