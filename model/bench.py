@@ -243,14 +243,7 @@ def shortest_trip(trips, shortest=DIP_FLOOR_WIDTH, longest=DIP_LONGEST,
         raise BenchError(f"no trip at {longest * 1e6:g} us")
     if trips(shortest):
         return shortest
-    low, high = shortest, longest
-    for _ in range(steps):
-        middle = math.sqrt(low * high)
-        if trips(middle):
-            high = middle
-        else:
-            low = middle
-    return high
+    return halved(trips, shortest, longest, steps)
 
 
 def boundary_near(trips, guess, span=CHECK_SPAN, steps=CHECK_HALVINGS,
@@ -262,7 +255,12 @@ def boundary_near(trips, guess, span=CHECK_SPAN, steps=CHECK_HALVINGS,
     if not span > 1 or steps < 1:
         raise BenchError("the search needs a span above 1 and a step")
     guess = max(guess, least)
-    low, high = guess / span, guess * span
+    return halved(trips, guess / span, guess * span, steps)
+
+
+def halved(trips, low, high, steps):
+    """The top of the bracket low to high after halving it steps times on
+    a log scale, keeping a width that trips at the top."""
     for _ in range(steps):
         middle = math.sqrt(low * high)
         if trips(middle):
