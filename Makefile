@@ -31,7 +31,11 @@ pending:
 powerup:
 	$(SIGNOFF) sim signoff/regard.toml function --corner tt
 
-test: unit model-test rules signoff pending
+# The unit tests and the model's testbench each run one process at a time, so
+# they run side by side, each target's output kept together.
+test:
+	$(MAKE) -j2 -Otarget unit model-test
+	$(MAKE) rules signoff pending
 
 # the model's testbench in Icarus, with each corner's parameter file, at codes
 # -8, 0 and +7 and -40, 27 and 125 C
