@@ -286,9 +286,8 @@ regard_crossings.toml, 3.3 and 3.6 V) unless the entry names another.
      - The grid runs at a 200 ns step between dips with its edges as breakpoints (18 s a
        run on the extraction), and the model bench's dip search stops after five halvings.
      - CI time in the README
-     - yes; with the level shifter's rows and fault, and the model bench's and the
-       threshold runs' steps halved, one .ci/run held to two cores took 29.7 minutes and
-       56 core-minutes
+     - yes; with the level shifter, the timer's restart and their rows and faults, one
+       .ci/run held to two cores took 27.7 minutes and 52 core-minutes (section 5, T5)
 
 
 5 The timer repair
@@ -297,10 +296,9 @@ regard_crossings.toml, 3.3 and 3.6 V) unless the entry names another.
 The drawn timer was run with held-out stimuli on the extraction of a CI run, and a second
 brown-out inside a pulse left as little as 2.0 us of reset. The repair was then read by one
 reviewer with no part in it, against the specification and the as-built files, by reading
-and hand arithmetic. The runs named below were made afterwards on the extracted layout of
-the repaired timer at 3.3 and 3.6 V (signoff sim of the brownout, runts, fast-ramp and
-function benches at tt, ss_cold and ff_hot, and of the brownout bench at ss_hot_bcs and
-ff_cold_wcs) unless the entry names another.
+and hand arithmetic. The figures below come from the sign-off runs of regard.toml and
+regard_crossings.toml in the CI run that the README names, on the extracted layout of the
+repaired timer at 3.3 and 3.6 V, unless the entry names another run.
 
 .. list-table::
    :header-rows: 1
@@ -386,7 +384,8 @@ ff_cold_wcs) unless the entry names another.
        block and search runs, which no supply moves but the shifter's, are made once a
        corner and shared by the corner's runs at other supplies.
      - the CI time in the README
-     - T5_FIGURE
+     - yes; one .ci/run held to two cores took 27.7 minutes and 52 core-minutes, with the
+       unit tests and the model's testbench side by side
    * - T6
      - Stopping the count during the dip adds a few microseconds, and the run-down mirror's
        mismatch is a few percent a sigma, so the long end of the window is tight.

@@ -289,12 +289,15 @@ bash .ci/run          # installs the packages, runs the tests and every sign-off
 ```
 
 `make powerup` then runs the main job, the power-up, dips and power-down at tt (function
-bench). `make test` runs the tests of the project's own measurement code (`pytest tests`),
-the model's testbench (`make model-test`), builds the layout (`make layout`, Magic and the
+bench). `make test` runs the tests of the project's own measurement code (`pytest tests`)
+and the model's testbench (`make model-test`) side by side, builds the layout (`make layout`, Magic and the
 kit's device generators into build/layout/regard.gds, with the LEF abstract
 build/layout/regard.lef), checks it with layout/rules.py
 (`make rules`), then runs `signoff run` on each configuration in signoff/ and prints
-signoff/pending. `make trim` reruns the trim search once for each trimset that a corner of a
+signoff/pending. The model bench keeps the block runs that only the corner and netlist
+decide in build/model/shared, so that a corner's runs at other supplies read them in place
+of running them again; the key covers the netlist, the header without its supply and the
+bench's own sources. `make trim` reruns the trim search once for each trimset that a corner of a
 configuration in signoff/ names, and rewrites trim/codes.spice and trim/record.md, keeping
 the codes of other trimsets. A trimset where no code brackets 2.78 V loses its code, and
 every run that uses it then stops with an ngspice error. `make plots` redraws
@@ -343,45 +346,45 @@ section 4.
 
 .ci/run installs make and pytest from Debian's packages, checks that ngspice, signoff,
 Magic, Icarus Verilog, KLayout's Python module and the kit are present, and runs
-`make test`. A run of commit 2c4acb6 on 2026-12-25, in a clean clone with an empty HOME and
+`make test`. A run of commit 2e192f0 on 2026-12-25, in a clean clone with an empty HOME and
 nothing beside it, held to two cores by the CPU affinity of its own processes (`taskset -c
-0,1`), exited 0 in 1780 s (29.7 minutes), while the records of section 1.1 were being
-remade on the other six cores. It used 3381 s of processor time (56 core-minutes). The
-pytest run took 51 s and the model's testbench about a minute. In regard.toml the spec
-check took 1451 s and the faults 109 s, in regard_crossings.toml the spec check 76 s, and
-regard_layout.toml took 30 s in all. The table gives each bench's runs in that run and
-their summed time from each run's first file to its last (the model bench runs two
-ngspice processes at a time).
+0,1`), exited 0 in 1659 s (27.7 minutes) with the other six cores idle. It used 3146 s of
+processor time (52 core-minutes). The unit tests (602, 105 s) and the model's testbench
+(27 runs) ran side by side. In regard.toml the spec check took 1066 s and the faults
+254 s, in regard_crossings.toml the spec check 149 s, and regard_layout.toml took about
+30 s in all. The table gives each bench's runs in that run and their summed time from each
+run's first file to its last (the model bench runs two ngspice processes at a time).
 
 | Configuration | Bench | Runs | Summed time (s) |
 |---|---|---|---|
-| regard.toml | model | 9 | 1841 |
-| regard.toml | ripple | 6 | 320 |
-| regard.toml | thresholds | 52 | 276 |
-| regard.toml | runts | 6 | 127 |
-| regard.toml | function | 6 | 89 |
-| regard.toml | fastramp | 36 | 62 |
-| regard.toml | shifter | 6 | 59 |
-| regard.toml | trim | 3 | 54 |
-| regard.toml | brownout | 6 | 51 |
-| regard.toml | quiescent | 3 | 16 |
-| regard_crossings.toml | trim | 4 | 60 |
-| regard_crossings.toml | brownout | 4 | 38 |
-| regard_crossings.toml | thresholds | 8 | 31 |
-| regard_crossings.toml | supplyhold | 4 | 19 |
+| regard.toml | model | 9 | 846 |
+| regard.toml | ripple | 6 | 362 |
+| regard.toml | thresholds | 52 | 291 |
+| regard.toml | runts | 6 | 179 |
+| regard.toml | brownout | 6 | 139 |
+| regard.toml | function | 6 | 88 |
+| regard.toml | fastramp | 36 | 80 |
+| regard.toml | shifter | 6 | 71 |
+| regard.toml | trim | 3 | 53 |
+| regard.toml | quiescent | 3 | 18 |
+| regard_crossings.toml | brownout | 14 | 155 |
+| regard_crossings.toml | trim | 4 | 77 |
+| regard_crossings.toml | thresholds | 8 | 41 |
+| regard_crossings.toml | supplyhold | 4 | 22 |
 
-To stay within the budget with the shifter's rows, the model bench's trip ramps, threshold
-ramps and trim rises take 2000 steps in place of 4000 (which moved no fitted or measured
-threshold by more than 0.3 mV), its filter run takes half the supply points, the Schmitt
-trigger's levels are fitted at three supplies in place of four, its dips start 15 us into
-the run in place of 25 us (the same widths at tt and ss_cold), and its untrimmed model
-ramps stop at the top. The same commit on eight cores exited 0 in 574 s with 3358 s of
-processor time, with every signoff value equal to the two-core run's. A run of f7724aa, in
-which the model's source is restructured with no change of behaviour and the records and
-documents are remade, exited 0 in 649 s on eight cores with 3722 s of processor time and
-the same values. With no lock beside the clone, signoff reports its lock check as not
-applicable, and `signoff lock` in a working copy with the shared lock beside it gave LOCK
-PASS.
+The restart added two runs to the brownout bench, the chain's rows at the crossings, five
+mismatch samples in CI and a fifth circuit fault. To stay within the budget, the model
+bench makes the block and search runs that no supply moves once a corner and shares them
+with the corner's runs at other supplies (the shifter's block run alone follows the
+supply), its trip ramps take 1000 steps, its new check dips are found at the corner's own
+temperature by three halvings from the model's prediction, and the unit tests and the
+model's testbench run side by side. A run of commit 268b49b, with the same sign-off code,
+exited 0 in 689 s on eight cores with 3126 s of processor time, and every signoff value of
+the two-core run equals that run's. A first two-core run of that commit, with the unit tests
+and the testbench one after the other and the records of section 1.1 being remade on the
+other six cores, took 1856 s. With no lock beside the clone, signoff reports its lock check
+as not applicable, and `signoff lock` in a working copy with the shared lock beside it gave
+LOCK PASS.
 
 ## 5 Files
 
