@@ -56,10 +56,11 @@ XMC2    clx   porb  vss   vss  sg13_hv_nmos w=4u    l=0.5u ng=1
 * Half the filter's charge current on a quarter of C0: a dip empties it at
 * least as fast as filt, the detector through XSN and a collapse of vdd
 * through XSU's drain junction, and it recovers in about half the filter's
-* time, before any release. XSN has the filter's discharge ratio and XSU half
-* its switch's width on a quarter of the gate area, because detb is slow to
-* rise and every gate on it delays the trip: at ff_hot and 3.6 V the function
-* bench's second dip trips within tens of nanoseconds of its checkpoint.
+* time, before any release. XSN has the filter discharge's ratio on a quarter
+* of its gate area, and XSU half the filter switch's width, because detb is
+* slow to rise and every gate on it delays the trip: at ff_hot and 3.6 V the
+* function bench's second dip trips within tens of nanoseconds of its
+* checkpoint.
 XSS     ss    pd    vdd   vdd  sg13_hv_pmos w=1u    l=4u   ng=1   $ half of the filter's mirror
 XSU     sen   detb  ss    vdd  sg13_hv_pmos w=0.5u  l=0.5u ng=1
 XSN     sen   detb  vss   vss  sg13_hv_nmos w=0.5u  l=2u   ng=1
