@@ -382,7 +382,10 @@ model's testbench run side by side. A run of commit 268b49b, with the same sign-
 exited 0 in 689 s on eight cores with 3126 s of processor time, and every signoff value of
 the two-core run equals that run's. A first two-core run of that commit, with the unit tests
 and the testbench one after the other and the records of section 1.1 being remade on the
-other six cores, took 1856 s. With no lock beside the clone, signoff reports its lock check
+other six cores, took 1856 s. Commit b4bd683, which after 2e192f0 changes only a comment of
+the timer, documents and a fault patch's text, exited 0 in 714 s on eight cores with 3632 s
+of processor time, every signoff value again equal; processor time on eight cores at once
+has varied by this much between runs on this machine. With no lock beside the clone, signoff reports its lock check
 as not applicable, and `signoff lock` in a working copy with the shared lock beside it gave
 LOCK PASS.
 
