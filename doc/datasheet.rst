@@ -323,6 +323,13 @@ A second dip starting 1 us after a release gives the same pulse as the first to 
 0.01 us: the flag is set within a few nanoseconds of the release, and the restart refills
 tmr whatever the arm has reached.
 
+A harsher sequence was run once outside CI, on the extracted netlists of the CI run's
+brownout bench at tt and ss_cold at 3.3 V and ff_hot at 3.6 V, with a scratch deck: after
+the release, ten 30 ns collapses to 0 V 4 us apart, five 2 us dips to 1.8 V 10 us apart,
+then VDD at 1.9 V for 200 us. por_n did not rise through VDD/2 with VDD above 2.0 V at any
+point of the sequence, and the reset ended 33.8 us (tt), 38.4 us (ss_cold) and 29.9 us
+(ff_hot) after VDD's return from the long sag.
+
 A power-up is not a brown-out. The restart's flag is set only by a release of por_n, so a
 start from 0 V finds it at 0 V and no count starts, and the sentinel recovers in about half
 the filter's time, so it has recovered before the first release. por_n did not fall after
