@@ -71,15 +71,18 @@ Pin            Type       Function
 =============  =========  ==================================================================
 vdd            supply     3.0-3.6 V, ramps from 0 V
 vss            ground     ground and substrate
-trim3..trim0   input      static trim code t = -8 trim3 + 4 trim2 + 2 trim1 + trim0
+trim3..trim0   input      static trim code t = -8 trim3 + 4 trim2 + 2 trim1 + trim0,
+                          at vdd level (1 is vdd, 0 is vss)
 por_n          output     low while reset is asserted, vdd once released
 vdd_lv         supply     1.08-1.32 V core supply, in either order with vdd
 por_n_lv       output     por_n in the vdd_lv domain: low while reset is asserted
 por_lv         output     the complement of por_n_lv: high while reset is asserted
 =============  =========  ==================================================================
 
-por_n drives an sg13_hv inverter and 20 fF, and each core output an sg13_lv inverter and
-20 fF.
+The trim pins drive the gates of the trim switches and of trim3's inverter directly, so each
+is tied to vdd or vss or driven from the vdd domain; a 1 at the 1.2 V core level does not
+set the code. por_n drives an sg13_hv inverter and 20 fF, and each core output an sg13_lv
+inverter and 20 fF.
 
 4 Operation
 -----------
@@ -448,30 +451,34 @@ is absent or collapsing leaves rst pulled up, and the core sees reset whatever l
 por_n floats at. The only links between the domains are gates, so no current flows
 between vdd and vdd_lv when either is absent.
 
-The table gives the shifter bench's figures at each corner (extracted, sign-off run of
-regard.toml, 3.3 and 3.6 V, with vdd_lv at 1.2 V at tt, 1.08 V at ss_cold and 1.32 V at
-ff_hot). The delay is the time that an output disagrees with por_n within 1 us of por_n's
-edge, early or late, the larger of por_n_lv and por_lv, on the release after a 100 us rise
-and on the assertion on a 100 us fall. On the release the core outputs lead por_n (the
-model bench's block runs at the corners' own temperatures give -1.0 to -6.1 ns). The
-current is the static current into vdd_lv, the larger in size of reset and released. The
-stress is the widest spread between the nets that the sg13_lv devices and their loads
-touch, over the bench's three runs, which bounds the voltage across every sg13_lv device.
+The table gives the shifter bench's figures at each corner (extracted, 3.3 and 3.6 V, with
+vdd_lv at 1.2 V at tt, 1.08 V at ss_cold and 1.32 V at ff_hot, each corner's own code). They
+come from ``signoff sim signoff/regard.toml shifter --corner CORNER`` on commit df24af9,
+whose circuit, layout and benches are those of the sign-off run that the README's results
+cite (.ci/run of commit 2e192f0, README section 4); the rows ls_delay, ls_current and
+lv_stress of that run give the same figures to the README's digits. The delay is the time
+that an output disagrees with por_n within 1 us of por_n's edge, early or late, the larger
+of por_n_lv and por_lv, on the release after a 100 us rise and on the assertion on a 100 us
+fall. On the release the core outputs lead por_n (the model bench's block runs at the
+corners' own temperatures give -1.0 to -6.1 ns). The current is the static current into
+vdd_lv, the larger in size of reset and released. The stress is the widest spread between
+the nets that the sg13_lv devices and their loads touch, over the bench's three runs, which
+bounds the voltage across every sg13_lv device.
 
-=========  ===============  =================  ================  ============  ============
-Corner     Release (ns)     Assertion (ns)     vdd_lv (nA)       Stress (V)    Sequence
-=========  ===============  =================  ================  ============  ============
-tt         3.09 to 3.11     4.72 to 4.73       0.09 to 0.11      1.234         0 errors
-ss_cold    1.93 to 1.94     6.50 to 6.71       0.17 to 0.18      1.142         0 errors
-ff_hot     4.78 to 4.79     4.40 to 4.43       14.4              1.341         0 errors
-=========  ===============  =================  ================  ============  ============
+=========  ===============  =================  ================  ===============  ============
+Corner     Release (ns)     Assertion (ns)     vdd_lv (nA)       Stress (V)       Sequence
+=========  ===============  =================  ================  ===============  ============
+tt         2.58 to 2.60     4.77 to 4.86       0.09              1.260 to 1.267   0 errors
+ss_cold    1.57             6.83 to 6.86       0.08              1.208 to 1.211   0 errors
+ff_hot     3.99 to 4.04     4.53               14.4              1.354 to 1.359   0 errors
+=========  ===============  =================  ================  ===============  ============
 
-The project's own limits are 100 ns (ls_delay), 100 nA (ls_current) and 1.40 V
-(lv_stress). At tt and ss_cold the reset figure is 0.1-0.2 nA out of vdd_lv, taken while
-VDD rises at 33 mV/us, which is the ramp's displacement current through the input stage's
-gates. With vdd at 0 V vdd_lv draws 0.08 nA at tt and 13 nA at ff_hot. The function bench
-checks both core outputs at its six checkpoints at every corner and supply and finds no
-error (row ls_function).
+The project's own limits are 100 ns (ls_delay), 100 nA (ls_current) and 1.40 V (lv_stress).
+At tt and ss_cold the reset figure flows out of vdd_lv, 0.003-0.010 nA at tt and 0.08 nA at
+ss_cold, taken while VDD rises at 33-36 mV/us, which is the ramp's displacement current
+through the input stage's gates. With vdd at 0 V vdd_lv draws 0.08 nA at tt and 13 nA at
+ff_hot. The function bench checks both core outputs at its six checkpoints at every corner
+and supply and finds no error (row ls_function).
 
 The outputs in each order of the supplies are listed below, from the shifter bench's three
 runs. Reset is due while VDD is below 2.0 V or por_n is below VDD/2, and the row
@@ -483,8 +490,9 @@ Sequence                                    por_n_lv and por_lv
 ==========================================  ===============================================
 vdd_lv rises in 100 us with vdd at 0 V      reset, checked at 0.6 of vdd_lv's rise and at
                                             its level
-then vdd rises in 100 us                    reset until por_n releases, then released
-                                            2-5 ns before por_n reaches VDD/2
+then vdd rises in 100 us                    reset until por_n releases, then released,
+                                            the earlier output 1.6-4.0 ns before por_n
+                                            reaches VDD/2
 vdd falls in 100 us with vdd_lv up          reset within 4-7 ns of por_n's assertion, and
                                             reset with vdd at 0 V
 vdd up first, vdd_lv rises in 1 us          follow por_n from vdd_lv's arrival: reset
