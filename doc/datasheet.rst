@@ -453,17 +453,16 @@ between vdd and vdd_lv when either is absent.
 
 The table gives the shifter bench's figures at each corner (extracted, 3.3 and 3.6 V, with
 vdd_lv at 1.2 V at tt, 1.08 V at ss_cold and 1.32 V at ff_hot, each corner's own code). They
-come from ``signoff sim signoff/regard.toml shifter --corner CORNER`` on commit df24af9,
-whose circuit, layout and benches are those of the sign-off run that the README's results
-cite (.ci/run of commit 2e192f0, README section 4); the rows ls_delay, ls_current and
-lv_stress of that run give the same figures to the README's digits. The delay is the time
-that an output disagrees with por_n within 1 us of por_n's edge, early or late, the larger
-of por_n_lv and por_lv, on the release after a 100 us rise and on the assertion on a 100 us
-fall. On the release the core outputs lead por_n (the model bench's block runs at the
-corners' own temperatures give -1.0 to -6.1 ns). The current is the static current into
-vdd_lv, the larger in size of reset and released. The stress is the widest spread between
-the nets that the sg13_lv devices and their loads touch, over the bench's three runs, which
-bounds the voltage across every sg13_lv device.
+come from the shifter bench's runs in the sign-off run of regard.toml by .ci/run on a clean
+clone of commit 3631917 on 2026-12-25, whose ls_delay, ls_current and lv_stress give the
+README's figures for those rows. The delay is the time that an output disagrees with por_n
+within 1 us of por_n's edge, early or late, the larger of por_n_lv and por_lv, on the
+release after a 100 us rise and on the assertion on a 100 us fall. On the release the core
+outputs lead por_n (the model bench's block runs at the corners' own temperatures give -1.0
+to -6.1 ns). The current is the static current into vdd_lv, the larger in size of reset and
+released. The stress is the widest spread between the nets that the sg13_lv devices and
+their loads touch, over the bench's three runs, which bounds the voltage across every
+sg13_lv device.
 
 =========  ===============  =================  ================  ===============  ============
 Corner     Release (ns)     Assertion (ns)     vdd_lv (nA)       Stress (V)       Sequence
